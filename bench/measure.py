@@ -1,0 +1,452 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING NGSPICE OUTPUT
+
+def read_blocks(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale, one block per header line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    blocks = []
+    names = None
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            values = [_number(field) for field in fields]
+            if all(value is None for value in values):
+                if names is not None:
+                    if not rows:
+                        raise MeasureError(f"{path}:{number}: header with no data before it")
+                    blocks.append(_block(names, rows, path))
+                names = fields
+                rows = []
+                continue
+            if any(value is None for value in values):
+                raise MeasureError(f"{path}:{number}: garbled line")
+            if names is None:
+                raise MeasureError(f"{path}:{number}: data before any header")
+            if len(values) != len(names):
+                raise MeasureError(f"{path}:{number}: {len(values)} values under {len(names)} names")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+            rows.append(values)
+    if names is not None:
+        if not rows:
+            raise MeasureError(f"{path}: header with no data after it")
+        blocks.append(_block(names, rows, path))
+    if not blocks:
+        raise MeasureError(f"{path}: no data")
+    return blocks
+
+
+def _number(field):
+    try:
+        return float(field)
+    except ValueError:
+        return None
+
+
+def _block(names, rows, path):
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_params(path):
+    """Read 'name value' lines that a deck echoed beside its data."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value'")
+            try:
+                params[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    return params
+
+
+def need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasureError("missing parameters: " + ", ".join(missing))
+    return [params[name] for name in names]
+
+
+def column(block, name):
+    if name not in block:
+        raise MeasureError(f"no column {name!r} (have {', '.join(block)})")
+    return block[name]
+
+
+def uniform(t, v, t0, t1, points):
+    """Resample a transient on a uniform grid of `points` samples over [t0, t1)."""
+    slack = 1e-9 * (t1 - t0)
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasureError(f"interval {t0:.4g} to {t1:.4g} s is outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    grid = t0 + (t1 - t0) * np.arange(points) / points
+    return grid, np.interp(grid, t, v)
+
+
+# AC GAIN
+
+def gain_at(frequency, gain_db, f0):
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise MeasureError(f"{f0:.4g} Hz is outside the sweep")
+    return float(np.interp(math.log(f0), np.log(frequency), gain_db))
+
+
+def upper_corner(frequency, gain_db, f0):
+    """Upper -3 dB frequency, against the highest gain between f0/10 and f0."""
+    band = (frequency >= f0 / 10) & (frequency <= f0)
+    if not band.any():
+        raise MeasureError("no sweep points in the pass band")
+    reference = gain_db[band].max()
+    start = int(np.argmax(frequency >= f0))
+    for index in range(max(start, 1), len(frequency)):
+        if gain_db[index] < reference - 3:
+            low, high = gain_db[index - 1] - reference + 3, gain_db[index] - reference + 3
+            x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+            return math.exp(x0 + (x1 - x0) * low / (low - high))
+    raise MeasureError("gain never falls 3 dB within the sweep")
+
+
+def gain_figures(blocks, f0, codes=32):
+    """Gain and bandwidth per code from one AC block per code, then the step figures."""
+    gains = {}
+    corners = {}
+    for block in blocks:
+        code_values = np.unique(column(block, "code"))
+        if len(code_values) != 1:
+            raise MeasureError("a block holds more than one code")
+        code = int(round(code_values[0]))
+        if code in gains:
+            raise MeasureError(f"code {code} appears twice")
+        frequency = column(block, "frequency")
+        gain_db = column(block, "gain_db")
+        gains[code] = gain_at(frequency, gain_db, f0)
+        corners[code] = upper_corner(frequency, gain_db, f0)
+    missing = sorted(set(range(codes)) - set(gains))
+    if missing:
+        raise MeasureError("codes missing: " + " ".join(str(code) for code in missing))
+    ordered = np.array([gains[code] for code in range(codes)])
+    steps = np.diff(ordered)
+    worst = int(np.argmax(np.abs(steps - 1)))
+    return {
+        "gains": ordered,
+        "steps": steps,
+        "g0_db": ordered[0],
+        "g31_db": ordered[-1],
+        "step_min_db": steps.min(),
+        "step_max_db": steps.max(),
+        "step_err_db": abs(steps[worst] - 1),
+        "step_worst_from": worst,
+        "bw_min_mhz": min(corners.values()) / 1e6,
+        "bw_min_code": min(corners, key=corners.get),
+    }
+
+
+# SPECTRUM
+
+def harmonic_dbc(t, v, f0, t0, length, harmonic=3, points_per_cycle=64):
+    """Harmonic against the fundamental over a window holding a whole number of cycles."""
+    cycles = f0 * length
+    if abs(cycles - round(cycles)) > 1e-6 * cycles or round(cycles) < 1:
+        raise MeasureError(f"the window holds {cycles:.6f} cycles, not a whole number")
+    cycles = int(round(cycles))
+    points = cycles * points_per_cycle
+    if harmonic * cycles >= points // 2:
+        raise MeasureError("too few points for that harmonic")
+    _, samples = uniform(t, v, t0, t0 + length, points)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / points
+    fundamental = spectrum[cycles]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(max(spectrum[harmonic * cycles], 1e-30) / fundamental), fundamental
+
+
+# STEP RESPONSE
+
+def overshoot(t, v, t_step, t_end):
+    """Fractional overshoot of a step response, against a line fitted to its tail.
+
+    The line takes out a slow drift after the step (an AC coupling decaying), which would
+    otherwise read as overshoot or hide it.
+    """
+    before = v[(t >= t_step - 0.1 * (t_end - t_step)) & (t < t_step)]
+    inside = (t >= t_step) & (t <= t_end)
+    if len(before) < 2 or inside.sum() < 10:
+        raise MeasureError("too few points around the step")
+    start = before.mean()
+    times = t[inside]
+    after = v[inside]
+    tail = times >= t_step + 0.6 * (t_end - t_step)
+    if tail.sum() < 5:
+        raise MeasureError("too few points in the tail")
+    slope, offset = np.polyfit(times[tail], after[tail], 1)
+    level = slope * times + offset
+    residual = after[tail] - level[tail]
+    change = slope * t_step + offset - start
+    if abs(change) < 1e-9 or np.abs(residual).max() > 0.05 * abs(change):
+        raise MeasureError("the response does not settle to a new level")
+    excess = (after - level) / change
+    return max(0.0, float(excess.max()))
+
+
+def phase_margin(fraction):
+    """Phase margin of the second-order loop whose step overshoots by `fraction`."""
+    if fraction < 0:
+        raise MeasureError("negative overshoot")
+    if fraction == 0:
+        zeta = 1.0
+    else:
+        if fraction >= 1:
+            raise MeasureError("overshoot of 100% or more: no margin")
+        logarithm = math.log(fraction)
+        zeta = min(1.0, -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def settle_time(t, v, t0, tolerance):
+    """Time after t0 at which v last stood more than `tolerance` from its final value."""
+    final = v[-1]
+    tail = v[t >= t[-1] - 0.1 * (t[-1] - t0)]
+    if np.abs(tail - final).max() > tolerance / 2:
+        raise MeasureError("still moving at the end of the record")
+    outside = np.nonzero((t >= t0) & (np.abs(v - final) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0
+    return t[outside[-1] + 1] - t0
+
+
+# CARRIER AMPLITUDE
+
+def sine_amplitude(t, v, f0, t0, t1, points_per_cycle=32):
+    """Least-squares amplitude of the f0 component over [t0, t1)."""
+    points = max(16, int(round((t1 - t0) * f0 * points_per_cycle)))
+    grid, samples = uniform(t, v, t0, t1, points)
+    basis = np.column_stack([np.sin(2 * math.pi * f0 * grid), np.cos(2 * math.pi * f0 * grid), np.ones_like(grid)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return math.hypot(coefficients[0], coefficients[1])
+
+
+def amplitude_track(t, v, f0, t0, t1, segment):
+    """Amplitudes over consecutive segments; returns segment starts and amplitudes."""
+    starts = np.arange(t0, t1 - segment * 0.999, segment)
+    return starts, np.array([sine_amplitude(t, v, f0, start, start + segment) for start in starts])
+
+
+def worst_error_db(amplitudes, setpoint):
+    if len(amplitudes) == 0:
+        raise MeasureError("no amplitude in the interval")
+    if setpoint <= 0 or (amplitudes <= 0).any():
+        raise MeasureError("amplitude or setpoint not positive")
+    errors = 20 * np.log10(amplitudes / setpoint)
+    return float(errors[int(np.argmax(np.abs(errors)))])
+
+
+def code_changes(t, code, hold=2e-9):
+    """Times at which the decoded code moves to a new value that it then holds for `hold`."""
+    rounded = np.round(code)
+    edges = np.concatenate(([0], np.nonzero(np.diff(rounded))[0] + 1, [len(t) - 1]))
+    changes = []
+    previous = rounded[0]
+    for start, stop in zip(edges[:-1], edges[1:]):
+        if t[stop] - t[start] < hold and stop != len(t) - 1:
+            continue
+        if rounded[start] != previous:
+            changes.append(t[start])
+            previous = rounded[start]
+    return np.array(changes)
+
+
+def common_mode_step(t, common, f0, changes, span):
+    """Largest excursion of the cycle-averaged common mode within `span` after each code change."""
+    if len(changes) == 0:
+        return 0.0
+    period = 1 / f0
+    worst = 0.0
+    for change in changes:
+        if change - 4 * period < t[0] or change + span > t[-1]:
+            continue
+        _, before = uniform(t, common, change - 4 * period, change, 128)
+        level = before.mean()
+        starts = np.arange(change, change + span - period * 0.999, period)
+        for start in starts:
+            _, cycle = uniform(t, common, start, start + period, 32)
+            worst = max(worst, abs(cycle.mean() - level))
+    return worst
+
+
+# BENCH POSTS
+
+def post_gain(folder):
+    params = read_params(os.path.join(folder, "gain_params.txt"))
+    (f0,) = need(params, "f0")
+    blocks = read_blocks(os.path.join(folder, "gain.txt"))
+    figures = gain_figures(blocks, f0)
+    lines = [
+        ("g0_db", figures["g0_db"]),
+        ("g31_db", figures["g31_db"]),
+        ("step_min_db", figures["step_min_db"]),
+        ("step_max_db", figures["step_max_db"]),
+        ("step_err_db", figures["step_err_db"]),
+        ("bw_min_mhz", figures["bw_min_mhz"]),
+    ]
+    for code, step in enumerate(figures["steps"]):
+        lines.append((f"step_{code}_{code + 1}_db", step))
+    stage_lines = stage_errors(blocks, f0)
+    return lines + stage_lines
+
+
+STAGES = {
+    "coarse": ({0: 0.0, 8: 8.0, 16: 16.0, 24: 24.0}, "coarse_db"),
+    "medium": ({0: 3.0, 2: 5.0, 4: 7.0, 6: 9.0}, "medium_db"),
+    "fine": ({0: 8.0, 1: 9.0}, "fine_db"),
+}
+
+
+def stage_errors(blocks, f0):
+    """Each stage's gain error against its nominal setting, from the codes that select it."""
+    by_code = {int(round(column(block, "code")[0])): block for block in blocks}
+    lines = []
+    for stage, (settings, name) in STAGES.items():
+        for code, nominal in settings.items():
+            block = by_code[code]
+            if name not in block:
+                return lines
+            error = gain_at(column(block, "frequency"), column(block, name), f0) - nominal
+            lines.append((f"{stage}_{int(nominal)}db_err_db", error))
+    return lines
+
+
+def post_hd3(folder):
+    params = read_params(os.path.join(folder, "hd3_params.txt"))
+    f0, t0, length = need(params, "f0", "t0", "length")
+    lines = []
+    for code in (0, 31):
+        block = read_blocks(os.path.join(folder, f"hd3_c{code}.txt"))[0]
+        hd3, amplitude = harmonic_dbc(column(block, "time"), column(block, "vout"), f0, t0, length)
+        lines.append((f"hd3_c{code}_dbc", hd3))
+        lines.append((f"vout_c{code}_mv", amplitude * 1e3))
+    return lines
+
+
+def post_stab(folder):
+    params = read_params(os.path.join(folder, "stab_params.txt"))
+    t_step, t_end = need(params, "t_step", "t_end")
+    blocks = read_blocks(os.path.join(folder, "stab.txt"))
+    lines = []
+    margins = []
+    for block in blocks:
+        case = int(round(column(block, "case")[0]))
+        fraction = overshoot(column(block, "time"), column(block, "vx"), t_step, t_end)
+        margin = phase_margin(fraction)
+        margins.append(margin)
+        lines.append((f"pm_case{case}_deg", margin))
+    if len(margins) != int(need(params, "cases")[0]):
+        raise MeasureError(f"{len(margins)} cases in the record, {int(params['cases'])} expected")
+    return [("pm_min_deg", min(margins))] + lines
+
+
+def post_supply(folder):
+    params = read_params(os.path.join(folder, "supply_params.txt"))
+    t_ramp, t_idle, tolerance = need(params, "t_ramp", "t_idle", "tolerance")
+    block = read_blocks(os.path.join(folder, "supply.txt"))[0]
+    t = column(block, "time")
+    idle = (t >= t_idle) & (t <= t[-1])
+    if idle.sum() < 10:
+        raise MeasureError("too few points in the idle interval")
+    current = column(block, "idd")
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    idd = integrate(current[idle], t[idle]) / (t[idle][-1] - t[idle][0])
+    (period,) = need(params, "period")
+    names = [name for name in block if name.startswith("op_")]
+    if not names:
+        raise MeasureError("no operating-point columns (op_*) in the record")
+    lines = []
+    settle = 0.0
+    for name in names:
+        grid, smooth = clock_average(t, block[name], t_ramp, period)
+        node = settle_time(grid, smooth, t_ramp, tolerance)
+        lines.append((f"settle_{name[3:]}_us", node * 1e6))
+        settle = max(settle, node)
+    return [("idd_ma", idd * 1e3), ("settle_us", settle * 1e6)] + lines
+
+
+def clock_average(t, v, t0, period, points=32):
+    """Average over one clock period, so that clocked kicks do not read as movement."""
+    cycles = int((t[-1] - t0) / period)
+    if cycles < 2:
+        raise MeasureError("record shorter than two clock periods")
+    grid, samples = uniform(t, v, t0, t0 + cycles * period, cycles * points)
+    smooth = np.convolve(samples, np.ones(points) / points, mode="valid")
+    return grid[points - 1:], smooth
+
+
+def post_loop(folder):
+    params = read_params(os.path.join(folder, "loop_params.txt"))
+    f0, setpoint, window, t_step, t_lock, segment = need(
+        params, "f0", "setpoint", "window", "t_step", "t_lock", "segment")
+    block = read_blocks(os.path.join(folder, "loop.txt"))[0]
+    t = column(block, "time")
+    vout = column(block, "vout")
+    _, locked = amplitude_track(t, vout, f0, t_lock, t_step, segment)
+    _, settled = amplitude_track(t, vout, f0, t_step + 3 * window, t[-1], segment)
+    changes = code_changes(t, column(block, "code"))
+    cm_step = common_mode_step(t, column(block, "vcm"), f0, changes, 1e-6)
+    code = np.round(column(block, "code"))
+    return [
+        ("lock_err_db", abs(worst_error_db(locked, setpoint))),
+        ("settle_err_db", abs(worst_error_db(settled, setpoint))),
+        ("cm_step_mv", cm_step * 1e3),
+        ("code_locked", float(code[np.searchsorted(t, t_step) - 1])),
+        ("code_final", float(code[-1])),
+        ("code_changes", float(len(changes))),
+    ]
+
+
+POSTS = {
+    "gain": post_gain,
+    "hd3": post_hd3,
+    "stab": post_stab,
+    "supply": post_supply,
+    "loop": post_loop,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print("usage: measure.py " + "|".join(POSTS), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        lines = POSTS[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
