@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOP_VVP := build/rtl/amistep_loop.vvp
 OTHER_CORNERS := ss_cold ss_hot ff_cold
 
-.PHONY: all setup netlist rtl build test typ corners mc signoff core model logic datasheet clean
+.PHONY: all setup schematics netlist rtl build test typ corners mc signoff core model logic datasheet clean
 
 all: build
 
@@ -18,6 +18,13 @@ build/.setup: requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# GENERATED SCHEMATICS
+# The gain stages are drawn by scripts from their sizing tables; the other cells are drawn by hand.
+schematics:
+	$(PYTHON) xschem/gen/coarse.py xschem/gen/coarse.json xschem/amistep_coarse.sch
+	cd xschem/gen && $(PYTHON) stage.py medium.json ../amistep_medium.sch
+	cd xschem/gen && $(PYTHON) stage.py fine.json ../amistep_fine.sch
 
 # NETLISTS
 # xschem wants a writable ~/.xschem, and netlists are made one at a time because runs that

@@ -182,11 +182,11 @@ def harmonic_dbc(t, v, f0, t0, length, harmonic=3, points_per_cycle=64):
 
 # STEP RESPONSE
 
-def overshoot(t, v, t_step, t_end):
-    """Fractional overshoot of a step response, against a line fitted to its tail.
+def step_excess(t, v, t_step, t_end):
+    """Step response less its settled level, as a fraction of the step.
 
-    The line takes out a slow drift after the step (an AC coupling decaying), which would
-    otherwise read as overshoot or hide it.
+    The settled level is a line fitted to the tail, which takes out a slow drift after the step
+    (an AC coupling decaying) that would otherwise read as ringing or hide it.
     """
     before = v[(t >= t_step - 0.1 * (t_end - t_step)) & (t < t_step)]
     inside = (t >= t_step) & (t <= t_end)
@@ -204,8 +204,35 @@ def overshoot(t, v, t_step, t_end):
     change = slope * t_step + offset - start
     if abs(change) < 1e-9 or np.abs(residual).max() > 0.05 * abs(change):
         raise MeasureError("the response does not settle to a new level")
-    excess = (after - level) / change
+    return times, (after - level) / change
+
+
+def overshoot(t, v, t_step, t_end):
+    """Fractional overshoot of a step response against its settled level."""
+    _, excess = step_excess(t, v, t_step, t_end)
     return max(0.0, float(excess.max()))
+
+
+def decrement(t, v, t_step, t_end, floor=0.01):
+    """Ratio of the first undershoot to the first overshoot, both from the settled level.
+
+    A zero in the response (a capacitor that couples the step straight through) changes the
+    first peak but not the decay, so the ratio of successive extremes gives the damping where
+    the overshoot alone would not.
+    """
+    times, excess = step_excess(t, v, t_step, t_end)
+    peak = int(np.argmax(excess))
+    if excess[peak] < floor:
+        return 0.0
+    below = np.nonzero(excess[peak:] < 0)[0]
+    if len(below) == 0:
+        return 0.0
+    first = peak + below[0]
+    above = np.nonzero(excess[first:] >= 0)[0]
+    last = first + above[0] if len(above) else len(excess)
+    if last == len(excess) and times[-1] - times[first] < times[first] - times[peak]:
+        raise MeasureError("the record ends before the first undershoot")
+    return float(-excess[first:last].min()) / float(excess[peak])
 
 
 def phase_margin(fraction):
@@ -355,8 +382,8 @@ def post_stab(folder):
     margins = []
     for block in blocks:
         case = int(round(column(block, "case")[0]))
-        fraction = overshoot(column(block, "time"), column(block, "vx"), t_step, t_end)
-        margin = phase_margin(fraction)
+        ratio = decrement(column(block, "time"), column(block, "vx"), t_step, t_end)
+        margin = phase_margin(ratio)
         margins.append(margin)
         lines.append((f"pm_case{case}_deg", margin))
     if len(margins) != int(need(params, "cases")[0]):

@@ -1,12 +1,9 @@
-amistep stab: small steps into each gain stage at every setting, overshoot at X
-.param step = 2m
+amistep stab: small current steps into each gain stage's S nodes at every setting, ringing at X
+* The step goes into S rather than the input, because C1's zero passes an input step straight
+* to X and its first peak then says little about the loop.
+.param step = 2u
 .param t_step = 2n
 .param t_end = 14n
-* Input coupling time constants (80 kohm R_b against the coupling capacitor and gate). The step
-* carries a ramp of step/tau, so the gate sees a clean step rather than one that droops.
-.param tau_coarse = 104n
-.param tau_medium = 104n
-.param tau_fine = 104n
 .csparam step_time = {t_step}
 .csparam end_time = {t_end}
 .csparam supply = {vdd}
@@ -15,30 +12,27 @@ vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 0.5
 
 * COARSE UNDER TEST, LOADED BY A MEDIUM STAGE
-vcoarse coarse_sp coarse_sn pwl(0 0 {t_step} 0 {t_step + 50p} {step} {t_end} {step * (1 + (t_end - t_step) / tau_coarse)})
-vcoarse_cm coarse_sn 0 0.9
-rcoarse_p coarse_sp coarse_ip 100
-rcoarse_n coarse_sn coarse_in 100
+icoarse_step xcoarse.sp xcoarse.sn pwl(0 0 {t_step} 0 {t_step + 50p} {step})
+rcoarse_p coarse_ip 0 100
+rcoarse_n coarse_in 0 100
 icoarse vdd coarse_bias 10u
 xcoarse vdd 0 coarse_ip coarse_in coarse_op coarse_on coarse_bias t1 t2 t3 amistep_coarse
 icoarse_load vdd coarse_load_bias 10u
 xcoarse_load vdd 0 coarse_op coarse_on coarse_lp coarse_ln coarse_load_bias 0 0 0 amistep_medium
 
 * MEDIUM UNDER TEST, LOADED BY A FINE STAGE
-vmedium medium_sp medium_sn pwl(0 0 {t_step} 0 {t_step + 50p} {step} {t_end} {step * (1 + (t_end - t_step) / tau_medium)})
-vmedium_cm medium_sn 0 0.9
-rmedium_p medium_sp medium_ip 100
-rmedium_n medium_sn medium_in 100
+imedium_step xmedium.sp xmedium.sn pwl(0 0 {t_step} 0 {t_step + 50p} {step})
+rmedium_p medium_ip 0 100
+rmedium_n medium_in 0 100
 imedium vdd medium_bias 10u
 xmedium vdd 0 medium_ip medium_in medium_op medium_on medium_bias m1 m2 m3 amistep_medium
 imedium_load vdd medium_load_bias 10u
 xmedium_load vdd 0 medium_op medium_on medium_lp medium_ln medium_load_bias 0 amistep_fine
 
 * FINE UNDER TEST, LOADED BY THE BUFFER
-vfine fine_sp fine_sn pwl(0 0 {t_step} 0 {t_step + 50p} {step} {t_end} {step * (1 + (t_end - t_step) / tau_fine)})
-vfine_cm fine_sn 0 0.9
-rfine_p fine_sp fine_ip 100
-rfine_n fine_sn fine_in 100
+ifine_step xfine.sp xfine.sn pwl(0 0 {t_step} 0 {t_step + 50p} {step})
+rfine_p fine_ip 0 100
+rfine_n fine_in 0 100
 ifine vdd fine_bias 10u
 xfine vdd 0 fine_ip fine_in fine_op fine_on fine_bias f1 amistep_fine
 ifine_load vdd fine_load_bias 10u

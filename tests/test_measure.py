@@ -192,6 +192,24 @@ def test_overshoot_ignores_slow_drift(drift):
     assert measure.overshoot(t, v, t_step, t[-1]) < 0.01
 
 
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+def test_decrement_gives_damping_despite_a_zero(zeta):
+    t, v, t_step = second_order_step(zeta)
+    wn = 2 * math.pi * 200e6
+    # a zero at wn/2 adds the scaled derivative, which raises the first peak
+    v = v + (2 / wn) * np.gradient(v, t)
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert measure.overshoot(t, v, t_step, t[-1]) > expected * 1.3
+    assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(expected, rel=0.05)
+
+
+def test_decrement_of_a_plain_response_matches_overshoot():
+    t, v, t_step = second_order_step(0.5)
+    assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(measure.overshoot(t, v, t_step, t[-1]), rel=0.02)
+    t, v, t_step = second_order_step(1.0 - 1e-9)
+    assert measure.decrement(t, v, t_step, t[-1]) == 0.0
+
+
 def test_margin_of_known_dampings():
     assert measure.phase_margin(0.0) == pytest.approx(76.35, abs=0.05)
     assert measure.phase_margin(0.25) == pytest.approx(43.46, abs=0.1)
