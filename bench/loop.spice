@@ -26,7 +26,11 @@ amistep loop: closed loop at acquire speed, lock from code 16, then a +2 dB inpu
 * INPUT, 200 OHM DIFFERENTIAL, +2 DB AT T_STEP IN PHASE
 vin source_p mid sin(0 {vin_peak} {f0})
 vin_step mid source_n sin(0 {vin_extra} {f0} {t_step} 0 {step_phase})
-vin_cm source_n 0 0.9
+* The source floats and two equal resistors hold its midpoint, so the drive is balanced and
+* their noise moves only the common mode.
+rin_cm_p source_p input_cm 1k
+rin_cm_n source_n input_cm 1k
+vin_cm input_cm 0 0.9
 rin_p source_p inp 100
 rin_n source_n inn 100
 

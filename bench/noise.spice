@@ -12,7 +12,11 @@ amistep noise: input-referred noise density at 46 MHz, code 31
 * INPUT, 200 OHM DIFFERENTIAL
 * The source resistors are noisy, so the figure includes the 200 ohm source.
 vin source_p source_n dc 0 ac 1
-vin_cm source_n 0 0.9
+* The source floats and two equal resistors hold its midpoint, so the drive is balanced and
+* their noise moves only the common mode.
+rin_cm_p source_p input_cm 1k
+rin_cm_n source_n input_cm 1k
+vin_cm input_cm 0 0.9
 rin_p source_p inp 100
 rin_n source_n inn 100
 

@@ -21,3 +21,8 @@ Faults met while building the benches and their measurement code, each with its 
   `(setting > 0) * supply` fails. The decks compare with `gt`.
 - **Window end a rounding error past the record.** The spectrum window ends on the last simulated
   point, which ngspice can leave a few attoseconds short. The resampling allows one part in 1e9.
+- **Single-ended drive.** The first benches held IN- at a fixed level and put the whole input on
+  IN+, so each coarse half saw twice its share of swing. M1 on the driven side lost saturation on
+  its peaks, and HD3 at code 0 read -29 dBc at ss_hot with HD2 at -22 dBc. The source now floats,
+  with its midpoint held by two equal resistors, which gives the balanced drive of a differential
+  source. HD3 at code 0 is -36.8 dBc at ss_hot and -44.1 dBc at tt.
