@@ -1,7 +1,5 @@
 amistep comparator trip point at V_REF = 300 mV
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-
 * BENCH SETTINGS
 .param vdd=1.8
 .param vref_cm=1.0 vref=0.3 vin_cm=0.75

@@ -126,5 +126,8 @@ Cases of the second reading
      - The REFP/REFN common mode biases the preamp pair, and a user who ties REFN to vss leaves the
        pair off and the loop runs to code 31.
      - serious
-     - The allowed REFP/REFN common-mode range is stated in the port table and the benches use it.
-     - cmp bench at the bench common mode
+     - The allowed REFP/REFN common mode is 0.85 to 1.2 V, stated in the port table. Every bench
+       uses 1.0 V. At 0.7 V the comparator failed at ss_cold and ff_cold (tail sink in triode).
+     - cmp bench at 1.0 V at every corner; both ends of the range were run by hand at all four
+       corners (offset sigma 2.78 mV at 0.85 V ss_cold, 2.53 mV at 1.2 V ss_hot, 10 seeds); not yet
+       a row of the project's own configuration
