@@ -14,6 +14,7 @@ A DC sink on each output keeps the output level constant across settings. Each s
 - **Output dip on a code step down.** Going from 9 dB to 3 dB, the output common mode fell by 317 mV. Switched-off sinks had collapsed their internal nodes, took charge from the output when they turned on, and kicked the sink gate filter, which left a 100 ns tail. Steering the deselected sinks to vdd keeps them biased, and the dip is now about 100 mV for less than 1 ns.
 - **Output spike on a code step up.** Every upward step gave a 130 mV spike lasting 2 ns. The first C1 switches grounded each cap's lower plate, and that plate floated at the S level while open. Closing the switch pulled 27 fC out of S, which M2 and M4 copied into the load. With the switch between two series caps across sp and sn, both sides move together and closing it moves no net charge. The spike is now 56 mV or less.
 - **Fine stage HD3 at ss_hot.** At 420 mV differential peak the fine stage gave -44 dBc at ss_hot, because RL and the S level both rise there and M3 ran out of drain voltage on the output troughs. A lower S level (0.28 V at tt) fixed ss_hot but gave -42.9 dBc at ff_cold, where M2 neared the triode region. We settled on 30 kohm for RS (S at 0.31 V at tt), which gives -46.8 dBc or better at every corner.
+- **Switched C1 over-compensated in the chain.** In the chain gain run at ss_hot the fine step read 1.078 dB and the medium span 6.18 dB, so the coarse transitions fell to 0.694 dB. The excess was at 46 MHz only. At 10 MHz the chain gave a fine step of 1.013 dB (tt) and 1.016 dB (ss_hot) and a span of 5.996 dB and 5.994 dB, so the load units were right and the switched C1 was too large. Two things hid this on the block benches. They ran without the PDK ngspice init (ngbehavior=hsa), which the sign-off runs load, and with it the fine step reads 1.029 dB instead of 0.997 dB at tt. The chain output also carries 30 fF of wire and a light next-stage input instead of 50 fF, which moves the load pole up and adds another 0.012 dB. The peaking from C1 also grows where gm is low, by a factor of about 1.8 from tt to ss_hot. We cut the switched C1 area to 60 % (medium) and 35 % (fine), with the same scale on every medium pair so the settings still track each other, and left the fixed C1, the load units, sinks and switches unchanged. The chain now gives a fine step of 1.005 dB and a span of 6.007 dB at tt. The worst steps are 0.910 dB (ss_hot) and 1.099 dB (ss_cold), both at coarse transitions, and they are set by the coarse step moving from 7.96 to 8.12 dB over corners. The code 31 gain at ss_hot drops from 41.08 to 40.86 dB because the peaking is gone.
 
 ## Stability measurement
 
@@ -26,4 +27,4 @@ The margin is 59.9 degrees or more (medium, 9 dB, ss_cold) and 67.0 degrees or m
 
 ## What was run
 
-Every check is a scratch deck run outside CI on the schematic netlist, with the output loaded by a coupling cap, 80 kohm res_high_po and 50 fF per side. The corners are tt, ss_cold, ss_hot and ff_cold, with the resistor and capacitor corners taken from the PDK parameter files. The mismatch run (30 fixed seeds) was done at tt only, and .noise at tt and ss_hot only. No layout, chain-level run or crossing corner was run for these cells.
+Every check is a scratch deck run outside CI on the schematic netlist, with the output loaded by a coupling cap, 80 kohm res_high_po and 50 fF per side. The corners are tt, ss_cold, ss_hot and ff_cold, with the resistor and capacitor corners taken from the PDK parameter files. The mismatch run (30 fixed seeds) was done at tt only, and .noise at tt and ss_hot only. The C1 change was checked only with the chain gain bench at the four corners, including its 10 mismatch samples. The stability, HD3 and noise checks above were not repeated after it. No layout or crossing corner was run for these cells.
