@@ -29,7 +29,40 @@ samples and steps the code by one a window until the count sits in a band around
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/amistep.toml` on this commit's cells, on
+the schematic (no block is drawn yet), at the specification's four corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and
+capacitor corners that go with them.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| smallest step at 46 MHz (dB) | at least 0.7 | 0.958 | 0.999 | 0.910 | 0.946 |
+| largest step at 46 MHz (dB) | at most 1.3 | 1.005 | 1.099 | 1.011 | 1.009 |
+| largest step error (dB), stretch | at most 0.2 | 0.042 | 0.099 | 0.090 | 0.054 |
+| gain at code 0 (dB) | 9.5 to 12.5 | 10.85 | 10.94 | 9.86 | 11.11 |
+| gain at code 31 (dB) | 40.5 to 43.5 | 41.80 | 42.19 | 40.86 | 42.02 |
+| lowest -3 dB bandwidth over the codes (MHz) | at least 60 (stretch 80) | 318 | 420 | 239 | 372 |
+| HD3 at code 0, 400 mV diff peak out (dBc) | at most -35 | -44.1 | -43.8 | -36.8 | -42.7 |
+| HD3 at code 31, 400 mV diff peak out (dBc) | at most -35 | -54.2 | -56.5 | -43.7 | -50.6 |
+| input noise at 46 MHz, code 31 (nV/rtHz) | at most 9 | 8.93 | 8.23 | 11.21, unmet | 7.49 |
+| comparator offset sigma, 30 samples (mV) | at most 4 | 2.66 | 2.44 | 2.89 | 2.68 |
+| closed loop, locked error (dB) | at most 1 | 0.50 | 0.37 | 0.29 | 0.78 |
+| closed loop, error from the third window after +2 dB (dB) | at most 1 | 0.56 | 0.69 | 0.27 | 0.82 |
+| supply current (mA) | at most 3.2 at tt | 2.66 | 2.50 | 2.65 | 2.68 |
+| start-up from a supply ramp (us) | at most 3 | 2.00 | 2.35 | 2.32 | 1.77 |
+| least phase margin of the boost loops (deg) | at least 45 | 58.7 | 51.0 | 61.1 | 57.9 |
+
+Under ten fixed-seed mismatch samples of the stages at tt, the steps span 0.865 to 1.110 dB
+(limit 0.7 to 1.3). The noise figure is a `.noise` estimate with the clock stopped, because ngspice
+has no periodic noise analysis. The closed loop runs the transistor chain with the loop logic in
+Icarus through d_cosim, at acquire speed, locking from code 16 and then taking a +2 dB input step
+16 samples before a window ends. It locks at code 18 at tt (17 to 19 over the corners), and OUT's
+common mode moves by at most 5.4 mV at a code change.
+
+Input noise at ss_hot misses its limit. The coarse stage alone gives 11.1 nV/rtHz there, and more
+sizing within the plan's current does not reach 9. That row stays in `signoff/pending` with the
+other parts not built yet: the coarse stage's layout, the behavioural model, the loop logic's own
+bench, reset test and flow, the crossing-corner checks, the datasheet and the planted faults.
 
 ## Set-up and use
 
