@@ -57,7 +57,12 @@ Under ten fixed-seed mismatch samples of the stages at tt, the steps span 0.865 
 has no periodic noise analysis. The closed loop runs the transistor chain with the loop logic in
 Icarus through d_cosim, at acquire speed, locking from code 16 and then taking a +2 dB input step
 16 samples before a window ends. It locks at code 18 at tt (17 to 19 over the corners), and OUT's
-common mode moves by at most 5.4 mV at a code change.
+common mode moves by at most 5.4 mV at a code change. After the step the code alternates between
+15 and 16 from one window to the next, at every corner. On acquire the band is one count either
+side of N (1.15 dB wide), which is narrower than a step plus the count's own error of one, so
+neither code may hold. Both stay within the limit (-0.56 to +0.50 dB at tt, -0.29 to +0.80 dB at
+ff_cold). Track speed, with BAND = 14 (1.36 dB), is meant to hold a code, and that is left to the
+model.
 
 Input noise at ss_hot misses its limit. The coarse stage alone gives 11.1 nV/rtHz there, and more
 sizing within the plan's current does not reach 9. That row stays in `signoff/pending` with the
