@@ -207,12 +207,6 @@ def step_excess(t, v, t_step, t_end):
     return times, (after - level) / change
 
 
-def overshoot(t, v, t_step, t_end):
-    """Fractional overshoot of a step response against its settled level."""
-    _, excess = step_excess(t, v, t_step, t_end)
-    return max(0.0, float(excess.max()))
-
-
 def decrement(t, v, t_step, t_end, floor=0.01):
     """Ratio of the first undershoot to the first overshoot, both from the settled level.
 
@@ -354,9 +348,9 @@ def stage_errors(blocks, f0):
     lines = []
     for stage, (settings, name) in STAGES.items():
         for code, nominal in settings.items():
+            if code not in by_code:
+                raise MeasureError(f"code {code} missing")
             block = by_code[code]
-            if name not in block:
-                return lines
             error = gain_at(column(block, "frequency"), column(block, name), f0) - nominal
             lines.append((f"{stage}_{int(nominal)}db_err_db", error))
     return lines
@@ -393,16 +387,15 @@ def post_stab(folder):
 
 def post_supply(folder):
     params = read_params(os.path.join(folder, "supply_params.txt"))
-    t_ramp, t_idle, tolerance = need(params, "t_ramp", "t_idle", "tolerance")
+    t_ramp, t_idle, tolerance, period = need(params, "t_ramp", "t_idle", "tolerance", "period")
     block = read_blocks(os.path.join(folder, "supply.txt"))[0]
     t = column(block, "time")
-    idle = (t >= t_idle) & (t <= t[-1])
+    idle = t >= t_idle
     if idle.sum() < 10:
         raise MeasureError("too few points in the idle interval")
     current = column(block, "idd")
     integrate = getattr(np, "trapezoid", None) or np.trapz
     idd = integrate(current[idle], t[idle]) / (t[idle][-1] - t[idle][0])
-    (period,) = need(params, "period")
     names = [name for name in block if name.startswith("op_")]
     if not names:
         raise MeasureError("no operating-point columns (op_*) in the record")

@@ -160,6 +160,11 @@ def test_spectrum_window_must_hold_whole_cycles():
 
 # STEP RESPONSE
 
+def overshoot(t, v, t_step, t_end):
+    _, excess = measure.step_excess(t, v, t_step, t_end)
+    return max(0.0, float(excess.max()))
+
+
 def second_order_step(zeta, rising=True):
     wn = 2 * math.pi * 200e6
     t = np.linspace(0, 100e-9, 20001)
@@ -176,7 +181,7 @@ def second_order_step(zeta, rising=True):
 @pytest.mark.parametrize("rising", [True, False])
 def test_overshoot_and_margin_known(rising):
     t, v, t_step = second_order_step(0.5, rising)
-    fraction = measure.overshoot(t, v, t_step, t[-1])
+    fraction = overshoot(t, v, t_step, t[-1])
     assert fraction == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=0.01)
     assert measure.phase_margin(fraction) == pytest.approx(51.83, abs=0.2)
 
@@ -185,11 +190,11 @@ def test_overshoot_and_margin_known(rising):
 def test_overshoot_ignores_slow_drift(drift):
     t, v, t_step = second_order_step(0.5)
     v = v + 0.01 * drift * np.clip(t - t_step, 0, None) / 100e-9
-    fraction = measure.overshoot(t, v, t_step, t[-1])
+    fraction = overshoot(t, v, t_step, t[-1])
     assert fraction == pytest.approx(0.163, abs=0.01)
     t, v, t_step = second_order_step(1.0 - 1e-9)
     v = v + 0.01 * drift * np.clip(t - t_step, 0, None) / 100e-9
-    assert measure.overshoot(t, v, t_step, t[-1]) < 0.01
+    assert overshoot(t, v, t_step, t[-1]) < 0.01
 
 
 @pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
@@ -199,13 +204,13 @@ def test_decrement_gives_damping_despite_a_zero(zeta):
     # a zero at wn/2 adds the scaled derivative, which raises the first peak
     v = v + (2 / wn) * np.gradient(v, t)
     expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
-    assert measure.overshoot(t, v, t_step, t[-1]) > expected * 1.3
+    assert overshoot(t, v, t_step, t[-1]) > expected * 1.3
     assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(expected, rel=0.05)
 
 
 def test_decrement_of_a_plain_response_matches_overshoot():
     t, v, t_step = second_order_step(0.5)
-    assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(measure.overshoot(t, v, t_step, t[-1]), rel=0.02)
+    assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(overshoot(t, v, t_step, t[-1]), rel=0.02)
     t, v, t_step = second_order_step(1.0 - 1e-9)
     assert measure.decrement(t, v, t_step, t[-1]) == 0.0
 
@@ -222,7 +227,7 @@ def test_unsettled_step_fails():
     t = np.linspace(0, 100e-9, 1001)
     v = np.where(t > 10e-9, 0.01 * np.sin(2 * math.pi * 50e6 * t), 0)
     with pytest.raises(measure.MeasureError):
-        measure.overshoot(t, v, 10e-9, t[-1])
+        overshoot(t, v, 10e-9, t[-1])
 
 
 def test_settle_time_known():
@@ -312,17 +317,30 @@ def test_post_with_missing_data_fails(tmp_path):
     assert "=" not in result.stdout
 
 
+def test_stage_errors_need_their_columns():
+    blocks = pole_blocks([20.0] * 32, [200e6] * 32)
+    with pytest.raises(measure.MeasureError):
+        measure.stage_errors(blocks, 46e6)
+
+
 def test_post_gain_prints_figures(tmp_path):
     gains = [flat_gain(code) for code in range(32)]
     (tmp_path / "gain_params.txt").write_text("f0 46e6\n")
-    for block in pole_blocks(gains, [300e6] * 32):
-        append_table(tmp_path / "gain.txt", ["frequency", "gain_db", "code"],
-                     [block["frequency"], block["gain_db"], block["code"]])
+    for code, block in enumerate(pole_blocks(gains, [300e6] * 32)):
+        flat = np.ones_like(block["frequency"])
+        coarse = 8.0 * (code // 8) + 0.2
+        medium = 3.0 + 2.0 * ((code // 2) % 4) - 0.1
+        fine = 8.0 + (code % 2)
+        append_table(tmp_path / "gain.txt", ["frequency", "gain_db", "code", "coarse_db", "medium_db", "fine_db"],
+                     [block["frequency"], block["gain_db"], block["code"], coarse * flat, medium * flat, fine * flat])
     result = run_post("gain", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["g0_db"]) == pytest.approx(11, abs=0.01)
     assert float(figures["step_max_db"]) == pytest.approx(1, abs=0.01)
+    assert float(figures["coarse_16db_err_db"]) == pytest.approx(0.2, abs=1e-6)
+    assert float(figures["medium_9db_err_db"]) == pytest.approx(-0.1, abs=1e-6)
+    assert float(figures["fine_9db_err_db"]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_clock_average_removes_kicks():
