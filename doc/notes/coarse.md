@@ -95,3 +95,10 @@ the gate and at S. With the first unit this left r at code 24 at 487 ohm includi
   +0.03 dB, so transistor mismatch contributes as well. A trial with 2.85 um units and L = 0.5 um cascodes on M2 and M4 halved the spread of code 0
   and code 24, but in six samples not clearly that of the steps, and it raised the code 0 peaking
   to 2.4 dB. It was not adopted.
+
+## What was run
+
+Every figure in these notes comes from block benches run on the schematic netlist while designing,
+outside CI, with the stage driven from 100 ohm per side and loaded by a coupling capacitor, 80 kohm
+and 50 fF per side. The ss and ff corners include the resistor and capacitor corners. Mismatch was
+run at tt only (ten samples). The chain figures are those of the README, from the sign-off run.
