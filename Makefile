@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOP_VVP := build/rtl/amistep_loop.vvp
 OTHER_CORNERS := ss_cold ss_hot ff_cold
 
-.PHONY: all setup schematics netlist rtl build test typ corners mc signoff core model logic datasheet clean
+.PHONY: all setup schematics netlist rtl build test typ corners mc signoff crossings results core model logic datasheet clean
 
 all: build
 
@@ -69,6 +69,19 @@ mc: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/amistep_coarse.toml
+
+# CROSSINGS
+# Process, temperature and passives crossed beyond the locked corners, run once outside CI.
+CROSSINGS := ss_cold,ss_hot,ss_cold_low,ss_hot_low,ff_cold_low_1v62,ff_cold_high_1v62,ff_hot_low_1v62,ff_hot_high_1v62,ff_hot_low,ff_hot_high
+
+crossings: build
+	signoff sim bench/crossings_chain.toml gain cmp stab supply --corner $(CROSSINGS) --samples 0 --out build/crossings/chain
+	signoff sim bench/crossings_coarse.toml coarse --corner $(CROSSINGS) --out build/crossings/coarse
+
+results:
+	$(PYTHON) doc/results.py "signoff run on this commit's cells" build/signoff/amistep/spec/values.csv \
+	  build/signoff/amistep_coarse/spec/values.csv
 
 # NOT BUILT YET
 core model logic datasheet:

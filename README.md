@@ -34,6 +34,7 @@ the schematic (no block is drawn yet), at the specification's four corners: tt (
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and
 capacitor corners that go with them.
 
+<!-- results: written by doc/results.py, do not edit by hand -->
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | smallest step at 46 MHz (dB) | at least 0.7 | 0.958 | 0.999 | 0.910 | 0.946 |
@@ -51,6 +52,7 @@ capacitor corners that go with them.
 | supply current (mA) | at most 3.2 at tt | 2.66 | 2.50 | 2.65 | 2.68 |
 | start-up from a supply ramp (us) | at most 3 | 2.00 | 2.35 | 2.32 | 1.77 |
 | least phase margin of the boost loops (deg) | at least 45 | 58.7 | 51.0 | 61.1 | 57.9 |
+<!-- end of results -->
 
 Under ten fixed-seed mismatch samples of the stages at tt, the steps span 0.865 to 1.110 dB
 (limit 0.7 to 1.3). The noise figure is a `.noise` estimate with the clock stopped, because ngspice
