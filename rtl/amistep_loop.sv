@@ -14,79 +14,90 @@ module amistep_loop (
 
     localparam logic [4:0] CODE_RESET = 5'd16;
 
+    // RESET RELEASE
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // CMP CAPTURE
     // The comparator decides on the rising edge and its output moves a few hundred ps later,
     // so it is taken half a period after the decision.
     logic cmp_q;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) cmp_q <= 1'b0;
-        else        cmp_q <= cmp;
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) cmp_q <= 1'b0;
+        else          cmp_q <= cmp;
     end
 
     // WINDOW
-    logic [8:0] sample;           // index of the sample within the window
+    // Slot 0 holds the decision made at the edge that ended the last window, on the old code,
+    // so it is never counted. Slots 1 to W are counted.
+    logic [9:0] slot;
     logic       acquire;          // speed held for the window
-    logic [9:0] count;            // high samples before this one
+    logic [9:0] count;            // high samples before this slot
     logic [1:0] last_step;        // acquire step made at the end of the last window
 
     localparam logic [1:0] STEP_NONE = 2'd0;
     localparam logic [1:0] STEP_UP   = 2'd1;
     localparam logic [1:0] STEP_DOWN = 2'd2;
 
-    // SPEED is taken on the window's first sample, so a window never changes length.
     logic       first;
     logic       acquire_now;
-    logic [8:0] last_sample;
+    logic [9:0] last_slot;
     logic [9:0] total;
 
-    assign first       = (sample == 9'd0);
+    assign first       = (slot == 10'd0);
     assign acquire_now = first ? speed : acquire;
-    assign last_sample = acquire_now ? 9'd63 : 9'd511;
+    assign last_slot   = acquire_now ? 10'd64 : 10'd512;
     assign total       = count + {9'd0, cmp_q};
 
     // THRESHOLDS
-    logic [8:0] target;
+    logic [9:0] target;
     logic [5:0] half_band;
     logic [9:0] upper;
     logic [9:0] lower;
 
-    assign target    = acquire_now ? {3'd0, n_a[8:3]} : n_a;
+    assign target    = acquire_now ? ({1'b0, n_a} + 10'd4) >> 3 : {1'b0, n_a};
     assign half_band = acquire_now ? ((band[5:3] == 3'd0) ? 6'd1 : {3'd0, band[5:3]}) : band;
-    assign upper     = {1'b0, target} + {4'd0, half_band};
-    assign lower     = (target > {3'd0, half_band}) ? {1'b0, target} - {4'd0, half_band} : 10'd0;
+    assign upper     = target + {4'd0, half_band};
+    assign lower     = (target > {4'd0, half_band}) ? target - {4'd0, half_band} : 10'd0;
 
     // DECISION
-    // After an acquire step, a count still past the target in the same direction steps again,
-    // because the count can sit up to two below 64 P and the band would otherwise hold a code
-    // that is more than 1 dB off.
     logic step_down;
     logic step_up;
     logic repeat_down;
     logic repeat_up;
 
-    assign repeat_down = acquire_now && (last_step == STEP_DOWN) && (total > {1'b0, target});
-    assign repeat_up   = acquire_now && (last_step == STEP_UP) && (total < {1'b0, target});
+    assign repeat_down = acquire_now && (last_step == STEP_DOWN) && (total > target);
+    assign repeat_up   = acquire_now && (last_step == STEP_UP) && (total < target);
     assign step_down   = (total > upper) || repeat_down;
     assign step_up     = !step_down && ((total < lower) || repeat_up);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sample    <= 9'd0;
-            acquire   <= 1'b0;
-            count     <= 10'd0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            slot    <= 10'd0;
+            acquire <= 1'b0;
+            count   <= 10'd0;
+            code    <= CODE_RESET;
+            in_band <= 1'b0;
             last_step <= STEP_NONE;
-            code      <= CODE_RESET;
-            in_band   <= 1'b0;
         end else begin
             if (first) acquire <= speed;
 
-            if (sample == last_sample) begin
-                sample    <= 9'd0;
-                count     <= 10'd0;
-                in_band   <= !step_down && !step_up;
-                last_step <= STEP_NONE;
+            if (first) begin
+                slot  <= 10'd1;
+                count <= 10'd0;
+            end else if (slot == last_slot) begin
+                slot    <= 10'd0;
+                in_band <= !step_down && !step_up;
 
+                last_step <= STEP_NONE;
                 if (step_down && code != 5'd0) begin
                     code <= code - 5'd1;
                     if (acquire_now) last_step <= STEP_DOWN;
@@ -95,8 +106,8 @@ module amistep_loop (
                     if (acquire_now) last_step <= STEP_UP;
                 end
             end else begin
-                sample <= sample + 9'd1;
-                count  <= total;
+                slot  <= slot + 10'd1;
+                count <= total;
             end
         end
     end
