@@ -8,9 +8,12 @@ amistep loop: closed loop at acquire speed, lock from code 16, then a +2 dB inpu
 .param vref = 0.3
 .param vref_cm = 1.0
 .param release = 200n
-.param window = {64 / fclk}
-* The step falls 16 samples before a window ends, where one count short costs most.
-.param t_step = {release + clock_delay + 4 * window - 16 / fclk}
+.param window = {65 / fclk}
+* Windows are 65 clocks (a dropped slot and 64 samples) and the first starts at the fifth rising
+* edge, once the reset release has passed its two flops. The step falls 16 samples before the
+* sixth window ends, where one count short costs most, and the lock is read over two windows before it.
+.param t_first = {clock_delay + 4 / fclk}
+.param t_step = {t_first + 6 * window - 16 / fclk}
 .param t_end = {t_step + 4.5 * window}
 .param vin_peak = 15.4m
 .param vin_extra = {vin_peak * (pwr(10, 0.1) - 1)}
@@ -19,7 +22,7 @@ amistep loop: closed loop at acquire speed, lock from code 16, then a +2 dB inpu
 .csparam carrier = {f0}
 .csparam window_length = {window}
 .csparam step_time = {t_step}
-.csparam lock_from = {t_step - 2u}
+.csparam lock_from = {t_step - 2 * window}
 .csparam end_time = {t_end}
 .csparam target = {setpoint}
 
