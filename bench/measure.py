@@ -368,21 +368,63 @@ def post_hd3(folder):
     return lines
 
 
+STAB_MODES = {1: "diff", 2: "cm"}
+STAB_STAGES = {1: ("coarse", (0, 8, 16, 24)), 2: ("medium", (3, 5, 7, 9)), 3: ("fine", (8, 9))}
+
+
+def stab_case_name(case):
+    """Case number 100 * mode + 10 * stage + setting, as the stab deck writes it."""
+    mode, stage, setting = case // 100, (case // 10) % 10, case % 10
+    if mode not in STAB_MODES or stage not in STAB_STAGES or setting >= len(STAB_STAGES[stage][1]):
+        raise MeasureError(f"unknown stab case {case}")
+    name, gains = STAB_STAGES[stage]
+    return f"{STAB_MODES[mode]}_{name}_{gains[setting]}db"
+
+
+def stab_cases():
+    return sorted(100 * mode + 10 * stage + setting
+                  for mode in STAB_MODES for stage, (_, gains) in STAB_STAGES.items()
+                  for setting in range(len(gains)))
+
+
+def stab_figures(blocks, t_step, t_end):
+    """Margin per case, the least in each mode and the worst case."""
+    margins = {}
+    for block in blocks:
+        cases = np.unique(column(block, "case"))
+        if len(cases) != 1:
+            raise MeasureError("a block holds more than one case")
+        case = int(round(cases[0]))
+        stab_case_name(case)
+        if case in margins:
+            raise MeasureError(f"case {case} appears twice")
+        ratio = decrement(column(block, "time"), column(block, "vx"), t_step, t_end)
+        margins[case] = phase_margin(ratio)
+    missing = sorted(set(stab_cases()) - set(margins))
+    if missing:
+        raise MeasureError("cases missing: " + " ".join(str(case) for case in missing))
+    worst = min(margins, key=margins.get)
+    by_mode = {name: min(margin for case, margin in margins.items() if case // 100 == mode)
+               for mode, name in STAB_MODES.items()}
+    return {"margins": margins, "worst": worst, "by_mode": by_mode}
+
+
 def post_stab(folder):
     params = read_params(os.path.join(folder, "stab_params.txt"))
     t_step, t_end = need(params, "t_step", "t_end")
-    blocks = read_blocks(os.path.join(folder, "stab.txt"))
-    lines = []
-    margins = []
-    for block in blocks:
-        case = int(round(column(block, "case")[0]))
-        ratio = decrement(column(block, "time"), column(block, "vx"), t_step, t_end)
-        margin = phase_margin(ratio)
-        margins.append(margin)
-        lines.append((f"pm_case{case}_deg", margin))
-    if len(margins) != int(need(params, "cases")[0]):
-        raise MeasureError(f"{len(margins)} cases in the record, {int(params['cases'])} expected")
-    return [("pm_min_deg", min(margins))] + lines
+    figures = stab_figures(read_blocks(os.path.join(folder, "stab.txt")), t_step, t_end)
+    margins = figures["margins"]
+    worst = figures["worst"]
+    lines = [
+        ("pm_min_deg", margins[worst]),
+        ("pm_diff_min_deg", figures["by_mode"]["diff"]),
+        ("pm_cm_min_deg", figures["by_mode"]["cm"]),
+        ("pm_worst_case", float(worst)),
+        f"least margin: {stab_case_name(worst)} (case {worst})",
+    ]
+    for case in stab_cases():
+        lines.append((f"pm_{stab_case_name(case)}_deg", margins[case]))
+    return lines
 
 
 def post_supply(folder):
@@ -463,8 +505,11 @@ def main(argv):
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    for line in lines:
+        if isinstance(line, str):
+            print(line)
+        else:
+            print(f"{line[0]} = {line[1]:.6g}")
     return 0
 
 

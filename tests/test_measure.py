@@ -230,6 +230,99 @@ def test_unsettled_step_fails():
         overshoot(t, v, 10e-9, t[-1])
 
 
+def stab_blocks(zetas, rising=True):
+    """One block per stab case, a second-order step whose damping is zetas.get(case, 0.7)."""
+    blocks = []
+    for case in measure.stab_cases():
+        t, v, t_step = second_order_step(zetas.get(case, 0.7), rising)
+        blocks.append({"time": t, "vx": v, "case": np.full_like(t, case)})
+    return blocks, t_step, t[-1]
+
+
+# phase margin of the second-order loop with damping zeta
+KNOWN_MARGIN = {0.35: 38.3, 0.4: 43.1, 0.5: 51.8, 0.7: 65.2}
+
+
+def margin_of(zeta):
+    return KNOWN_MARGIN[zeta]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_stab_known_margin_and_worst(rising):
+    blocks, t_step, t_end = stab_blocks({223: 0.35, 112: 0.5}, rising)
+    figures = measure.stab_figures(blocks, t_step, t_end)
+    assert figures["margins"][223] == pytest.approx(margin_of(0.35), abs=0.5)
+    assert figures["worst"] == 223
+    assert figures["by_mode"]["cm"] == pytest.approx(margin_of(0.35), abs=0.5)
+    assert figures["by_mode"]["diff"] == pytest.approx(margin_of(0.5), abs=0.5)
+    assert figures["margins"][110] == pytest.approx(margin_of(0.7), abs=0.5)
+
+
+@pytest.mark.parametrize("low, high", [(112, 223), (223, 112), (110, 231), (231, 110)])
+def test_stab_worst_either_order(low, high):
+    blocks, t_step, t_end = stab_blocks({low: 0.3, high: 0.45})
+    figures = measure.stab_figures(blocks, t_step, t_end)
+    assert figures["worst"] == low
+    assert measure.stab_case_name(low) in ("diff_coarse_16db", "cm_medium_9db", "diff_coarse_0db", "cm_fine_9db")
+
+
+def test_stab_case_names():
+    assert measure.stab_case_name(223) == "cm_medium_9db"
+    assert measure.stab_case_name(110) == "diff_coarse_0db"
+    assert measure.stab_case_name(131) == "diff_fine_9db"
+    assert len(measure.stab_cases()) == 20
+    for case in (132, 310, 141, 24):
+        with pytest.raises(measure.MeasureError):
+            measure.stab_case_name(case)
+
+
+def test_stab_missing_or_doubled_case_fails():
+    blocks, t_step, t_end = stab_blocks({})
+    with pytest.raises(measure.MeasureError):
+        measure.stab_figures(blocks[1:], t_step, t_end)
+    with pytest.raises(measure.MeasureError):
+        measure.stab_figures(blocks + blocks[:1], t_step, t_end)
+    blocks[0]["case"] = np.full_like(blocks[0]["time"], 141)
+    with pytest.raises(measure.MeasureError):
+        measure.stab_figures(blocks, t_step, t_end)
+
+
+def write_stab(folder, blocks, t_step, t_end):
+    (folder / "stab_params.txt").write_text(f"t_step {t_step}\nt_end {t_end}\n")
+    for block in blocks:
+        append_table(folder / "stab.txt", ["time", "vx", "case"], [block["time"][::10], block["vx"][::10],
+                                                                   block["case"][::10]])
+
+
+def test_post_stab_prints_worse_mode(tmp_path):
+    blocks, t_step, t_end = stab_blocks({213: 0.4})
+    write_stab(tmp_path, blocks, t_step, t_end)
+    result = run_post("stab", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["pm_min_deg"]) == pytest.approx(margin_of(0.4), abs=0.5)
+    assert float(figures["pm_cm_min_deg"]) == pytest.approx(margin_of(0.4), abs=0.5)
+    assert float(figures["pm_diff_min_deg"]) == pytest.approx(margin_of(0.7), abs=0.5)
+    assert float(figures["pm_worst_case"]) == 213
+    assert "cm_coarse_24db" in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no params"])
+def test_post_stab_bad_input_fails(tmp_path, damage):
+    blocks, t_step, t_end = stab_blocks({})
+    write_stab(tmp_path, blocks, t_step, t_end)
+    if damage == "missing":
+        (tmp_path / "stab.txt").unlink()
+    elif damage == "garbled":
+        with open(tmp_path / "stab.txt", "a") as handle:
+            handle.write("1.0e-9 nan? 110\n")
+    else:
+        (tmp_path / "stab_params.txt").write_text("t_step 2e-9\n")
+    result = run_post("stab", tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
 def test_settle_time_known():
     tau = 200e-9
     t = np.linspace(0, 5e-6, 50001)
