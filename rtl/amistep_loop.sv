@@ -69,6 +69,9 @@ module amistep_loop (
     assign lower     = (target > {4'd0, half_band}) ? target - {4'd0, half_band} : 10'd0;
 
     // DECISION
+    // After an acquire step, a count still past the target in the same direction steps again,
+    // because the acquire band is narrower than a step and a count one or two short would
+    // otherwise hold a code more than 1 dB off.
     logic step_down;
     logic step_up;
     logic repeat_down;
