@@ -8,7 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOP_VVP := build/rtl/amistep_loop.vvp
 OTHER_CORNERS := ss_cold ss_hot ff_cold
 
-.PHONY: all setup schematics netlist rtl build test typ corners mc signoff core model logic datasheet clean
+TYP_RUNS := build/signoff/amistep.sim.gain/spec/gain/tt build/signoff/amistep.sim.loop/spec/loop/tt
+
+.PHONY: all setup kit schematics netlist rtl build test typ corners mc signoff core model logic datasheet clean
 
 all: build
 
@@ -18,6 +20,12 @@ build/.setup: requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# KIT CHECK
+kit:
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: no sky130A kit under PDK_ROOT=$(PDK_ROOT)." \
+	  "Set PDK_ROOT to the folder that holds sky130A (the default is /opt/pdk)." >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "make: $(XSCHEMRC) is missing, so xschem cannot netlist." >&2; exit 1; }
 
 # GENERATED SCHEMATICS
 # The gain stages are drawn by scripts from their sizing tables; the other cells are drawn by hand.
@@ -31,11 +39,14 @@ schematics:
 # start together can exit with no netlist.
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | kit
 	mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
-	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
-	test -s $@ && grep -q '^\.subckt $* ' $@
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 \
+	  && test -s $@ && grep -q '^\.subckt $* ' $@ \
+	  || { echo "make: xschem gave no netlist of $*; its log (build/xschem/$*.log):" >&2; \
+	       cat build/xschem/$*.log >&2; rm -f $@; exit 1; }
 
 .NOTPARALLEL: $(NETLISTS)
 
@@ -53,9 +64,12 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION RUNS
+# Mismatch samples belong to make mc, so typ runs nominal devices only.
 typ: build
-	signoff sim $(CONFIG) gain --corner tt
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) gain --corner tt --samples 0
+	signoff sim $(CONFIG) loop --corner tt --samples 0
+	@echo
+	@$(PYTHON) bench/tables.py $(TYP_RUNS)
 
 corners: build
 	for corner in $(OTHER_CORNERS); do \

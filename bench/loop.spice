@@ -21,6 +21,7 @@ amistep loop: closed loop at acquire speed, lock from code 16, then a +2 dB inpu
 .param setpoint = {vref / cos(3.14159265358979 * 15 / 64)}
 .csparam carrier = {f0}
 .csparam window_length = {window}
+.csparam first_window = {t_first}
 .csparam step_time = {t_step}
 .csparam lock_from = {t_step - 2 * window}
 .csparam end_time = {t_end}
@@ -66,6 +67,7 @@ set wr_vecnames
 echo "f0 $&carrier" > loop_params.txt
 echo "setpoint $&target" >> loop_params.txt
 echo "window $&window_length" >> loop_params.txt
+echo "t_first $&first_window" >> loop_params.txt
 echo "t_step $&step_time" >> loop_params.txt
 echo "t_lock $&lock_from" >> loop_params.txt
 echo "segment 0.25e-6" >> loop_params.txt

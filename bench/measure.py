@@ -158,6 +158,7 @@ def gain_figures(blocks, f0, codes=32):
         "step_worst_from": worst,
         "bw_min_mhz": min(corners.values()) / 1e6,
         "bw_min_code": min(corners, key=corners.get),
+        "bandwidths_mhz": np.array([corners[code] for code in range(codes)]) / 1e6,
     }
 
 
@@ -312,6 +313,23 @@ def common_mode_step(t, common, f0, changes, span):
             _, cycle = uniform(t, common, start, start + period, 32)
             worst = max(worst, abs(cycle.mean() - level))
     return worst
+
+
+def loop_windows(t, vout, code, f0, t_first, window):
+    """Code and OUT amplitude over the second half of each whole window in the record."""
+    count = int((t[-1] - t_first) / window * (1 + 1e-9))
+    if count < 1:
+        raise MeasureError("the record holds no whole window")
+    rows = []
+    for index in range(count):
+        start = t_first + index * window
+        middle = start + window / 2
+        held = np.round(code[(t >= start + 0.05 * window) & (t <= start + window)])
+        if len(held) == 0:
+            raise MeasureError(f"no code samples in window {index}")
+        amplitude = sine_amplitude(t, vout, f0, middle, start + window)
+        rows.append((index, start, int(held[-1]), amplitude, bool((held != held[-1]).any())))
+    return rows
 
 
 # BENCH POSTS
