@@ -181,68 +181,35 @@ def harmonic_dbc(t, v, f0, t0, length, harmonic=3, points_per_cycle=64):
     return 20 * math.log10(max(spectrum[harmonic * cycles], 1e-30) / fundamental), fundamental
 
 
-# STEP RESPONSE
+# LOOP DAMPING
 
-def step_excess(t, v, t_step, t_end):
-    """Step response less its settled level, as a fraction of the step.
-
-    The settled level is a line fitted to the tail, which takes out a slow drift after the step
-    (an AC coupling decaying) that would otherwise read as ringing or hide it.
-    """
-    before = v[(t >= t_step - 0.1 * (t_end - t_step)) & (t < t_step)]
-    inside = (t >= t_step) & (t <= t_end)
-    if len(before) < 2 or inside.sum() < 10:
-        raise MeasureError("too few points around the step")
-    start = before.mean()
-    times = t[inside]
-    after = v[inside]
-    tail = times >= t_step + 0.6 * (t_end - t_step)
-    if tail.sum() < 5:
-        raise MeasureError("too few points in the tail")
-    slope, offset = np.polyfit(times[tail], after[tail], 1)
-    level = slope * times + offset
-    residual = after[tail] - level[tail]
-    change = slope * t_step + offset - start
-    if abs(change) < 1e-9 or np.abs(residual).max() > 0.05 * abs(change):
-        raise MeasureError("the response does not settle to a new level")
-    return times, (after - level) / change
-
-
-def decrement(t, v, t_step, t_end, floor=0.01):
-    """Ratio of the first undershoot to the first overshoot, both from the settled level.
-
-    A zero in the response (a capacitor that couples the step straight through) changes the
-    first peak but not the decay, so the ratio of successive extremes gives the damping where
-    the overshoot alone would not.
-    """
-    times, excess = step_excess(t, v, t_step, t_end)
-    peak = int(np.argmax(excess))
-    if excess[peak] < floor:
-        return 0.0
-    below = np.nonzero(excess[peak:] < 0)[0]
-    if len(below) == 0:
-        return 0.0
-    first = peak + below[0]
-    above = np.nonzero(excess[first:] >= 0)[0]
-    last = first + above[0] if len(above) else len(excess)
-    if last == len(excess) and times[-1] - times[first] < times[first] - times[peak]:
-        raise MeasureError("the record ends before the first undershoot")
-    return float(-excess[first:last].min()) / float(excess[peak])
-
-
-def phase_margin(fraction):
-    """Phase margin of the second-order loop whose step overshoots by `fraction`."""
-    if fraction < 0:
-        raise MeasureError("negative overshoot")
-    if fraction == 0:
-        zeta = 1.0
-    else:
-        if fraction >= 1:
-            raise MeasureError("overshoot of 100% or more: no margin")
-        logarithm = math.log(fraction)
-        zeta = min(1.0, -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
+def damping_margin(zeta):
+    """Phase margin of the second-order loop whose closed-loop poles have damping zeta."""
+    if not 0 < zeta <= 1:
+        raise MeasureError(f"damping {zeta:.3g} is outside 0 to 1")
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
+
+def pole_damping(frequency, phase_deg):
+    """Damping of the least damped complex pole pair, from the steepest fall of the phase.
+
+    A pair with damping zeta makes the phase fall by 1 / zeta radians per neper of frequency at
+    its natural frequency, and never faster, so the steepest fall gives zeta. A slope below one is
+    read as zeta = 1 (real poles).
+    """
+    if len(frequency) < 20 or (np.diff(frequency) <= 0).any() or frequency[0] <= 0:
+        raise MeasureError("the sweep needs 20 or more rising frequencies")
+    phase = np.unwrap(np.radians(phase_deg))
+    slope = -np.gradient(phase, np.log(frequency))
+    peak = int(np.argmax(slope))
+    if slope[peak] <= 1:
+        return 1.0
+    if peak < 2 or peak > len(frequency) - 3:
+        raise MeasureError(f"the phase falls fastest at the sweep's edge ({frequency[peak]:.3g} Hz)")
+    return 1 / float(slope[peak])
+
+
+# SETTLING
 
 def settle_time(t, v, t0, tolerance):
     """Time after t0 at which v last stood more than `tolerance` from its final value."""
@@ -405,7 +372,7 @@ def stab_cases():
                   for setting in range(len(gains)))
 
 
-def stab_figures(blocks, t_step, t_end):
+def stab_figures(blocks, f_low, f_high):
     """Margin per case, the least in each mode and the worst case."""
     margins = {}
     for block in blocks:
@@ -416,8 +383,12 @@ def stab_figures(blocks, t_step, t_end):
         stab_case_name(case)
         if case in margins:
             raise MeasureError(f"case {case} appears twice")
-        ratio = decrement(column(block, "time"), column(block, "vx"), t_step, t_end)
-        margins[case] = phase_margin(ratio)
+        frequency = column(block, "frequency")
+        if abs(frequency[0] / f_low - 1) > 0.01 or abs(frequency[-1] / f_high - 1) > 0.01:
+            raise MeasureError(f"case {case} sweeps {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                               f"not {f_low:.3g} to {f_high:.3g} Hz")
+        zeta = pole_damping(frequency, column(block, "phase_deg"))
+        margins[case] = damping_margin(zeta)
     missing = sorted(set(stab_cases()) - set(margins))
     if missing:
         raise MeasureError("cases missing: " + " ".join(str(case) for case in missing))
@@ -429,8 +400,8 @@ def stab_figures(blocks, t_step, t_end):
 
 def post_stab(folder):
     params = read_params(os.path.join(folder, "stab_params.txt"))
-    t_step, t_end = need(params, "t_step", "t_end")
-    figures = stab_figures(read_blocks(os.path.join(folder, "stab.txt")), t_step, t_end)
+    f_low, f_high = need(params, "f_low", "f_high")
+    figures = stab_figures(read_blocks(os.path.join(folder, "stab.txt")), f_low, f_high)
     margins = figures["margins"]
     worst = figures["worst"]
     lines = [

@@ -158,112 +158,93 @@ def test_spectrum_window_must_hold_whole_cycles():
         measure.harmonic_dbc(t, v, 46e6, 1.5e-6, 50 / 46e6)
 
 
-# STEP RESPONSE
-
-def overshoot(t, v, t_step, t_end):
-    _, excess = measure.step_excess(t, v, t_step, t_end)
-    return max(0.0, float(excess.max()))
-
-
-def second_order_step(zeta, rising=True):
-    wn = 2 * math.pi * 200e6
-    t = np.linspace(0, 100e-9, 20001)
-    t_step = 10e-9
-    tau = np.clip(t - t_step, 0, None)
-    wd = wn * math.sqrt(1 - zeta ** 2)
-    phi = math.acos(zeta)
-    y = 1 - np.exp(-zeta * wn * tau) * np.sin(wd * tau + phi) / math.sqrt(1 - zeta ** 2)
-    y[t < t_step] = 0
-    level = 0.8 + (0.01 * y if rising else -0.01 * y)
-    return t, level, t_step
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_overshoot_and_margin_known(rising):
-    t, v, t_step = second_order_step(0.5, rising)
-    fraction = overshoot(t, v, t_step, t[-1])
-    assert fraction == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=0.01)
-    assert measure.phase_margin(fraction) == pytest.approx(51.83, abs=0.2)
-
-
-@pytest.mark.parametrize("drift", [-0.1, 0.1])
-def test_overshoot_ignores_slow_drift(drift):
-    t, v, t_step = second_order_step(0.5)
-    v = v + 0.01 * drift * np.clip(t - t_step, 0, None) / 100e-9
-    fraction = overshoot(t, v, t_step, t[-1])
-    assert fraction == pytest.approx(0.163, abs=0.01)
-    t, v, t_step = second_order_step(1.0 - 1e-9)
-    v = v + 0.01 * drift * np.clip(t - t_step, 0, None) / 100e-9
-    assert overshoot(t, v, t_step, t[-1]) < 0.01
-
-
-@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
-def test_decrement_gives_damping_despite_a_zero(zeta):
-    t, v, t_step = second_order_step(zeta)
-    wn = 2 * math.pi * 200e6
-    # a zero at wn/2 adds the scaled derivative, which raises the first peak
-    v = v + (2 / wn) * np.gradient(v, t)
-    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
-    assert overshoot(t, v, t_step, t[-1]) > expected * 1.3
-    assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(expected, rel=0.05)
-
-
-def test_decrement_of_a_plain_response_matches_overshoot():
-    t, v, t_step = second_order_step(0.5)
-    assert measure.decrement(t, v, t_step, t[-1]) == pytest.approx(overshoot(t, v, t_step, t[-1]), rel=0.02)
-    t, v, t_step = second_order_step(1.0 - 1e-9)
-    assert measure.decrement(t, v, t_step, t[-1]) == 0.0
-
+# LOOP DAMPING
 
 def test_margin_of_known_dampings():
-    assert measure.phase_margin(0.0) == pytest.approx(76.35, abs=0.05)
-    assert measure.phase_margin(0.25) == pytest.approx(43.46, abs=0.1)
-    assert measure.phase_margin(0.05) == pytest.approx(64.6, abs=0.3)
-    with pytest.raises(measure.MeasureError):
-        measure.phase_margin(1.2)
+    assert measure.damping_margin(1.0) == pytest.approx(76.35, abs=0.05)
+    assert measure.damping_margin(0.5) == pytest.approx(51.83, abs=0.05)
+    assert measure.damping_margin(0.25) == pytest.approx(28.02, abs=0.05)
+    for zeta in (0.0, 1.2):
+        with pytest.raises(measure.MeasureError):
+            measure.damping_margin(zeta)
 
 
-def test_unsettled_step_fails():
-    t = np.linspace(0, 100e-9, 1001)
-    v = np.where(t > 10e-9, 0.01 * np.sin(2 * math.pi * 50e6 * t), 0)
-    with pytest.raises(measure.MeasureError):
-        overshoot(t, v, 10e-9, t[-1])
+F_LOW = 10e6
+F_HIGH = 20e9
 
 
-def stab_blocks(zetas, rising=True):
-    """One block per stab case, a second-order step whose damping is zetas.get(case, 0.7)."""
-    blocks = []
-    for case in measure.stab_cases():
-        t, v, t_step = second_order_step(zetas.get(case, 0.7), rising)
-        blocks.append({"time": t, "vx": v, "case": np.full_like(t, case)})
-    return blocks, t_step, t[-1]
+def pole_pair_phase(zeta, natural=600e6, sign=1, doublet=False):
+    """Phase of a complex pole pair with a far real pole above it, as the stab deck writes it."""
+    frequency = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 331)
+    s = 2j * math.pi * frequency
+    wn = 2 * math.pi * natural
+    response = sign / (1 + 2 * zeta * s / wn + (s / wn) ** 2) / (1 + s / (50 * wn))
+    if doublet:
+        # a slow pole and zero close together, as the common mode of the coarse stage has
+        response = response * (1 + s / (2 * math.pi * 20e6)) / (1 + s / (2 * math.pi * 15e6))
+    return frequency, np.degrees(np.unwrap(np.angle(response)))
 
 
 # phase margin of the second-order loop with damping zeta
 KNOWN_MARGIN = {0.35: 38.3, 0.4: 43.1, 0.5: 51.8, 0.7: 65.2}
 
 
+@pytest.mark.parametrize("zeta", [0.35, 0.5, 0.7])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pole_damping_known(zeta, sign):
+    frequency, phase = pole_pair_phase(zeta, sign=sign)
+    assert measure.pole_damping(frequency, phase) == pytest.approx(zeta, rel=0.03)
+    assert measure.damping_margin(measure.pole_damping(frequency, phase)) == pytest.approx(KNOWN_MARGIN[zeta], abs=1)
+
+
+def test_pole_damping_ignores_a_slow_doublet():
+    frequency, phase = pole_pair_phase(0.5, doublet=True)
+    assert measure.pole_damping(frequency, phase) == pytest.approx(0.5, rel=0.03)
+
+
+def test_pole_damping_of_real_poles_is_one():
+    frequency = np.logspace(7, 10, 301)
+    s = 2j * math.pi * frequency
+    phase = np.degrees(np.angle(1 / (1 + s / 1e9) / (1 + s / 3e10)))
+    assert measure.pole_damping(frequency, phase) == 1.0
+
+
+def test_pole_damping_at_the_sweep_edge_fails():
+    frequency, phase = pole_pair_phase(0.3, natural=F_HIGH)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_damping(frequency, phase)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_damping(frequency[::-1], phase[::-1])
+
+
+def stab_blocks(zetas, sign=1):
+    """One block per stab case, a pole pair whose damping is zetas.get(case, 0.7)."""
+    blocks = []
+    for case in measure.stab_cases():
+        frequency, phase = pole_pair_phase(zetas.get(case, 0.7), sign=sign)
+        blocks.append({"frequency": frequency, "phase_deg": phase, "case": np.full_like(frequency, case)})
+    return blocks
+
+
 def margin_of(zeta):
     return KNOWN_MARGIN[zeta]
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_stab_known_margin_and_worst(rising):
-    blocks, t_step, t_end = stab_blocks({223: 0.35, 112: 0.5}, rising)
-    figures = measure.stab_figures(blocks, t_step, t_end)
-    assert figures["margins"][223] == pytest.approx(margin_of(0.35), abs=0.5)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stab_known_margin_and_worst(sign):
+    figures = measure.stab_figures(stab_blocks({223: 0.35, 112: 0.5}, sign), F_LOW, F_HIGH)
+    assert figures["margins"][223] == pytest.approx(margin_of(0.35), abs=1)
     assert figures["worst"] == 223
-    assert figures["by_mode"]["cm"] == pytest.approx(margin_of(0.35), abs=0.5)
-    assert figures["by_mode"]["diff"] == pytest.approx(margin_of(0.5), abs=0.5)
-    assert figures["margins"][110] == pytest.approx(margin_of(0.7), abs=0.5)
+    assert figures["by_mode"]["cm"] == pytest.approx(margin_of(0.35), abs=1)
+    assert figures["by_mode"]["diff"] == pytest.approx(margin_of(0.5), abs=1)
+    assert figures["margins"][110] == pytest.approx(margin_of(0.7), abs=1)
 
 
 @pytest.mark.parametrize("low, high", [(112, 223), (223, 112), (110, 231), (231, 110)])
 def test_stab_worst_either_order(low, high):
-    blocks, t_step, t_end = stab_blocks({low: 0.3, high: 0.45})
-    figures = measure.stab_figures(blocks, t_step, t_end)
+    figures = measure.stab_figures(stab_blocks({low: 0.35, high: 0.4}), F_LOW, F_HIGH)
     assert figures["worst"] == low
-    assert measure.stab_case_name(low) in ("diff_coarse_16db", "cm_medium_9db", "diff_coarse_0db", "cm_fine_9db")
+    assert figures["margins"][high] == pytest.approx(margin_of(0.4), abs=1)
 
 
 def test_stab_case_names():
@@ -276,52 +257,54 @@ def test_stab_case_names():
             measure.stab_case_name(case)
 
 
-def test_stab_missing_or_doubled_case_fails():
-    blocks, t_step, t_end = stab_blocks({})
+def test_stab_missing_doubled_or_short_case_fails():
+    blocks = stab_blocks({})
     with pytest.raises(measure.MeasureError):
-        measure.stab_figures(blocks[1:], t_step, t_end)
+        measure.stab_figures(blocks[1:], F_LOW, F_HIGH)
     with pytest.raises(measure.MeasureError):
-        measure.stab_figures(blocks + blocks[:1], t_step, t_end)
-    blocks[0]["case"] = np.full_like(blocks[0]["time"], 141)
+        measure.stab_figures(blocks + blocks[:1], F_LOW, F_HIGH)
     with pytest.raises(measure.MeasureError):
-        measure.stab_figures(blocks, t_step, t_end)
+        measure.stab_figures(blocks, F_LOW, 2 * F_HIGH)
+    blocks[0]["case"] = np.full_like(blocks[0]["frequency"], 141)
+    with pytest.raises(measure.MeasureError):
+        measure.stab_figures(blocks, F_LOW, F_HIGH)
 
 
-def write_stab(folder, blocks, t_step, t_end):
-    (folder / "stab_params.txt").write_text(f"t_step {t_step}\nt_end {t_end}\n")
+def write_stab(folder, blocks):
+    (folder / "stab_params.txt").write_text(f"f_low {F_LOW}\nf_high {F_HIGH}\n")
     for block in blocks:
-        append_table(folder / "stab.txt", ["time", "vx", "case"], [block["time"][::10], block["vx"][::10],
-                                                                   block["case"][::10]])
+        append_table(folder / "stab.txt", ["frequency", "phase_deg", "case"],
+                     [block["frequency"], block["phase_deg"], block["case"]])
 
 
 def test_post_stab_prints_worse_mode(tmp_path):
-    blocks, t_step, t_end = stab_blocks({213: 0.4})
-    write_stab(tmp_path, blocks, t_step, t_end)
+    write_stab(tmp_path, stab_blocks({213: 0.4}))
     result = run_post("stab", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(figures["pm_min_deg"]) == pytest.approx(margin_of(0.4), abs=0.5)
-    assert float(figures["pm_cm_min_deg"]) == pytest.approx(margin_of(0.4), abs=0.5)
-    assert float(figures["pm_diff_min_deg"]) == pytest.approx(margin_of(0.7), abs=0.5)
+    assert float(figures["pm_min_deg"]) == pytest.approx(margin_of(0.4), abs=1)
+    assert float(figures["pm_cm_min_deg"]) == pytest.approx(margin_of(0.4), abs=1)
+    assert float(figures["pm_diff_min_deg"]) == pytest.approx(margin_of(0.7), abs=1)
     assert float(figures["pm_worst_case"]) == 213
     assert "cm_coarse_24db" in result.stdout
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no params"])
 def test_post_stab_bad_input_fails(tmp_path, damage):
-    blocks, t_step, t_end = stab_blocks({})
-    write_stab(tmp_path, blocks, t_step, t_end)
+    write_stab(tmp_path, stab_blocks({}))
     if damage == "missing":
         (tmp_path / "stab.txt").unlink()
     elif damage == "garbled":
         with open(tmp_path / "stab.txt", "a") as handle:
-            handle.write("1.0e-9 nan? 110\n")
+            handle.write("1.0e9 nan? 110\n")
     else:
-        (tmp_path / "stab_params.txt").write_text("t_step 2e-9\n")
+        (tmp_path / "stab_params.txt").write_text("f_low 1e7\n")
     result = run_post("stab", tmp_path)
     assert result.returncode != 0
     assert "=" not in result.stdout
 
+
+# SETTLING
 
 def test_settle_time_known():
     tau = 200e-9

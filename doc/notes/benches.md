@@ -26,3 +26,50 @@ Faults met while building the benches and their measurement code, each with its 
   its peaks, and HD3 at code 0 read -29 dBc at ss_hot with HD2 at -22 dBc. The source now floats,
   with its midpoint held by two equal resistors, which gives the balanced drive of a differential
   source. HD3 at code 0 is -36.8 dBc at ss_hot and -44.1 dBc at tt.
+- **Stability read in one mode only.** The stab bench drove current between sp and sn only, so it
+  saw the differential mode. In common mode r and C1 carry no current and S sees a higher
+  impedance, which lowers the margin of the medium and fine stages. The bench now drives each stage
+  in both modes at every setting, and the stability row takes the worse one. The post also prints
+  each mode's minimum and the worst case's name.
+- **Slow common-mode tail read as damping.** The first common-mode version kept the current step
+  and read the ringing at X. In the coarse stage the common mode of X carries a slow tail after the
+  ringing, and the line fitted to it hid the undershoot, so the coarse stage at 24 dB read 59.3
+  degrees at ss_cold where its closed-loop poles give 52.5. The bench now reads the poles in AC.
+
+## Stability method
+
+The bench injects an AC current into the S nodes of each stage (in anti-phase for the
+differential mode, in phase for the common mode) and reads the phase of S against it. Every
+transfer of the closed loop shares its poles, and a complex pair of damping zeta makes the phase
+fall by exactly 1 / zeta radians per neper at its natural frequency. The steepest fall over the
+sweep (10 MHz to 20 GHz) gives zeta, and the second-order relation turns it into a phase margin.
+Other poles near the pair steepen the fall, so the reading errs low.
+
+We did not break the loop. A Tian or Middlebrook probe must sit in series with the loop, at M2's
+gate or drain, and that is inside the cell. The deck can't carry its own copy of a cell, and the
+extracted coarse stage will replace the schematic one, so a probe placed in the cell would be lost.
+The S nodes are inner nets whose names the netlist keeps, so a current source from the deck needs
+no change to the cell.
+
+We compared the bench with broken loops in scratch runs outside the project. Each cut one loop
+device in a copy of the cell and took the loop gain from a voltage and a current injection
+(Middlebrook) in `.ac`, on both sides at once, with the bench's load, bias, source and the
+sign-off's ngspice settings.
+
+| case | corner | bench (deg) | cut at the gate from X (deg) | cut at S (deg) |
+|---|---|---|---|---|
+| coarse 24 dB, differential | tt | 60.5 | 60.4 | 60.4 |
+| coarse 24 dB, differential | ss_cold | 52.3 | 52.3 | 52.3 |
+| coarse 24 dB, common | tt | 58.1 | 48.1 | 59.3 |
+| coarse 24 dB, common | ss_cold | 52.5 | 42.9 | 55.8 |
+| medium 9 dB, differential | tt | 66.4 | 65.5 | 65.5 |
+| medium 9 dB, differential | ss_cold | 63.2 | 62.2 | 62.2 |
+| medium 9 dB, common | tt | 62.5 | 54.1 | 64.1 |
+| medium 9 dB, common | ss_cold | 61.3 | 52.5 | 61.3 |
+
+The gate from X is M16's (coarse) or M2's (medium), and the cut at S is at M15's drain (coarse) or
+M2's drain (medium). In the differential mode every reading agrees within 1 degree. In the common
+mode the two cuts differ by 10 degrees or more, so X must reach S by a second path in that mode and
+no single cut gives the margin. The bench's closed-loop reading lies within 3.3 degrees of the cut
+at S. The cut at M16's gate gives 42.9 degrees at ss_cold, below the 45 degrees of the stability
+row, and the second path has not been found yet.
