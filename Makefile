@@ -61,7 +61,7 @@ build: setup netlist rtl
 
 # PROJECT TESTS
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 # SIMULATION RUNS
 # Mismatch samples belong to make mc, so typ runs nominal devices only.
