@@ -55,14 +55,15 @@ capacitor corners that go with them.
 Under ten fixed-seed mismatch samples of the stages at tt, the steps span 0.865 to 1.110 dB
 (limit 0.7 to 1.3). The noise figure is a `.noise` estimate with the clock stopped, because ngspice
 has no periodic noise analysis. The closed loop runs the transistor chain with the loop logic in
-Icarus through d_cosim, at acquire speed, locking from code 16 and then taking a +2 dB input step
-16 samples before a window ends. It locks at code 18 at tt (17 to 19 over the corners), and OUT's
-common mode moves by at most 5.4 mV at a code change. After the step the code alternates between
-15 and 16 from one window to the next, at every corner. On acquire the band is one count either
-side of N (1.15 dB wide), which is narrower than a step plus the count's own error of one, so
-neither code may hold. Both stay within the limit (-0.56 to +0.50 dB at tt, -0.29 to +0.80 dB at
-ff_cold). Track speed, with BAND = 14 (1.36 dB), is meant to hold a code, and that is left to the
-model.
+Icarus through d_cosim, at acquire speed. It locks from code 16, and a +2 dB input step then falls
+16 samples before a window ends. The lock error is read over the two windows before the step and
+the settling error from the third window after it. On acquire the band is one count either side
+of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. With
+the current logic at tt (loop bench, schematic) the code goes from 16 through 18 to 17, which it
+holds at -0.55 dB, and after the step it goes to 16 and then 15 (-0.56 dB). OUT's common mode moves
+by at most 4.2 mV at a code change. The other corners have not been rerun since the logic changed.
+Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
+never moves.
 
 Input noise at ss_hot misses its limit. The coarse stage alone gives 11.1 nV/rtHz there, and more
 sizing within the plan's current does not reach 9. That row stays in `signoff/pending` with the
@@ -79,8 +80,22 @@ make typ      # netlists the cells, sweeps codes 0 to 31 and runs the closed loo
 make test     # installs the pinned Python packages and runs the project's own tests
 ```
 
+`PDK_ROOT` defaults to `/opt/pdk`, and make stops with a message if `$PDK_ROOT/sky130A` is missing.
+If xschem gives no netlist, make prints its log. `make typ` runs nominal devices only. With the
+netlists built it took 8 minutes on one core here, 7 of them in the closed loop. At the end it
+prints the gain at 46 MHz, the step and the -3 dB bandwidth of every code, then the code and OUT
+amplitude of every loop window.
+
+| folder | contents |
+|---|---|
+| `build/xschem/` | cell netlists and each cell's xschem log |
+| `build/rtl/` | the compiled loop logic |
+| `build/signoff/amistep.sim.BENCH/spec/BENCH/CORNER/` | one bench run: deck, ngspice log, records (`gain.txt`, `loop.txt`) and the post's figures |
+| `build/signoff/amistep.sim.BENCH/spec/` | `table.md` and `values.csv`, the rows that the run judged |
+
 `make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
-under fixed-seed mismatch. `make signoff` runs the whole sign-off, as CI does.
+under fixed-seed mismatch. `make signoff` runs the whole sign-off, as CI does, into
+`build/signoff/amistep/`.
 
 The project needs the `signoff` command, which judges every row of the specification at every
 corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
@@ -95,7 +110,7 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 | `rtl/` | `amistep_loop.sv`, the loop logic (Icarus through ngspice's d_cosim in the loop bench) |
 | `bench/` | ngspice decks for every row, the shared fixture, and the measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, and the loop logic's ideal-plant sweep in Icarus |
 | `doc/` | design review, design notes and failures met while building |
 
 ## Ports
@@ -122,17 +137,27 @@ The loop logic (`amistep_loop`) runs on CLK and takes CMP on the falling edge:
 | port | direction | use |
 |---|---|---|
 | clk | in | 20.48 MHz |
-| rst_n | in | asynchronous, active low; the code resets to 16 |
-| speed | in | 1 selects acquire (64-sample windows), 0 track (512); taken at each window's start |
-| n_a[8:0] | in | N_A, the count that sets the amplitude on the track window |
-| band[5:0] | in | half-width of the hold band in counts on the track window |
+| rst_n | in | active low, asserted asynchronously and released on the second rising CLK edge after it rises; the code resets to 16 |
+| speed | in | 1 selects acquire (64 counted samples), 0 track (512); taken at each window's start |
+| n_a[8:0] | in | N_A, the count that sets the amplitude on the track window (legal range below) |
+| band[5:0] | in | BAND, half-width of the hold band in counts on the track window |
 | cmp | in | from the comparator |
 | code[4:0] | out | gain code, one step a window at most, saturating at 0 and 31 |
-| in_band | out | the last window's count was inside the band |
+| in_band | out | the last window ended without a step; low from reset until the first window ends |
 
-At a window's end the count is compared with N and B. N and B are N_A and BAND on track, and
-N_A >> 3 and max(1, BAND >> 3) on acquire. A count above N + B steps the code down, one below N - B
-(clamped at 0) steps it up. In the window after an acquire step, a count still past N in the same
-direction steps again. The locked output amplitude is V_M = V_REF / cos(pi N / W), which is 405 mV
-differential peak for V_REF = 300 mV and N_A = 120. The band must be wider than the largest legal
-step (1.3 dB), which needs BAND of at least 14 at N_A = 120 (the benches use 14).
+A window is 65 clocks on acquire and 513 on track. Its first slot holds the decision made at the
+edge where the last window ended, on the old code, and is not counted. At a window's end the count
+of the other 64 or 512 samples is compared with N and B. N and B are N_A and BAND on track, and
+round(N_A / 8) and max(1, BAND >> 3) on acquire. A count above N + B steps the code down, one below
+N - B steps it up. In the window after an acquire step, a count still past N in the same direction
+steps again, and IN_BAND is then low although the count may lie inside the band.
+
+The locked output amplitude is V_M = V_REF / cos(pi N / W), which is 405 mV differential peak for
+V_REF = 300 mV and N_A = 120. N must stay above B at both speeds, because with N at or below B a
+dead carrier (a count of 0) reads in band. N_A must also stay below 256. At W / 2 or above no
+carrier reaches N and the code runs to 31, and with N + B at or above W the code could never step
+down. The legal range is therefore N_A from the larger of BAND + 1 and 8 max(1, BAND >> 3) + 4 up
+to 255 (15 to 255 for BAND = 14).
+On track, BAND = 14 at N_A = 120 gives a band 1.36 dB wide, wider than the largest legal step
+(1.3 dB), so a code holds. On acquire B = 1 gives 0.77 dB, narrower than a step, so the code can
+alternate between two neighbours that are both within 1 dB of the setpoint.
