@@ -5,12 +5,12 @@ Faults met while building the benches and their measurement code, each with its 
 - **Phase margin read from the overshoot at X.** A small input step makes X overshoot 18 to 63%
   in the coarse stage, which reads as 16 to 50 degrees through the second-order relation, while
   the broken loop gives 53 to 65 degrees. The C1 zero and the charging current of S pass the step
-  straight to X, so the first peak is not set by the loop's damping alone. The stab bench now takes
-  the damping from the ratio of the first undershoot to the first overshoot, which a zero does not
-  change, and the tests check that on a second-order response with a zero added.
+  straight to X, so the first peak is not set by the loop's damping alone. The stab bench then
+  took the damping from the ratio of the first undershoot to the first overshoot of a current step
+  into S, which a zero does not change. It now reads the damping in AC (see below).
 - **Drift after the step.** The stage inputs are AC coupled (about 100 ns), so the level after a
-  step decays and a droop reads as overshoot. The step now carries a ramp of step/tau, and the
-  measurement fits a line to the tail and measures against it.
+  step decays and a droop reads as overshoot. The step reading fitted a line to the tail and
+  measured against it, until the AC reading replaced it.
 - **Code changes counted through passing values.** Several code lines move within one 200 ps edge,
   so the decoded code passes through other values for a few picoseconds and each read as a change.
   A change now counts only when the new code holds for 2 ns.
