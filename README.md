@@ -59,10 +59,10 @@ Icarus through d_cosim, at acquire speed. It locks from code 16, and a +2 dB inp
 16 samples before a window ends. The lock error is read over the two windows before the step and
 the settling error from the third window after it. On acquire the band is one count either side
 of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. With
-the current logic at tt (loop bench, schematic) the code goes from 16 through 18 to 17, which it
-holds at -0.55 dB, and after the step it goes to 16 and then 15 (-0.56 dB). OUT's common mode moves
-by at most 4.2 mV at a code change. The other corners have not been rerun since the logic changed.
-Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
+the current logic (loop bench, schematic, four corners) the lock error is 0.29 to 0.56 dB and the
+error from the third window after the step 0.30 to 0.74 dB. At tt the code goes from 16 through 18
+to 17, which it holds at -0.55 dB, and after the step it goes to 16 and then 15 (-0.56 dB). OUT's
+common mode moves by at most 5.5 mV at a code change (ss_hot). Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
 never moves.
 
 Input noise at ss_hot misses its limit. The coarse stage alone gives 11.1 nV/rtHz there, and more
