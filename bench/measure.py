@@ -158,6 +158,7 @@ def gain_figures(blocks, f0, codes=32):
         "step_worst_from": worst,
         "bw_min_mhz": min(corners.values()) / 1e6,
         "bw_min_code": min(corners, key=corners.get),
+        "bandwidths_mhz": np.array([corners[code] for code in range(codes)]) / 1e6,
     }
 
 
@@ -180,68 +181,35 @@ def harmonic_dbc(t, v, f0, t0, length, harmonic=3, points_per_cycle=64):
     return 20 * math.log10(max(spectrum[harmonic * cycles], 1e-30) / fundamental), fundamental
 
 
-# STEP RESPONSE
+# LOOP DAMPING
 
-def step_excess(t, v, t_step, t_end):
-    """Step response less its settled level, as a fraction of the step.
-
-    The settled level is a line fitted to the tail, which takes out a slow drift after the step
-    (an AC coupling decaying) that would otherwise read as ringing or hide it.
-    """
-    before = v[(t >= t_step - 0.1 * (t_end - t_step)) & (t < t_step)]
-    inside = (t >= t_step) & (t <= t_end)
-    if len(before) < 2 or inside.sum() < 10:
-        raise MeasureError("too few points around the step")
-    start = before.mean()
-    times = t[inside]
-    after = v[inside]
-    tail = times >= t_step + 0.6 * (t_end - t_step)
-    if tail.sum() < 5:
-        raise MeasureError("too few points in the tail")
-    slope, offset = np.polyfit(times[tail], after[tail], 1)
-    level = slope * times + offset
-    residual = after[tail] - level[tail]
-    change = slope * t_step + offset - start
-    if abs(change) < 1e-9 or np.abs(residual).max() > 0.05 * abs(change):
-        raise MeasureError("the response does not settle to a new level")
-    return times, (after - level) / change
-
-
-def decrement(t, v, t_step, t_end, floor=0.01):
-    """Ratio of the first undershoot to the first overshoot, both from the settled level.
-
-    A zero in the response (a capacitor that couples the step straight through) changes the
-    first peak but not the decay, so the ratio of successive extremes gives the damping where
-    the overshoot alone would not.
-    """
-    times, excess = step_excess(t, v, t_step, t_end)
-    peak = int(np.argmax(excess))
-    if excess[peak] < floor:
-        return 0.0
-    below = np.nonzero(excess[peak:] < 0)[0]
-    if len(below) == 0:
-        return 0.0
-    first = peak + below[0]
-    above = np.nonzero(excess[first:] >= 0)[0]
-    last = first + above[0] if len(above) else len(excess)
-    if last == len(excess) and times[-1] - times[first] < times[first] - times[peak]:
-        raise MeasureError("the record ends before the first undershoot")
-    return float(-excess[first:last].min()) / float(excess[peak])
-
-
-def phase_margin(fraction):
-    """Phase margin of the second-order loop whose step overshoots by `fraction`."""
-    if fraction < 0:
-        raise MeasureError("negative overshoot")
-    if fraction == 0:
-        zeta = 1.0
-    else:
-        if fraction >= 1:
-            raise MeasureError("overshoot of 100% or more: no margin")
-        logarithm = math.log(fraction)
-        zeta = min(1.0, -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
+def damping_margin(zeta):
+    """Phase margin of the second-order loop whose closed-loop poles have damping zeta."""
+    if not 0 < zeta <= 1:
+        raise MeasureError(f"damping {zeta:.3g} is outside 0 to 1")
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
+
+def pole_damping(frequency, phase_deg):
+    """Damping of the least damped complex pole pair, from the steepest fall of the phase.
+
+    A pair with damping zeta makes the phase fall by 1 / zeta radians per neper of frequency at
+    its natural frequency, and never faster, so the steepest fall gives zeta. A slope below one is
+    read as zeta = 1 (real poles).
+    """
+    if len(frequency) < 20 or (np.diff(frequency) <= 0).any() or frequency[0] <= 0:
+        raise MeasureError("the sweep needs 20 or more rising frequencies")
+    phase = np.unwrap(np.radians(phase_deg))
+    slope = -np.gradient(phase, np.log(frequency))
+    peak = int(np.argmax(slope))
+    if slope[peak] <= 1:
+        return 1.0
+    if peak < 2 or peak > len(frequency) - 3:
+        raise MeasureError(f"the phase falls fastest at the sweep's edge ({frequency[peak]:.3g} Hz)")
+    return 1 / float(slope[peak])
+
+
+# SETTLING
 
 def settle_time(t, v, t0, tolerance):
     """Time after t0 at which v last stood more than `tolerance` from its final value."""
@@ -314,6 +282,23 @@ def common_mode_step(t, common, f0, changes, span):
     return worst
 
 
+def loop_windows(t, vout, code, f0, t_first, window):
+    """Code and OUT amplitude over the second half of each whole window in the record."""
+    count = int((t[-1] - t_first) / window * (1 + 1e-9))
+    if count < 1:
+        raise MeasureError("the record holds no whole window")
+    rows = []
+    for index in range(count):
+        start = t_first + index * window
+        middle = start + window / 2
+        held = np.round(code[(t >= start + 0.05 * window) & (t <= start + window)])
+        if len(held) == 0:
+            raise MeasureError(f"no code samples in window {index}")
+        amplitude = sine_amplitude(t, vout, f0, middle, start + window)
+        rows.append((index, start, int(held[-1]), amplitude, bool((held != held[-1]).any())))
+    return rows
+
+
 # BENCH POSTS
 
 def post_gain(folder):
@@ -368,21 +353,67 @@ def post_hd3(folder):
     return lines
 
 
+STAB_MODES = {1: "diff", 2: "cm"}
+STAB_STAGES = {1: ("coarse", (0, 8, 16, 24)), 2: ("medium", (3, 5, 7, 9)), 3: ("fine", (8, 9))}
+
+
+def stab_case_name(case):
+    """Case number 100 * mode + 10 * stage + setting, as the stab deck writes it."""
+    mode, stage, setting = case // 100, (case // 10) % 10, case % 10
+    if mode not in STAB_MODES or stage not in STAB_STAGES or setting >= len(STAB_STAGES[stage][1]):
+        raise MeasureError(f"unknown stab case {case}")
+    name, gains = STAB_STAGES[stage]
+    return f"{STAB_MODES[mode]}_{name}_{gains[setting]}db"
+
+
+def stab_cases():
+    return sorted(100 * mode + 10 * stage + setting
+                  for mode in STAB_MODES for stage, (_, gains) in STAB_STAGES.items()
+                  for setting in range(len(gains)))
+
+
+def stab_figures(blocks, f_low, f_high):
+    """Margin per case, the least in each mode and the worst case."""
+    margins = {}
+    for block in blocks:
+        cases = np.unique(column(block, "case"))
+        if len(cases) != 1:
+            raise MeasureError("a block holds more than one case")
+        case = int(round(cases[0]))
+        stab_case_name(case)
+        if case in margins:
+            raise MeasureError(f"case {case} appears twice")
+        frequency = column(block, "frequency")
+        if abs(frequency[0] / f_low - 1) > 0.01 or abs(frequency[-1] / f_high - 1) > 0.01:
+            raise MeasureError(f"case {case} sweeps {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                               f"not {f_low:.3g} to {f_high:.3g} Hz")
+        zeta = pole_damping(frequency, column(block, "phase_deg"))
+        margins[case] = damping_margin(zeta)
+    missing = sorted(set(stab_cases()) - set(margins))
+    if missing:
+        raise MeasureError("cases missing: " + " ".join(str(case) for case in missing))
+    worst = min(margins, key=margins.get)
+    by_mode = {name: min(margin for case, margin in margins.items() if case // 100 == mode)
+               for mode, name in STAB_MODES.items()}
+    return {"margins": margins, "worst": worst, "by_mode": by_mode}
+
+
 def post_stab(folder):
     params = read_params(os.path.join(folder, "stab_params.txt"))
-    t_step, t_end = need(params, "t_step", "t_end")
-    blocks = read_blocks(os.path.join(folder, "stab.txt"))
-    lines = []
-    margins = []
-    for block in blocks:
-        case = int(round(column(block, "case")[0]))
-        ratio = decrement(column(block, "time"), column(block, "vx"), t_step, t_end)
-        margin = phase_margin(ratio)
-        margins.append(margin)
-        lines.append((f"pm_case{case}_deg", margin))
-    if len(margins) != int(need(params, "cases")[0]):
-        raise MeasureError(f"{len(margins)} cases in the record, {int(params['cases'])} expected")
-    return [("pm_min_deg", min(margins))] + lines
+    f_low, f_high = need(params, "f_low", "f_high")
+    figures = stab_figures(read_blocks(os.path.join(folder, "stab.txt")), f_low, f_high)
+    margins = figures["margins"]
+    worst = figures["worst"]
+    lines = [
+        ("pm_min_deg", margins[worst]),
+        ("pm_diff_min_deg", figures["by_mode"]["diff"]),
+        ("pm_cm_min_deg", figures["by_mode"]["cm"]),
+        ("pm_worst_case", float(worst)),
+        f"least margin: {stab_case_name(worst)} (case {worst})",
+    ]
+    for case in stab_cases():
+        lines.append((f"pm_{stab_case_name(case)}_deg", margins[case]))
+    return lines
 
 
 def post_supply(folder):
@@ -463,8 +494,11 @@ def main(argv):
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    for line in lines:
+        if isinstance(line, str):
+            print(line)
+        else:
+            print(f"{line[0]} = {line[1]:.6g}")
     return 0
 
 
