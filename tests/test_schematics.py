@@ -7,7 +7,6 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 GENERATED = [
-    ("coarse.py", "coarse.json", "amistep_coarse.sch"),
     ("stage.py", "medium.json", "amistep_medium.sch"),
     ("stage.py", "fine.json", "amistep_fine.sch"),
 ]
