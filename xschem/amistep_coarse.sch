@@ -950,10 +950,10 @@ C {devices/lab_pin.sym} -580 1000 0 0 {name=l134 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} -540 1030 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -540 1000 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {matched to MA} -600 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -420 1000 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -420 1000 0 0 {name=CD model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -420 970 0 1 {name=l137 sig_type=std_logic lab=dctl}
 C {devices/lab_pin.sym} -420 1030 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {loop dominant pole} -400 1050 0 0 0.2 0.2 {}
+T {4 pF, dominant pole of the V/R loop} -400 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 1000 0 0 {name=MD
 L=0.5
 W=10
