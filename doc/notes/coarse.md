@@ -1,104 +1,256 @@
 # Coarse stage design notes
 
-The coarse stage is a flipped voltage follower per side with two cascodes added to the plan's
-circuit. M1 (input, body on S) carries I1 = 200 uA from a pfet source into X, and X drives M2 and
-M4 (k = 1). An input cascode sits between M1 and X, and a cascode on M2 shares its gate (vcas) with
-the output cascode, so M2 and M4 see the same drain voltage. The degeneration r is four branches of
-one res_high_po unit (W 1.41 um, L 2.321 um, 812 ohm) with an nfet switch at each branch middle,
-and C1 sits across each half branch. The failures below are the ones we hit on the way, in the order
-we met them.
+The coarse stage is a flipped voltage follower per side. M1 (input, body on S in its own p-well)
+carries I1 from the pfet MI1 into X, an input cascode MC1 holds M1's drain (Y) still, and X drives
+M2 and its k = 1 copy M4. M2 sits under a cascode MC2 at S, and M4 feeds RL through MC4. Both
+cascodes share vcas, so M2 and M4 see the same drain voltage. M2 and M4 each have half a unit of
+degeneration. The degeneration r is four branches of the RL unit (res_high_po, W 1.41 um,
+L 2.321 um, 812 ohm at tt) with an nfet switch at each branch middle, and C1 sits across each
+half branch. RL is six units.
 
-## Gain accuracy
+I1 follows the load resistors. A V/R reference forces vr, the V_GS of a diode-connected nfet at
+the 10 uA bias current, across RREF (22 RL units), and the MI1 sources are 4:1 copies of its pfet.
+I1 RL is then set by a V_GS and a resistor ratio, so it no longer moves with the poly corner.
 
-- **Miller load on the input.** In the plain follower, X swings up to four times the input at
-  code 24 in antiphase, so the overlap capacitance of a 300 um M1 loaded the gate with about 0.4 pF.
-  Against the 1.4 pF coupling capacitor this lost 2.1 dB at code 24 and far less at code 0. We added
-  the input cascode, which holds the M1 drain (Y) still.
-- **M1 at minimum length.** At L = 0.15 um the intrinsic gain of M1 is about 11, so S followed the
-  gate by 0.9 and the loss moved with the corner. M1 is now L = 0.25 um (gm/gds about 40).
-- **gds of M2.** S carries the full input swing, and with M4's drain held only at the DC level of S
-  the M2 current through its own gds was not copied to the output. At code 0 (2/r = 0.25 mS) this
-  added 22 % of output current, and step 0 to 8 came out about 1.2 dB short. The cascode on M2, biased
-  from the same replica as the output cascode, fixed it.
-- **M2 and M4 at the edge of saturation.** A first bias put the M2 drain 45 mV below the M4 drain
-  with M2 at its saturation edge, and the gm mismatch cost about 1.2 dB at code 0. The drains now sit at
-  0.30 V (tt) with both cascodes at L = 0.3 um.
+| setting | I1 per side | I1 RL |
+|---|---|---|
+| tt | 189 uA | 0.93 V |
+| ss_cold | 180 uA | 0.96 V |
+| ss_hot | 164 uA | 0.93 V |
+| ff_cold | 223 uA | 0.92 V |
+
+## Bias
+
+- MA (W 2 um, L 2 um) sets vr. At 10 uA its V_GS is 0.82 to 0.89 V over every corner and
+  crossing, close to its zero temperature coefficient point, so vr moves less than RL does.
+- MA2 copies MA and compares vr against it. Its drain (dctl) drives MD, which pulls the pfet
+  diode MPD, whose copies are MB5 (into RREF) and the MI1 sources. The ibias pin ends in the diode
+  MA, so the pin has a DC path and no operating point depends on the loop alone.
+- MD2 and the low-density pfet diode MPB give 11 uA copies that set vcas (MB6, MB7, R3) and the
+  input common mode and input cascode gate (MB8, R1, MB9, R2). These levels are products of a
+  tracking current and a resistor, so they hold over the poly corner as well.
+- MB9 is W 4 um, L 0.25 um. Its V_GS rises 88 mV from 125 C to -40 C (ss), close to what the
+  levels need: less would drop S at ss_cold, more would lift vcg into MB8 at ss_cold.
+- CD (4 pF) sets the dominant pole of the V/R loop.
 
 ## Headroom
 
-- **Stack under X.** X = V_GS2 must hold M2, its cascode, M1 and the input cascode. With M2 at
-  W = 8 um the gate of the input cascode (vcg) sat 0.27 V below vdd at ss_cold, where its 10 uA
-  pfet source needs 0.25 V, so that pfet was 17 mV from triode. We widened M2 to 12 um at L = 0.5 um, fed vcg from a separate
-  low-overdrive pfet (Vdsat 0.13 V) and put the input cascode's body on its own source.
-- **Input cascode body on S.** Tying that body to S placed the X-to-S junction across the loop and
-  gave a parasitic zero at code 0 with 5 dB of peaking. The body now goes to Y.
-- **Resistor-set levels at ss_hot.** S, Y and the M2 drains are set by 10 uA into res_high_po, so
-  they rise about 14 % at the high resistor corner while X does not. At ss_hot this left the input
-  cascode 13 mV from triode and step 16 to 24 came out at 7.87 dB. We lowered S by 28 mV and Y - S
-  by 40 mV (tt), which leaves every conducting device at least 68 mV above Vdsat at all four
-  corners and brings the ss_hot steps to within 0.04 dB of 8 dB.
-- **Long pfets for noise.** Moving the I1 sources and their reference to L = 2 um lowered the input
-  noise by 5 %, but the reference diode then needed a source-gate voltage near 1.5 V at ss and its
-  nfet pull-down fell into triode, so I1 dropped to 143 uA. We kept L = 1 um.
+Every conducting device of the stage keeps at least 100 mV above Vdsat at the four corners. The
+table gives Vds - Vdsat in mV from `.op` on the netlist of the drawn schematic, at code 0 with the
+input at 0.9 V and the medium stage as load. The n side is equal to the p side. The switches
+(MS0 to MS3, MXSp/n) carry no DC and sit in triode by design, and MI1/MI2 is the select inverter.
 
-## Current and gm1
+| device | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| MI1p | 514 | 336 | 335 | 694 |
+| MC1p | 201 | 269 | 125 | 260 |
+| M1p | 126 | 140 | 102 | 141 |
+| MC2p | 113 | 116 | 106 | 115 |
+| M2p | 117 | 139 | 111 | 121 |
+| M4p | 123 | 141 | 113 | 130 |
+| MC4p | 427 | 245 | 191 | 650 |
+| MA | 603 | 681 | 544 | 646 |
+| MA3 | 350 | 119 | 218 | 510 |
+| MPA | 992 | 1111 | 847 | 1087 |
+| MPC | 842 | 637 | 662 | 1025 |
+| MA2 | 501 | 598 | 406 | 573 |
+| MD | 379 | 144 | 294 | 500 |
+| MPD | 1010 | 1125 | 863 | 1106 |
+| MB5 | 667 | 492 | 461 | 867 |
+| MD2 | 655 | 383 | 604 | 752 |
+| MPB | 934 | 1065 | 761 | 1046 |
+| MB6 | 601 | 387 | 421 | 782 |
+| MB7 | 705 | 778 | 652 | 743 |
+| MB8 | 332 | 127 | 155 | 517 |
+| MB9 | 635 | 701 | 574 | 677 |
 
-gm1 of 4 mS cannot be reached at 150 uA in this kit, since gm/Id of nfet_01v8 tops out near 23 even
-at W = 640 um. We raised I1 to 200 uA (187 uA as mirrored, gm1 = 4.1 mS at tt) and kept r, so the
-output DC sits at vdd - 0.92 V instead of vdd - 0.6 V. The stage draws 0.80 mA at tt.
+The stack under X is the tight one. X = V_GS2 + I1 RE2 must hold M2, MC2, M1 and MC1, each with
+100 mV of margin, and at ss_hot the four margins add up to only 44 mV more than the 400 mV they
+need. Three changes made the room: M2 and M4 moved to L 0.25 um, whose threshold is 45 mV higher
+than at L 0.5 um, half a unit of degeneration under M2 and M4 lifts X by 75 mV and adds body
+effect, and the input cascode moved from L 0.15 um to L 0.35 um, which lowers its V_GS and lets Y
+rise. The levels were then re-centred for ss_hot.
 
-RL had to grow by 15 % (4.87 kohm, 4.59 kohm with the 80 kohm load) to make up the 1.2 dB lost at
-the gate and at S. With the first unit this left r at code 24 at 487 ohm including its switch, under the
-500 ohm floor, so the unit was lengthened to 812 ohm and the branches retuned. r at code 24 is now
-494 ohm of resistor plus 10 ohm of switch.
+## Noise
+
+Input noise at code 31 is a `.noise` estimate from the noise bench.
+
+| corner | before | now |
+|---|---|---|
+| tt | 8.93 | 8.60 |
+| ss_cold | 8.23 | 7.59 |
+| ss_hot | 11.21 | 11.14 |
+| ff_cold | 7.49 | 7.08 |
+
+The budget below is from `.noise` at ss_hot, code 31, on the chain with this stage, split by
+device and referred to the input. The p and n halves are added.
+
+| contributor | nV/rtHz | share |
+|---|---|---|
+| M1 | 6.65 | 36 % |
+| I1 sources (MI1) | 5.45 | 24 % |
+| r, branch 3 (on at code 24) | 3.06 | 8 % |
+| later stages and the bias block | 2.84 | 7 % |
+| M4 | 2.73 | 6 % |
+| M2 | 2.63 | 6 % |
+| source, 200 ohm | 2.10 | 4 % |
+| r, branches 0 to 2, with switches | 2.62 | 6 % |
+| RE2, RE4 | 1.87 | 3 % |
+| RB, RL and cascodes | 1.88 | 3 % |
+| total | 11.14 | |
+
+The row stays unmet after three attempts:
+
+1. I1 at 200 uA a side with the first sizing gave 11.1 nV/rtHz at ss_hot.
+2. 300 uA a side with every ratio resistor scaled to 2/3 (1.18 mA for the stage) gave 9.7.
+3. This design: degenerated M2 and M4, which halved their share (22 % to 11 %), and an I1 that
+   follows RL. It gives 11.14 nV/rtHz at ss_hot. Because I1 now follows RL, it is 13 % lower at
+   ss_hot than at tt, and that cost most of what the degeneration won.
+
+M1 and the I1 sources together are about 60 % of the total at ss_hot, and both terms fall as
+1/I1 when r and RL scale with 1/I1. The stage's own part is 112 nV^2/Hz of 124, and the rest
+(source, later stages) is 12.5. Meeting 9 nV/rtHz (81 nV^2/Hz) asks for the stage's part at 68.5,
+which is I1 at 1.63 times today's, or 4 x 310 uA for the stage's core at tt. The chain would then
+draw about 3.25 mA at tt against the 3.2 mA limit, and the second attempt
+showed that the Cgs of a larger M1 against the coupling capacitor takes back part of the gain.
+Degenerating the I1 sources would cut their share by half, but the pfet V_SG is 1.38 V at ss_cold
+and leaves no room for the drop at 1.62 V. We take the row as out of reach for this topology within
+the supply budget.
 
 ## Stability
 
-- **Low phase margin at code 0.** With no capacitance at X the loop crossed near 600 MHz at code 0
-  with 15 degrees of margin, set by the S pole (Cgs of a long M1 to a low-impedance gate). A shorter
-  M1 and 0.32 pF at X give 52 to 64 degrees at every setting and corner. 0.1 pF of that
-  capacitance is switched off at code 24, because the loop gain at 46 MHz sets Z_S there.
-- **The X step overstates the ringing.** A 2 mV input step makes X overshoot 21 to 67 %, most at
-  ss_cold, because the C1 zero and the charging current of the S node pass through M2. Read with
-  the second-order relation this suggests 15 to 47 degrees, while the broken-loop gain gives 52 to
-  64 degrees. The log decrement between the first overshoot and the following undershoot at X
-  agrees with the loop gain (51 to 72 degrees), so the stab bench should take its damping from
-  that decrement or from a broken loop.
+We read each boost loop's margin with a Tian probe (voltage and current injection) at the wire from
+X to M2's gate, both sides together, in the differential mode (opposite injections) and in the
+common mode (equal injections). The deck is a scratch copy of the stage netlist with the probe
+added, driven from 100 ohm a side and loaded by the medium stage, `.ac` from 100 kHz to 10 GHz.
 
-## Bandwidth and the C1 zero
+| mode, corner | code 0 | code 8 | code 16 | code 24 |
+|---|---|---|---|---|
+| differential, tt | 57.9 | 58.1 | 60.1 | 60.4 |
+| differential, ss_cold | 61.3 | 60.6 | 60.8 | 58.2 |
+| differential, ss_hot | 58.4 | 59.3 | 62.5 | 64.5 |
+| differential, ff_cold | 56.1 | 56.1 | 57.8 | 57.4 |
+| common, tt | 57.3 | 57.2 | 56.8 | 50.3 |
+| common, ss_cold | 59.3 | 59.1 | 58.8 | 51.6 |
+| common, ss_hot | 56.6 | 56.5 | 56.2 | 49.5 |
+| common, ff_cold | 58.0 | 57.8 | 57.5 | 51.5 |
 
-- **Output pole below the zero.** With a 2.85 um unit and ten parallel units next to the output, the
-  load pole sat at 197 MHz while C1 put the zero at 400 MHz. The unit is now 1.41 um wide, parallel
-  groups sit at the middle of each branch, and the load pole is 275 MHz (C_out 126 fF). C1 gives
-  the same 0.59 ns on branches 1 to 3 (0.60 ns with the switch), a zero 4 % below the load pole.
-  Branch 0 needs no C1, since the parasitics at S already place its zero.
+Phase margins in degrees. At the ten crossings (codes 0 and 24 only) the least is 48.3 degrees,
+common mode at code 24, ss, 125 C, low passives.
 
-## Schematic
+The common mode is the worse one at code 24. There the large switch MS3 is closed, and through C1
+(1.44 pF) its channel capacitance loads S in the common mode, which lowers the S pole. In the
+differential mode the switch's middle is a virtual ground. The V/R bias loop, probed the same way
+at MD's gate, crosses at 15 to 34 MHz with 55 to 67 degrees at the four corners, and
+with 56 degrees or more at the ten crossings.
 
-- **Coincident labels.** Two pin labels placed on one point joined an RL unit to the output, and
-  code 0 came out 1.7 dB low. Every label point in the schematic is now unique, which we check
-  before netlisting.
+## Mismatch
+
+The project rows run the chain's gain bench under 20 fixed-seed mismatch samples at ss_hot and
+ss_cold (every sample must hold the gain limits at codes 0 and 31, and the steps must hold at
+3 sigma).
+
+| figure | ss_hot, nominal | ss_hot, 20 samples | ss_cold, nominal | ss_cold, 20 samples | limit |
+|---|---|---|---|---|---|
+| gain, code 0 (dB) | 10.00 | 9.73 to 10.26 (sigma 0.15) | 10.81 | 10.51 to 11.10 (sigma 0.16) | 9.5 to 12.5 |
+| gain, code 31 (dB) | 40.90 | 40.63 to 41.15 (sigma 0.14) | 41.98 | 41.76 to 42.22 (sigma 0.12) | 40.5 to 43.5 |
+| smallest step, mean - 3 sigma (dB) | 0.887 | 0.774 | 0.999 | 0.923 | at least 0.7 |
+| largest step, mean + 3 sigma (dB) | 1.010 | 1.032 | 1.098 | 1.269 | at most 1.3 |
+
+Before this change, ten samples at ss_hot spread the absolute gain with a sigma near 0.5 dB and
+reached 8.68 dB at code 0 and 39.79 dB at code 31.
+
+In the first cut a mirror reference of W 3 um, L 1 um moved I1 by 8 % in one sample at ss_hot,
+which pushed the output cascode into triode and cost 1.8 dB at every code. The reference (MPD) is
+now W 15 um with 5 fingers, the same 3 um fingers as MI1. We did not read the margins under
+mismatch. No sample of the gain rows drops more than 0.3 dB below nominal.
+The unit resistor is unchanged. A larger unit was not tried again, because it raised the code 0
+peaking in the first cut and would need every C1 retuned.
+
+## Crossings
+
+We ran the stage bench (coarse, its three 8 dB steps at 46 MHz) once at each crossing, from a
+scratch configuration under build/ that includes the stage's locked limits and adds these corners.
+
+| process | vdd (V) | temp (C) | passives | step error (dB) | gain at code 0 (dB) |
+|---|---|---|---|---|---|
+| ss | 1.62 | -40 | low | 0.044 | -0.46 |
+| ss | 1.62 | -40 | high | 0.116 | -0.21 |
+| ss | 1.62 | 125 | low | 0.113 | -0.81 |
+| ss | 1.62 | 125 | high | 0.065 | -0.46 |
+| ff | 1.62 | -40 | low | 0.070 | -0.22 |
+| ff | 1.62 | -40 | high | 0.139 | -0.05 |
+| ff | 1.62 | 125 | low | 0.104 | -0.60 |
+| ff | 1.62 | 125 | high | 0.068 | -0.33 |
+| ff | 1.98 | 125 | low | 0.065 | -0.26 |
+| ff | 1.98 | 125 | high | 0.040 | -0.07 |
+
+Every crossing holds the stage row (0.3 dB). The lowest code 0 gain of the stage alone,
+-0.81 dB at ss, 125 C and low passives, is where I1 and gm1 are lowest. The chain was not run at
+the crossings.
+
+## Design failures and fixes
+
+- **Miller load on the input.** In the plain follower, X swings up to four times the input at
+  code 24 in antiphase, so the overlap capacitance of a 300 um M1 loaded the gate with about 0.4 pF.
+  Against the 1.4 pF coupling capacitor this lost 2.1 dB at code 24. We added the input cascode,
+  which holds Y still.
+- **M1 at minimum length.** At L = 0.15 um the intrinsic gain of M1 is about 11, so S followed the
+  gate by 0.9 and the loss moved with the corner. M1 is L = 0.25 um (gm/gds about 40).
+- **gds of M2.** S carries the full input swing, and without a cascode the M2 current through its
+  own gds was not copied to the output. At code 0 this added 22 % of output current, and step 0 to
+  8 came out about 1.2 dB short. The cascode MC2, sharing vcas with MC4, fixed it.
+- **Input cascode body on S.** Tying that body to S placed the X-to-S junction across the loop and
+  gave a parasitic zero at code 0 with 5 dB of peaking. The body goes to Y.
+- **Low phase margin at code 0.** With no capacitance at X the loop crossed near 600 MHz with
+  15 degrees of margin, set by the S pole. A shorter M1 and a MIM capacitor at X fixed it. Part of
+  that capacitance is switched off at code 24, because the loop gain at 46 MHz sets Z_S there.
+- **The X step overstates the ringing.** A current step into S makes X overshoot because the C1
+  zero and the charging current of S pass through M2. The broken-loop gain is the reference.
+- **Output pole below the zero.** With a 2.85 um unit next to the output, the load pole sat at
+  197 MHz while C1 put the zero at 400 MHz. The 1.41 um unit, with parallel groups at the branch
+  middles, puts the load pole near 275 MHz, with the C1 zeros just below it.
+- **Coincident labels.** Two pin labels placed on one point joined an RL unit to the output in a
+  generated sheet, and code 0 came out 1.7 dB low. The sheet is now drawn with wires, and its netlist
+  was checked against the design by matching every node voltage at two corners.
+- **Output cascode in triode at ss_hot.** I1 came from a fixed 10 uA while RL follows the poly
+  corner, so I1 RL rose 14 % at ss and the output cascodes sat 32 to 36 mV above Vdsat. Under
+  mismatch they entered triode and the chain lost 1.8 dB at every code. I1 now follows RL.
+- **Degenerated I1 sources did not fit.** We tried a V/R reference with resistors under the pfet
+  sources, both for tracking and to cut their noise. The pfet threshold is about 1.0 V at tt and
+  1.1 V at ss_cold, and with the drop the reference's output fell to 0.17 V, so the loop hit the
+  rail. The same threshold rules out a pfet-loaded error amplifier at 1.62 V. The V/R loop now
+  closes through nfets (MA2, MD) and a pfet diode.
+- **No operating point at ff_cold, code 24.** In an early loop the ibias pin fed MA2's drain
+  directly. With an ideal current source on the pin, gmin stepping failed and the pin went to a
+  false solution far above vdd. The pin now ends in the diode MA, and MA2 gets its 10 uA from a pfet
+  copy.
+- **Input cascode pole.** A W 400 um, L 0.5 um input cascode gave room in the stack but put about
+  1.6 pF at Y, and the differential margin fell to 45 degrees at ff_cold. W 200 um at L 0.35 um
+  gives 54 degrees.
+- **Z_S against the common-mode margin.** Removing the switched part of the X capacitance raised
+  the common-mode margin at code 24 to 56 degrees but cost 0.36 dB at code 24 at ss_hot, where the
+  loop gain is lowest. The split is now 11 um fixed and 7 um switched.
+- **V/R loop oscillated.** With 0.5 pF at dctl the bias loop crossed at 65 to 125 MHz with 14
+  degrees of margin or none, and the power-up transient at ff_cold never settled. 4 pF brings the
+  crossover to 15 to 34 MHz with 55 to 67 degrees.
 
 ## Open
 
-- Input noise at code 24 is 8.9 nV/rtHz at tt and 11.1 nV/rtHz at ss_hot, against about
-  6 nV/rtHz aimed for, so the chain limit fails at ss_hot on this stage alone. At tt, M1 gives
-  33 %, the I1 sources 21 % and M2 with M4 24 %. The channel noise factor of nfet_01v8 is about 1.6
-  here, Cgs of M1 against Cc lifts the M1 term by about 1.8, and current injected at X is referred
-  to the input through r/2 + 1/gm1 rather than 1/gm1. A trial at 300 uA per side with every
-  ratio resistor scaled by 2/3 (1.18 mA for the stage) gave 7.8 and 9.7 nV/rtHz, so the limit
-  needs a decision on the topology or the power budget rather than more sizing.
-- Mismatch moves the steps far more than the corners do. Ten tt_mm samples (seeds 11 to 15 and 21
-  to 25) gave a step sigma of 0.07 to 0.09 dB, against 0.013 dB for a 3-sigma share of 0.04 dB.
-  The 1.41 um unit is small for matching (the head alone varies 5.3 % per unit). With resistor
-  mismatch switched off, two samples still moved code 0 by -0.09 dB and code 24 by -0.07 and
-  +0.03 dB, so transistor mismatch contributes as well. A trial with 2.85 um units and L = 0.5 um cascodes on M2 and M4 halved the spread of code 0
-  and code 24, but in six samples not clearly that of the steps, and it raised the code 0 peaking
-  to 2.4 dB. It was not adopted.
+- Input noise at ss_hot (11.14 nV/rtHz) misses the 9 nV/rtHz limit. See Noise.
+- The gain at code 31 under mismatch at ss_hot keeps only about 0.1 dB above 40.5 dB, and the
+  3-sigma step rows keep 0.074 dB (smallest step, ss_hot) and 0.031 dB (largest step,
+  ss_cold). Code 24 is the sensitive setting, because Z_S grows where
+  I1 and the loop gain are lowest.
+- The project's stab bench reads the margin from the ringing at X and in the differential mode
+  only. The figures above are the broken-loop reference.
 
 ## What was run
 
-Every figure in these notes comes from block benches run on the schematic netlist while designing,
-outside CI, with the stage driven from 100 ohm per side and loaded by a coupling capacitor, 80 kohm
-and 50 fF per side. The ss and ff corners include the resistor and capacitor corners. Mismatch was
-run at tt only (ten samples). The chain figures are those of the README, from the sign-off run.
+Every figure in these notes comes from the schematic netlist. The chain figures are from
+`signoff sim signoff/amistep.toml BENCH --corner CORNER` (gain with its 20 mismatch samples at
+ss_hot and ss_cold, noise, supply, stab, hd3). The stage figures are from
+`signoff sim signoff/amistep_coarse.toml coarse`, the crossings from the scratch configuration
+named above, and the margins, the noise budget and the loop margins from scratch decks outside CI
+with the PDK's corner files for the same corners. The older figures in the failure list come from
+the first cut's block benches.
