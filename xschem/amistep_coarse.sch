@@ -517,6 +517,8 @@ C {devices/lab_pin.sym} 380 50 0 1 {name=l73 sig_type=std_logic lab=e2n}
 C {devices/lab_pin.sym} 720 50 0 1 {name=l74 sig_type=std_logic lab=e4n}
 T {DEGENERATION} -300 -330 0 0 0.3 0.3 {}
 T {r branches of the RL unit, switch at each middle, C1 across each half} -300 -300 0 0 0.2 0.2 {}
+T {each switch is the same fraction of its branch, MS0 always on as a dummy} -300 -280 0 0 0.2 0.2 {}
+T {C1 puts the zero just below the load pole; branch 0 needs none} 120 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -280 -200 0 0 {name=R0ap
 W=1.41
 L=2.321
