@@ -189,6 +189,29 @@ Every crossing holds the stage row (0.3 dB). The lowest code 0 gain of the stage
 -0.81 dB at ss, 125 C and low passives, is where I1 and gm1 are lowest. The chain was not run at
 the crossings.
 
+## Chain figures
+
+The chain benches on this stage, at the four corners (schematic, nominal devices). The first
+cut's figures are in parentheses where they moved.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| smallest step (dB) | at least 0.7 | 0.988 (0.958) | 0.999 | 0.887 (0.910) | 0.983 (0.946) |
+| largest step (dB) | at most 1.3 | 1.051 (1.005) | 1.098 | 1.010 | 1.085 (1.009) |
+| gain, code 0 (dB) | 9.5 to 12.5 | 10.67 (10.85) | 10.81 (10.94) | 10.00 (9.86) | 10.90 (11.11) |
+| gain, code 31 (dB) | 40.5 to 43.5 | 41.76 (41.80) | 41.98 (42.19) | 40.90 (40.86) | 42.04 (42.02) |
+| bandwidth (MHz) | at least 60 | 220 (318) | 250 (420) | 154 (239) | 288 (372) |
+| HD3, code 0 (dBc) | at most -35 | -47.4 (-44.1) | -50.0 (-43.8) | -40.3 (-36.8) | -44.0 (-42.7) |
+| HD3, code 31 (dBc) | at most -35 | -54.2 | -56.4 (-56.5) | -44.5 (-43.7) | -50.6 |
+| supply current (mA) | at most 3.2 at tt | 2.75 (2.66) | 2.59 (2.50) | 2.62 (2.65) | 2.92 (2.68) |
+| start-up (us) | at most 3 | 2.34 (2.00) | 2.84 (2.35) | 2.68 (2.32) | 2.04 (1.77) |
+| stab bench, least margin (deg) | at least 45 | 57.3 (58.7) | 54.7 (51.0) | 57.2 (61.1) | 55.2 (57.9) |
+
+The bandwidth fell because the wider cascodes and the larger input cascode add capacitance at the
+output and at X. Start-up is slower because the V/R loop's 4 pF is charged by 10 uA, and at
+ss_cold it keeps 0.16 us to the limit. The current rises at ff_cold because I1 follows the low
+resistor corner there.
+
 ## Design failures and fixes
 
 - **Miller load on the input.** In the plain follower, X swings up to four times the input at
