@@ -12,7 +12,7 @@ I1 follows the load resistors. A V/R reference forces vr, the V_GS of a diode-co
 the 10 uA bias current, across RREF (22 RL units), and the MI1 sources are 4:1 copies of its pfet.
 I1 RL is then set by a V_GS and a resistor ratio, so it no longer moves with the poly corner.
 
-| setting | I1 per side | I1 RL |
+| corner | I1 per side | I1 RL |
 |---|---|---|
 | tt | 189 uA | 0.93 V |
 | ss_cold | 180 uA | 0.96 V |
@@ -103,16 +103,15 @@ The row stays unmet after three attempts:
 
 1. I1 at 200 uA a side with the first sizing gave 11.1 nV/rtHz at ss_hot.
 2. 300 uA a side with every ratio resistor scaled to 2/3 (1.18 mA for the stage) gave 9.7.
-3. This design: degenerated M2 and M4, which halved their share (22 % to 11 %), and an I1 that
-   follows RL. It gives 11.14 nV/rtHz at ss_hot. Because I1 now follows RL, it is 13 % lower at
+3. This design: degenerated M2 and M4, which cut their share from 22 % to 12 % (15 % with
+   RE2 and RE4), and an I1 that follows RL. It gives 11.14 nV/rtHz at ss_hot. Because I1 now follows RL, it is 13 % lower at
    ss_hot than at tt, and that cost most of what the degeneration won.
 
 M1 and the I1 sources together are about 60 % of the total at ss_hot, and both terms fall as
 1/I1 when r and RL scale with 1/I1. The stage's own part is 112 nV^2/Hz of 124, and the rest
 (source, later stages) is 12.5. Meeting 9 nV/rtHz (81 nV^2/Hz) asks for the stage's part at 68.5,
 which is I1 at 1.63 times today's, or 4 x 310 uA for the stage's core at tt. The chain would then
-draw about 3.25 mA at tt against the 3.2 mA limit, and the second attempt
-showed that the Cgs of a larger M1 against the coupling capacitor takes back part of the gain.
+draw about 3.25 mA at tt against the 3.2 mA limit, and the second attempt showed that the Cgs of a larger M1 against the coupling capacitor takes back part of the gain.
 Degenerating the I1 sources would cut their share by half, but the pfet V_SG is 1.38 V at ss_cold
 and leaves no room for the drop at 1.62 V. We take the row as out of reach for this topology within
 the supply budget.
