@@ -30,7 +30,6 @@ kit:
 # GENERATED SCHEMATICS
 # The gain stages are drawn by scripts from their sizing tables; the other cells are drawn by hand.
 schematics:
-	$(PYTHON) xschem/gen/coarse.py xschem/gen/coarse.json xschem/amistep_coarse.sch
 	cd xschem/gen && $(PYTHON) stage.py medium.json ../amistep_medium.sch
 	cd xschem/gen && $(PYTHON) stage.py fine.json ../amistep_fine.sch
 
