@@ -17,7 +17,7 @@ C {devices/ipin.sym} -1260 -650 0 0 {name=p8 lab=t1}
 C {devices/ipin.sym} -1260 -620 0 0 {name=p9 lab=t2}
 C {devices/ipin.sym} -1260 -590 0 0 {name=p10 lab=t3}
 T {FLIPPED FOLLOWERS} -760 -760 0 0 0.3 0.3 {}
-T {X drives M2 (in the loop) and M4 (into RL), so the signal current v_in / r is copied to the output} -760 -720 0 0 0.2 0.2 {}
+T {X drives M2 (in the loop) and M4 (into RL), so the signal current v_in / r is copied to the output} -760 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -600 0 0 {name=MI1p
 L=1
 W=60
@@ -111,7 +111,7 @@ T {input cascode holds Y still} -700 -490 0 0 0.2 0.2 {}
 T {M1, body on S in its own p-well} -700 -350 0 0 0.2 0.2 {}
 T {M2 cascode, shares vcas with MC4} -700 -210 0 0 0.2 0.2 {}
 T {M2 = M4, half-unit degeneration} -700 -75 0 0 0.2 0.2 {}
-T {RL, six units} -870 -690 0 0 0.2 0.2 {}
+T {RL, 6.25 units, the quarter centres the gain over the crossings} -1000 -690 0 0 0.2 0.2 {}
 T {X capacitance, 7 um part off at code 24} -740 -580 0 0 0.2 0.2 {}
 N -380 -570 -380 -530 {}
 N -380 -530 -380 -490 {}
@@ -260,7 +260,15 @@ spiceprefix=X
 mult=1}
 N -720 -590 -720 -610 {}
 C {devices/lab_pin.sym} -740 -640 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -720 -670 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -720 -720 0 0 {name=RL6p
+W=1.41
+L=2.321
+model=res_high_po
+spiceprefix=X
+mult=4}
+N -720 -690 -720 -670 {}
+C {devices/lab_pin.sym} -740 -720 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -720 -750 0 1 {name=l29 sig_type=std_logic lab=vdd}
 N -720 -210 -790 -210 {}
 C {devices/lab_pin.sym} -790 -210 0 0 {name=l30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -380 -250 0 0 {name=l31 sig_type=std_logic lab=sp}
@@ -505,7 +513,15 @@ spiceprefix=X
 mult=1}
 N 720 -590 720 -610 {}
 C {devices/lab_pin.sym} 700 -640 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 -670 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 720 -720 0 0 {name=RL6n
+W=1.41
+L=2.321
+model=res_high_po
+spiceprefix=X
+mult=4}
+N 720 -690 720 -670 {}
+C {devices/lab_pin.sym} 700 -720 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -750 0 0 {name=l66 sig_type=std_logic lab=vdd}
 N 720 -210 790 -210 {}
 C {devices/lab_pin.sym} 790 -210 0 1 {name=l67 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 -250 0 1 {name=l68 sig_type=std_logic lab=sn}

@@ -6,7 +6,7 @@ M2 and its k = 1 copy M4. M2 sits under a cascode MC2 at S, and M4 feeds RL thro
 cascodes share vcas, so M2 and M4 see the same drain voltage. M2 and M4 each have half a unit of
 degeneration. The degeneration r is four branches of the RL unit (res_high_po, W 1.41 um,
 L 2.321 um, 812 ohm at tt) with an nfet switch at each branch middle, and C1 sits across each
-half branch. RL is six units.
+half branch. RL is six units in series with a quarter unit (four units in parallel).
 
 I1 follows the load resistors. A V/R reference forces vr, the V_GS of a diode-connected nfet at
 the 10 uA bias current, across RREF (22 RL units), and the MI1 sources are 4:1 copies of its pfet.
@@ -276,3 +276,15 @@ ss_hot and ss_cold, noise, supply, stab, hd3). The stage figures are from
 named above, and the margins, the noise budget and the loop margins from scratch decks outside CI
 with the PDK's corner files for the same corners. The older figures in the failure list come from
 the first cut's block benches.
+
+## Gain centring after the crossings
+
+The crossings showed the coarse gain falling further at 125 C with low passives. At ss_hot_low
+(ss, 1.62 V, 125 C, res and cap low) the coarse stage lost 0.81 dB at 0 dB and 1.08 dB at 24 dB,
+and the chain gave 40.46 dB at code 31 against the 40.5 dB limit, while tt sat at 41.76 dB. The
+steps were fine, so only the level was off. We added a quarter unit to each RL (four units in
+parallel, in series with the six), which raises every code by 0.31 dB. Chain gain at code 31 is
+now 42.07 dB at tt, 41.18 dB at ss_hot and 40.75 dB at ss_hot_low, and the steps did not move
+(gain bench, schematic, nominal devices, `make crossings` corners). The output DC drop rises by
+about 40 mV, which MC4 absorbs (its least margin was 191 mV).
+
