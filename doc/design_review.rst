@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases by hand against the kit's model files and reported only faults that they could
+concrete cases against the kit's model files and reported only faults that they could
 show. A second reading of the plan later added three cases on the loop and the reference. The
 table keeps each finding, its severity, what we did about it and where it is covered now.
 
@@ -128,6 +128,75 @@ Cases of the second reading
      - serious
      - The allowed REFP/REFN common mode is 0.85 to 1.2 V, stated in the port table. Every bench
        uses 1.0 V. At 0.7 V the comparator failed at ss_cold and ff_cold (tail sink in triode).
-     - cmp bench at 1.0 V at every corner; both ends of the range were run by hand at all four
-       corners (offset sigma 2.78 mV at 0.85 V ss_cold, 2.53 mV at 1.2 V ss_hot, 10 seeds); not yet
-       a row of the project's own configuration
+     - cmp bench at 1.0 V at every corner, and the project's row cmp_common_mode, which holds the
+       trip point within 10 mV of 300 mV at 0.85 V and 1.2 V at every corner
+
+Review of the first cut
+-----------------------
+
+The first landing was reviewed by reading its netlists and benches and by short runs at one corner
+each. Every case below was mended at its cause, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Coarse I1 came from a fixed 10 uA while RL follows the poly corner, so I1 RL rose about 14%
+       at ss. The output cascodes sat 36 mV above Vdsat at ss_hot and fell into triode under
+       mismatch, and code 0 reached 8.68 dB in one of ten samples.
+     - serious
+     - A V/R reference forces a V_GS across 22 RL units, so I1 RL is set by a resistor ratio. The
+       cascode gates and input level come from tracking currents, M2 and M4 are degenerated, and the
+       reference devices are larger. In the medium stage the sink cascodes were widened. Every
+       conducting device keeps 100 mV above Vdsat at the four corners (tables in the stage notes).
+     - project rows gain_code0_mc and gain_code31_mc (20 samples at ss_hot and ss_cold)
+   * - RV2
+     - Input noise 11.21 nV/rtHz at ss_hot against 9, set by the coarse stage.
+     - serious
+     - Third attempt with the budget by contributor (M1 36%, I1 sources 24%). M2 and M4 are
+       degenerated, which gives 11.14 nV/rtHz. Meeting 9 needs I1 at 1.63 times today's, about
+       3.25 mA for the chain, so the row stays unmet with its analysis in the coarse notes.
+     - row input_noise, listed in ``signoff/pending`` with its best figure
+   * - RV3
+     - Step sigma 0.05 to 0.066 dB, so step 7 to 8 at ss_hot reached 0.727 dB at 3 sigma.
+     - serious
+     - Degenerated M2 and M4, larger mirror references and a common-centroid layout of the pairs,
+       with interdigitated resistor units.
+     - project rows step_min_3sigma and step_max_3sigma (20 samples at ss_hot and ss_cold)
+   * - RV4
+     - The stab bench drove only the differential mode, while in common mode r and C1 float.
+     - ordinary
+     - The bench injects AC current into the S nodes in both modes and reads the damping of the
+       closed-loop poles. The row takes the worse mode. A scratch Tian probe at the X to M2 gate
+       wire gave 49.5 degrees or more for the coarse stage and 56.3 or more for the medium stage at
+       9 dB in common mode at the four corners, within 5 degrees of the bench.
+     - stab bench (row stability), figures ``pm_diff_min_deg`` and ``pm_cm_min_deg``
+   * - RV5
+     - The sample decided at the code change was counted on the old gain, so the acquire loop
+       hunted and a +2 dB step could stay 1.1 dB off after three windows.
+     - serious
+     - Each window drops its first slot (65 and 513 clocks), the acquire target is rounded, reset
+       is released on the clock, and the legal N_A and BAND ranges are stated.
+     - ``tests/test_loop_sweep.py`` (1800 ideal-plant cases, no miss), and the loop bench on
+       transistors (rows function_tt, function, settling)
+   * - RV6
+     - No sheet had a wire, and three were written by scripts from JSON tables.
+     - ordinary
+     - Every sheet is drawn by hand with its signal path wired, unit arrays as vector instances and
+       a symbol per cell. The generators are gone.
+     - the Makefile's netlist rule, and the gain, cmp, stab and supply benches at tt, which gave
+       the same figures before and after
+   * - RV7
+     - A missing kit stopped ``make typ`` with a bare make error, typ ran the mismatch samples, and a
+       README figure was not its run's.
+     - minor
+     - The kit is checked before netlisting, a failed netlist prints its log, typ prints its tables
+       and runs nominal devices, and the README's results table is written by ``doc/results.py``.
+     - ``PDK_ROOT=/nokit make typ``, ``tests/test_tables.py`` and ``tests/test_results.py``
+
