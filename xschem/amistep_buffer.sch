@@ -17,7 +17,8 @@ T {10 uA drop, vb near vdd - 0.35 V} -270 620 0 0 0.2 0.2 {}
 T {10 uA diode} -560 800 0 0 0.2 0.2 {}
 N -240 0 -130 0 {lab=inp}
 N -70 0 0 0 {lab=gp}
-N 0 0 160 0 {lab=gp}
+N 0 0 40 0 {lab=gp}
+N 40 0 160 0 {lab=gp}
 N 0 0 0 30 {lab=gp}
 N 200 0 200 30 {lab=}
 N 200 30 200 50 {lab=outp}
@@ -26,7 +27,8 @@ N 200 50 340 50 {lab=outp}
 N 200 100 200 130 {lab=}
 N -240 300 -130 300 {lab=inn}
 N -70 300 0 300 {lab=gn}
-N 0 300 160 300 {lab=gn}
+N 0 300 40 300 {lab=gn}
+N 40 300 160 300 {lab=gn}
 N 0 300 0 330 {lab=gn}
 N 200 300 200 330 {lab=}
 N 200 330 200 350 {lab=outn}
@@ -169,3 +171,5 @@ C {devices/lab_pin.sym} -320 640 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -300 690 0 1 {name=l20 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} -300 770 1 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -480 770 1 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 40 0 1 0 {name=l23 sig_type=std_logic lab=gp}
+C {devices/lab_wire.sym} 40 300 1 0 {name=l24 sig_type=std_logic lab=gn}
