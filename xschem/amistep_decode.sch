@@ -5,23 +5,344 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=c0}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=c1}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=c2}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=c3}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=c4}
-C {devices/opin.sym} -400 280 0 0 {name=p8 lab=t1}
-C {devices/opin.sym} -400 320 0 0 {name=p9 lab=t2}
-C {devices/opin.sym} -400 360 0 0 {name=p10 lab=t3}
-C {devices/opin.sym} -400 400 0 0 {name=p11 lab=m1}
-C {devices/opin.sym} -400 440 0 0 {name=p12 lab=m2}
-C {devices/opin.sym} -400 480 0 0 {name=p13 lab=m3}
-C {devices/opin.sym} -400 520 0 0 {name=p14 lab=f1}
-T {PORTS} -420 -60 0 0 0.25 0.25 {}
-T {INPUT INVERTERS} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=M1
+T {PORTS} -220 -360 0 0 0.2 0.2 {}
+T {INPUT INVERTERS} -100 -200 0 0 0.4 0.4 {}
+T {DECODE} 500 -200 0 0 0.4 0.4 {}
+T {Every select is high for more gain. t and m are thermometers of code[4:3] and code[2:1].} 500 -160 0 0 0.2 0.2 {}
+T {DRIVERS} 900 -200 0 0 0.4 0.4 {}
+T {Sized for 500 fF of switch gates with edges under 1 ns at ss and 1.62 V.} 900 -160 0 0 0.2 0.2 {}
+N 220 2160 220 2130 {lab=}
+N 220 2280 220 2310 {lab=}
+N 180 2160 160 2160 {lab=c0}
+N 160 2160 160 2220 {lab=c0}
+N 160 2220 160 2280 {lab=c0}
+N 160 2280 180 2280 {lab=c0}
+N 220 2190 220 2220 {lab=c0b}
+N 220 2220 220 2250 {lab=c0b}
+N 60 2220 160 2220 {lab=c0}
+N 220 2220 310 2220 {lab=c0b}
+N 310 2220 400 2220 {lab=c0b}
+N 220 1520 220 1490 {lab=}
+N 220 1640 220 1670 {lab=}
+N 180 1520 160 1520 {lab=c1}
+N 160 1520 160 1580 {lab=c1}
+N 160 1580 160 1640 {lab=c1}
+N 160 1640 180 1640 {lab=c1}
+N 220 1550 220 1580 {lab=c1b}
+N 220 1580 220 1610 {lab=c1b}
+N 60 1580 160 1580 {lab=c1}
+N 220 1580 440 1580 {lab=c1b}
+N 220 1080 220 1050 {lab=}
+N 220 1200 220 1230 {lab=}
+N 180 1080 160 1080 {lab=c2}
+N 160 1080 160 1140 {lab=c2}
+N 160 1140 160 1200 {lab=c2}
+N 160 1200 180 1200 {lab=c2}
+N 220 1110 220 1140 {lab=c2b}
+N 220 1140 220 1170 {lab=c2b}
+N 60 1140 160 1140 {lab=c2}
+N 220 1140 400 1140 {lab=c2b}
+N 220 440 220 410 {lab=}
+N 220 560 220 590 {lab=}
+N 180 440 160 440 {lab=c3}
+N 160 440 160 500 {lab=c3}
+N 160 500 160 560 {lab=c3}
+N 160 560 180 560 {lab=c3}
+N 220 470 220 500 {lab=c3b}
+N 220 500 220 530 {lab=c3b}
+N 60 500 160 500 {lab=c3}
+N 220 500 440 500 {lab=c3b}
+N 220 0 220 -30 {lab=}
+N 220 120 220 150 {lab=}
+N 180 0 160 0 {lab=c4}
+N 160 0 160 60 {lab=c4}
+N 160 60 160 120 {lab=c4}
+N 160 120 180 120 {lab=c4}
+N 220 30 220 60 {lab=c4b}
+N 220 60 220 90 {lab=c4b}
+N 60 60 160 60 {lab=c4}
+N 220 60 400 60 {lab=c4b}
+N 620 0 620 -30 {lab=}
+N 740 0 740 -30 {lab=}
+N 620 200 620 230 {lab=}
+N 620 30 620 60 {lab=t1_d}
+N 620 60 620 90 {lab=t1_d}
+N 620 60 740 60 {lab=t1_d}
+N 740 60 740 30 {lab=t1_d}
+N 620 150 620 160 {lab=t1_d_x}
+N 620 160 620 170 {lab=t1_d_x}
+N 580 0 560 0 {lab=c4b}
+N 560 0 560 60 {lab=c4b}
+N 560 60 560 120 {lab=c4b}
+N 560 120 580 120 {lab=c4b}
+N 400 60 560 60 {lab=c4b}
+N 700 0 680 0 {lab=c3b}
+N 680 0 680 -80 {lab=c3b}
+N 680 -80 540 -80 {lab=c3b}
+N 540 -80 540 200 {lab=c3b}
+N 440 200 540 200 {lab=c3b}
+N 540 200 580 200 {lab=c3b}
+N 620 360 620 330 {lab=}
+N 620 480 620 510 {lab=}
+N 580 360 560 360 {lab=c4b}
+N 560 360 560 420 {lab=c4b}
+N 560 420 560 480 {lab=c4b}
+N 560 480 580 480 {lab=c4b}
+N 620 390 620 420 {lab=t2_d}
+N 620 420 620 450 {lab=t2_d}
+N 400 420 560 420 {lab=c4b}
+N 620 680 620 650 {lab=}
+N 620 880 620 910 {lab=}
+N 740 880 740 910 {lab=}
+N 620 710 620 720 {lab=t3_d_x}
+N 620 720 620 730 {lab=t3_d_x}
+N 620 790 620 820 {lab=t3_d}
+N 620 820 620 850 {lab=t3_d}
+N 620 820 740 820 {lab=t3_d}
+N 740 820 740 850 {lab=t3_d}
+N 580 680 560 680 {lab=c4b}
+N 560 680 560 820 {lab=c4b}
+N 560 820 560 880 {lab=c4b}
+N 560 880 580 880 {lab=c4b}
+N 400 820 560 820 {lab=c4b}
+N 700 880 680 880 {lab=c3b}
+N 680 880 680 940 {lab=c3b}
+N 680 940 540 940 {lab=c3b}
+N 540 940 540 760 {lab=c3b}
+N 540 760 580 760 {lab=c3b}
+N 440 940 540 940 {lab=c3b}
+N 620 1080 620 1050 {lab=}
+N 740 1080 740 1050 {lab=}
+N 620 1280 620 1310 {lab=}
+N 620 1110 620 1140 {lab=m1_d}
+N 620 1140 620 1170 {lab=m1_d}
+N 620 1140 740 1140 {lab=m1_d}
+N 740 1140 740 1110 {lab=m1_d}
+N 620 1230 620 1240 {lab=m1_d_x}
+N 620 1240 620 1250 {lab=m1_d_x}
+N 580 1080 560 1080 {lab=c2b}
+N 560 1080 560 1140 {lab=c2b}
+N 560 1140 560 1200 {lab=c2b}
+N 560 1200 580 1200 {lab=c2b}
+N 400 1140 560 1140 {lab=c2b}
+N 700 1080 680 1080 {lab=c1b}
+N 680 1080 680 1000 {lab=c1b}
+N 680 1000 540 1000 {lab=c1b}
+N 540 1000 540 1280 {lab=c1b}
+N 440 1280 540 1280 {lab=c1b}
+N 540 1280 580 1280 {lab=c1b}
+N 620 1440 620 1410 {lab=}
+N 620 1560 620 1590 {lab=}
+N 580 1440 560 1440 {lab=c2b}
+N 560 1440 560 1500 {lab=c2b}
+N 560 1500 560 1560 {lab=c2b}
+N 560 1560 580 1560 {lab=c2b}
+N 620 1470 620 1500 {lab=m2_d}
+N 620 1500 620 1530 {lab=m2_d}
+N 400 1500 560 1500 {lab=c2b}
+N 620 1760 620 1730 {lab=}
+N 620 1960 620 1990 {lab=}
+N 740 1960 740 1990 {lab=}
+N 620 1790 620 1800 {lab=m3_d_x}
+N 620 1800 620 1810 {lab=m3_d_x}
+N 620 1870 620 1900 {lab=m3_d}
+N 620 1900 620 1930 {lab=m3_d}
+N 620 1900 740 1900 {lab=m3_d}
+N 740 1900 740 1930 {lab=m3_d}
+N 580 1760 560 1760 {lab=c2b}
+N 560 1760 560 1900 {lab=c2b}
+N 560 1900 560 1960 {lab=c2b}
+N 560 1960 580 1960 {lab=c2b}
+N 400 1900 560 1900 {lab=c2b}
+N 700 1960 680 1960 {lab=c1b}
+N 680 1960 680 2020 {lab=c1b}
+N 680 2020 540 2020 {lab=c1b}
+N 540 2020 540 1840 {lab=c1b}
+N 540 1840 580 1840 {lab=c1b}
+N 440 2020 540 2020 {lab=c1b}
+N 620 2160 620 2130 {lab=}
+N 620 2280 620 2310 {lab=}
+N 580 2160 560 2160 {lab=c0b}
+N 560 2160 560 2220 {lab=c0b}
+N 560 2220 560 2280 {lab=c0b}
+N 560 2280 580 2280 {lab=c0b}
+N 620 2190 620 2220 {lab=f1_d}
+N 620 2220 620 2250 {lab=f1_d}
+N 400 2220 560 2220 {lab=c0b}
+N 400 60 400 420 {lab=c4b}
+N 400 420 400 440 {lab=c4b}
+N 400 440 400 820 {lab=c4b}
+N 440 200 440 500 {lab=c3b}
+N 440 500 440 570 {lab=c3b}
+N 440 570 440 940 {lab=c3b}
+N 400 1140 400 1500 {lab=c2b}
+N 400 1500 400 1520 {lab=c2b}
+N 400 1520 400 1900 {lab=c2b}
+N 440 1280 440 1580 {lab=c1b}
+N 440 1580 440 1650 {lab=c1b}
+N 440 1650 440 2020 {lab=c1b}
+N 980 0 980 -30 {lab=}
+N 980 120 980 150 {lab=}
+N 940 0 920 0 {lab=t1_d}
+N 920 0 920 60 {lab=t1_d}
+N 920 60 920 120 {lab=t1_d}
+N 920 120 940 120 {lab=t1_d}
+N 980 30 980 60 {lab=t1_b}
+N 980 60 980 90 {lab=t1_b}
+N 740 60 830 60 {lab=t1_d}
+N 830 60 920 60 {lab=t1_d}
+N 1140 0 1140 -30 {lab=}
+N 1140 120 1140 150 {lab=}
+N 1100 0 1080 0 {lab=t1_b}
+N 1080 0 1080 60 {lab=t1_b}
+N 1080 60 1080 70 {lab=t1_b}
+N 1080 70 1080 120 {lab=t1_b}
+N 1080 120 1100 120 {lab=t1_b}
+N 1140 30 1140 60 {lab=t1}
+N 1140 60 1140 90 {lab=t1}
+N 980 60 1080 60 {lab=t1_b}
+N 1140 60 1260 60 {lab=t1}
+N 980 360 980 330 {lab=}
+N 980 480 980 510 {lab=}
+N 940 360 920 360 {lab=t2_d}
+N 920 360 920 420 {lab=t2_d}
+N 920 420 920 480 {lab=t2_d}
+N 920 480 940 480 {lab=t2_d}
+N 980 390 980 420 {lab=t2_b}
+N 980 420 980 450 {lab=t2_b}
+N 620 420 770 420 {lab=t2_d}
+N 770 420 920 420 {lab=t2_d}
+N 1140 360 1140 330 {lab=}
+N 1140 480 1140 510 {lab=}
+N 1100 360 1080 360 {lab=t2_b}
+N 1080 360 1080 420 {lab=t2_b}
+N 1080 420 1080 430 {lab=t2_b}
+N 1080 430 1080 480 {lab=t2_b}
+N 1080 480 1100 480 {lab=t2_b}
+N 1140 390 1140 420 {lab=t2}
+N 1140 420 1140 450 {lab=t2}
+N 980 420 1080 420 {lab=t2_b}
+N 1140 420 1260 420 {lab=t2}
+N 980 760 980 730 {lab=}
+N 980 880 980 910 {lab=}
+N 940 760 920 760 {lab=t3_d}
+N 920 760 920 820 {lab=t3_d}
+N 920 820 920 880 {lab=t3_d}
+N 920 880 940 880 {lab=t3_d}
+N 980 790 980 820 {lab=t3_b}
+N 980 820 980 850 {lab=t3_b}
+N 740 820 830 820 {lab=t3_d}
+N 830 820 920 820 {lab=t3_d}
+N 1140 760 1140 730 {lab=}
+N 1140 880 1140 910 {lab=}
+N 1100 760 1080 760 {lab=t3_b}
+N 1080 760 1080 820 {lab=t3_b}
+N 1080 820 1080 830 {lab=t3_b}
+N 1080 830 1080 880 {lab=t3_b}
+N 1080 880 1100 880 {lab=t3_b}
+N 1140 790 1140 820 {lab=t3}
+N 1140 820 1140 850 {lab=t3}
+N 980 820 1080 820 {lab=t3_b}
+N 1140 820 1260 820 {lab=t3}
+N 980 1080 980 1050 {lab=}
+N 980 1200 980 1230 {lab=}
+N 940 1080 920 1080 {lab=m1_d}
+N 920 1080 920 1140 {lab=m1_d}
+N 920 1140 920 1200 {lab=m1_d}
+N 920 1200 940 1200 {lab=m1_d}
+N 980 1110 980 1140 {lab=m1_b}
+N 980 1140 980 1170 {lab=m1_b}
+N 740 1140 830 1140 {lab=m1_d}
+N 830 1140 920 1140 {lab=m1_d}
+N 1140 1080 1140 1050 {lab=}
+N 1140 1200 1140 1230 {lab=}
+N 1100 1080 1080 1080 {lab=m1_b}
+N 1080 1080 1080 1140 {lab=m1_b}
+N 1080 1140 1080 1150 {lab=m1_b}
+N 1080 1150 1080 1200 {lab=m1_b}
+N 1080 1200 1100 1200 {lab=m1_b}
+N 1140 1110 1140 1140 {lab=m1}
+N 1140 1140 1140 1170 {lab=m1}
+N 980 1140 1080 1140 {lab=m1_b}
+N 1140 1140 1260 1140 {lab=m1}
+N 980 1440 980 1410 {lab=}
+N 980 1560 980 1590 {lab=}
+N 940 1440 920 1440 {lab=m2_d}
+N 920 1440 920 1500 {lab=m2_d}
+N 920 1500 920 1560 {lab=m2_d}
+N 920 1560 940 1560 {lab=m2_d}
+N 980 1470 980 1500 {lab=m2_b}
+N 980 1500 980 1530 {lab=m2_b}
+N 620 1500 770 1500 {lab=m2_d}
+N 770 1500 920 1500 {lab=m2_d}
+N 1140 1440 1140 1410 {lab=}
+N 1140 1560 1140 1590 {lab=}
+N 1100 1440 1080 1440 {lab=m2_b}
+N 1080 1440 1080 1500 {lab=m2_b}
+N 1080 1500 1080 1510 {lab=m2_b}
+N 1080 1510 1080 1560 {lab=m2_b}
+N 1080 1560 1100 1560 {lab=m2_b}
+N 1140 1470 1140 1500 {lab=m2}
+N 1140 1500 1140 1530 {lab=m2}
+N 980 1500 1080 1500 {lab=m2_b}
+N 1140 1500 1260 1500 {lab=m2}
+N 980 1840 980 1810 {lab=}
+N 980 1960 980 1990 {lab=}
+N 940 1840 920 1840 {lab=m3_d}
+N 920 1840 920 1900 {lab=m3_d}
+N 920 1900 920 1960 {lab=m3_d}
+N 920 1960 940 1960 {lab=m3_d}
+N 980 1870 980 1900 {lab=m3_b}
+N 980 1900 980 1930 {lab=m3_b}
+N 740 1900 830 1900 {lab=m3_d}
+N 830 1900 920 1900 {lab=m3_d}
+N 1140 1840 1140 1810 {lab=}
+N 1140 1960 1140 1990 {lab=}
+N 1100 1840 1080 1840 {lab=m3_b}
+N 1080 1840 1080 1900 {lab=m3_b}
+N 1080 1900 1080 1910 {lab=m3_b}
+N 1080 1910 1080 1960 {lab=m3_b}
+N 1080 1960 1100 1960 {lab=m3_b}
+N 1140 1870 1140 1900 {lab=m3}
+N 1140 1900 1140 1930 {lab=m3}
+N 980 1900 1080 1900 {lab=m3_b}
+N 1140 1900 1260 1900 {lab=m3}
+N 980 2160 980 2130 {lab=}
+N 980 2280 980 2310 {lab=}
+N 940 2160 920 2160 {lab=f1_d}
+N 920 2160 920 2220 {lab=f1_d}
+N 920 2220 920 2280 {lab=f1_d}
+N 920 2280 940 2280 {lab=f1_d}
+N 980 2190 980 2220 {lab=f1_b}
+N 980 2220 980 2250 {lab=f1_b}
+N 620 2220 770 2220 {lab=f1_d}
+N 770 2220 920 2220 {lab=f1_d}
+N 1140 2160 1140 2130 {lab=}
+N 1140 2280 1140 2310 {lab=}
+N 1100 2160 1080 2160 {lab=f1_b}
+N 1080 2160 1080 2220 {lab=f1_b}
+N 1080 2220 1080 2230 {lab=f1_b}
+N 1080 2230 1080 2280 {lab=f1_b}
+N 1080 2280 1100 2280 {lab=f1_b}
+N 1140 2190 1140 2220 {lab=f1}
+N 1140 2220 1140 2250 {lab=f1}
+N 980 2220 1080 2220 {lab=f1_b}
+N 1140 2220 1260 2220 {lab=f1}
+C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 -260 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 60 2220 0 0 {name=p3 lab=c0}
+C {devices/ipin.sym} 60 1580 0 0 {name=p6 lab=c1}
+C {devices/ipin.sym} 60 1140 0 0 {name=p9 lab=c2}
+C {devices/ipin.sym} 60 500 0 0 {name=p12 lab=c3}
+C {devices/ipin.sym} 60 60 0 0 {name=p15 lab=c4}
+C {devices/opin.sym} 1260 60 0 0 {name=p44 lab=t1}
+C {devices/opin.sym} 1260 420 0 0 {name=p49 lab=t2}
+C {devices/opin.sym} 1260 820 0 0 {name=p54 lab=t3}
+C {devices/opin.sym} 1260 1140 0 0 {name=p59 lab=m1}
+C {devices/opin.sym} 1260 1500 0 0 {name=p64 lab=m2}
+C {devices/opin.sym} 1260 1900 0 0 {name=p69 lab=m3}
+C {devices/opin.sym} 1260 2220 0 0 {name=p74 lab=f1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2160 0 0 {name=M1
 L=0.15
 W=1
 nf=1
@@ -35,11 +356,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 10 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 40 0 0 {name=l16 sig_type=std_logic lab=c0}
-C {devices/lab_pin.sym} 40 70 0 1 {name=l17 sig_type=std_logic lab=c0b}
-C {devices/lab_pin.sym} 40 40 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 200 2280 0 0 {name=M2
 L=0.15
 W=0.5
 nf=1
@@ -53,11 +370,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 130 0 1 {name=l19 sig_type=std_logic lab=c0b}
-C {devices/lab_pin.sym} 0 160 0 0 {name=l20 sig_type=std_logic lab=c0}
-C {devices/lab_pin.sym} 40 190 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 160 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=M3
+C {devices/lab_pin.sym} 220 2130 1 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 2310 1 1 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1520 0 0 {name=M3
 L=0.15
 W=1
 nf=1
@@ -71,11 +386,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 10 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 40 0 0 {name=l24 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 240 70 0 1 {name=l25 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 240 40 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 220 160 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 200 1640 0 0 {name=M4
 L=0.15
 W=0.5
 nf=1
@@ -89,11 +400,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 130 0 1 {name=l27 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 200 160 0 0 {name=l28 sig_type=std_logic lab=c1}
-C {devices/lab_pin.sym} 240 190 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 160 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 40 0 0 {name=M5
+C {devices/lab_pin.sym} 220 1490 1 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 1670 1 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1080 0 0 {name=M5
 L=0.15
 W=1
 nf=1
@@ -107,11 +416,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 10 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 40 0 0 {name=l32 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 440 70 0 1 {name=l33 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 440 40 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M6
 L=0.15
 W=0.5
 nf=1
@@ -125,11 +430,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 130 0 1 {name=l35 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 400 160 0 0 {name=l36 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 440 190 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 160 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 40 0 0 {name=M7
+C {devices/lab_pin.sym} 220 1050 1 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 1230 1 1 {name=l11 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 440 0 0 {name=M7
 L=0.15
 W=1
 nf=1
@@ -143,11 +446,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 10 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 40 0 0 {name=l40 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 640 70 0 1 {name=l41 sig_type=std_logic lab=c3b}
-C {devices/lab_pin.sym} 640 40 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=M8
 L=0.15
 W=0.5
 nf=1
@@ -161,11 +460,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 130 0 1 {name=l43 sig_type=std_logic lab=c3b}
-C {devices/lab_pin.sym} 600 160 0 0 {name=l44 sig_type=std_logic lab=c3}
-C {devices/lab_pin.sym} 640 190 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 160 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 40 0 0 {name=M9
+C {devices/lab_pin.sym} 220 410 1 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 590 1 1 {name=l14 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M9
 L=0.15
 W=1
 nf=1
@@ -179,11 +476,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 10 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 40 0 0 {name=l48 sig_type=std_logic lab=c4}
-C {devices/lab_pin.sym} 840 70 0 1 {name=l49 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 840 40 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 160 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M10
 L=0.15
 W=0.5
 nf=1
@@ -197,13 +490,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 130 0 1 {name=l51 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 800 160 0 0 {name=l52 sig_type=std_logic lab=c4}
-C {devices/lab_pin.sym} 840 190 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 840 160 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {DECODE} 0 300 0 0 0.25 0.25 {}
-T {Every select is high for more gain. t and m are thermometers of code[4:3] and code[2:1].} 0 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 420 0 0 {name=M11
+C {devices/lab_pin.sym} 220 -30 1 0 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 150 1 1 {name=l17 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M11
 L=0.15
 W=1
 nf=1
@@ -217,11 +506,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 390 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 420 0 0 {name=l56 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 40 450 0 1 {name=l57 sig_type=std_logic lab=t1_d}
-C {devices/lab_pin.sym} 40 420 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 140 420 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M12
 L=0.15
 W=1
 nf=1
@@ -235,11 +520,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 160 390 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 420 0 0 {name=l60 sig_type=std_logic lab=c3b}
-C {devices/lab_pin.sym} 160 450 0 1 {name=l61 sig_type=std_logic lab=t1_d}
-C {devices/lab_pin.sym} 160 420 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 20 540 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=M13
 L=0.15
 W=1
 nf=1
@@ -253,11 +534,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 510 0 1 {name=l63 sig_type=std_logic lab=t1_d}
-C {devices/lab_pin.sym} 0 540 0 0 {name=l64 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 40 570 0 1 {name=l65 sig_type=std_logic lab=t1_d_x}
-C {devices/lab_pin.sym} 40 540 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 20 640 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M14
 L=0.15
 W=1
 nf=1
@@ -271,11 +548,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 610 0 1 {name=l67 sig_type=std_logic lab=t1_d_x}
-C {devices/lab_pin.sym} 0 640 0 0 {name=l68 sig_type=std_logic lab=c3b}
-C {devices/lab_pin.sym} 40 670 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 640 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 420 0 0 {name=M15
+C {devices/lab_pin.sym} 620 -30 1 0 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -30 1 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 230 1 1 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 360 0 0 {name=M15
 L=0.15
 W=1
 nf=1
@@ -289,11 +566,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 390 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 420 0 0 {name=l72 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 340 450 0 1 {name=l73 sig_type=std_logic lab=t2_d}
-C {devices/lab_pin.sym} 340 420 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 540 0 0 {name=M16
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M16
 L=0.15
 W=0.5
 nf=1
@@ -307,11 +580,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 510 0 1 {name=l75 sig_type=std_logic lab=t2_d}
-C {devices/lab_pin.sym} 300 540 0 0 {name=l76 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 340 570 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 540 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 420 0 0 {name=M17
+C {devices/lab_pin.sym} 620 330 1 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 510 1 1 {name=l23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 680 0 0 {name=M17
 L=0.15
 W=2
 nf=1
@@ -325,11 +596,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 390 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 420 0 0 {name=l80 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 540 450 0 1 {name=l81 sig_type=std_logic lab=t3_d_x}
-C {devices/lab_pin.sym} 540 420 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 520 520 0 0 {name=M18
+C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=M18
 L=0.15
 W=2
 nf=1
@@ -343,11 +610,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 490 0 1 {name=l83 sig_type=std_logic lab=t3_d_x}
-C {devices/lab_pin.sym} 500 520 0 0 {name=l84 sig_type=std_logic lab=c3b}
-C {devices/lab_pin.sym} 540 550 0 1 {name=l85 sig_type=std_logic lab=t3_d}
-C {devices/lab_pin.sym} 540 520 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=M19
+C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=M19
 L=0.15
 W=0.5
 nf=1
@@ -361,11 +624,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 610 0 1 {name=l87 sig_type=std_logic lab=t3_d}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l88 sig_type=std_logic lab=c4b}
-C {devices/lab_pin.sym} 540 670 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 640 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 640 0 0 {name=M20
+C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=M20
 L=0.15
 W=0.5
 nf=1
@@ -379,11 +638,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 610 0 1 {name=l91 sig_type=std_logic lab=t3_d}
-C {devices/lab_pin.sym} 620 640 0 0 {name=l92 sig_type=std_logic lab=c3b}
-C {devices/lab_pin.sym} 660 670 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 640 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 420 0 0 {name=M21
+C {devices/lab_pin.sym} 620 650 1 0 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 760 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 910 1 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 910 1 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1080 0 0 {name=M21
 L=0.15
 W=1
 nf=1
@@ -397,11 +656,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 390 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 420 0 0 {name=l96 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 840 450 0 1 {name=l97 sig_type=std_logic lab=m1_d}
-C {devices/lab_pin.sym} 840 420 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 940 420 0 0 {name=M22
+C {sky130_fd_pr/pfet_01v8.sym} 720 1080 0 0 {name=M22
 L=0.15
 W=1
 nf=1
@@ -415,11 +670,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 960 390 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 420 0 0 {name=l100 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 960 450 0 1 {name=l101 sig_type=std_logic lab=m1_d}
-C {devices/lab_pin.sym} 960 420 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 820 540 0 0 {name=M23
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M23
 L=0.15
 W=1
 nf=1
@@ -433,11 +684,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 510 0 1 {name=l103 sig_type=std_logic lab=m1_d}
-C {devices/lab_pin.sym} 800 540 0 0 {name=l104 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 840 570 0 1 {name=l105 sig_type=std_logic lab=m1_d_x}
-C {devices/lab_pin.sym} 840 540 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 640 0 0 {name=M24
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=M24
 L=0.15
 W=1
 nf=1
@@ -451,11 +698,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 610 0 1 {name=l107 sig_type=std_logic lab=m1_d_x}
-C {devices/lab_pin.sym} 800 640 0 0 {name=l108 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 840 670 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 840 640 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 420 0 0 {name=M25
+C {devices/lab_pin.sym} 620 1050 1 0 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 1050 1 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1310 1 1 {name=l31 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1440 0 0 {name=M25
 L=0.15
 W=1
 nf=1
@@ -469,11 +716,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 390 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 420 0 0 {name=l112 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 1140 450 0 1 {name=l113 sig_type=std_logic lab=m2_d}
-C {devices/lab_pin.sym} 1140 420 0 1 {name=l114 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 540 0 0 {name=M26
+C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=M26
 L=0.15
 W=0.5
 nf=1
@@ -487,11 +730,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 510 0 1 {name=l115 sig_type=std_logic lab=m2_d}
-C {devices/lab_pin.sym} 1100 540 0 0 {name=l116 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 1140 570 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 540 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 420 0 0 {name=M27
+C {devices/lab_pin.sym} 620 1410 1 0 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1590 1 1 {name=l33 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1760 0 0 {name=M27
 L=0.15
 W=2
 nf=1
@@ -505,11 +746,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 390 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1300 420 0 0 {name=l120 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 1340 450 0 1 {name=l121 sig_type=std_logic lab=m3_d_x}
-C {devices/lab_pin.sym} 1340 420 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 520 0 0 {name=M28
+C {sky130_fd_pr/pfet_01v8.sym} 600 1840 0 0 {name=M28
 L=0.15
 W=2
 nf=1
@@ -523,11 +760,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 490 0 1 {name=l123 sig_type=std_logic lab=m3_d_x}
-C {devices/lab_pin.sym} 1300 520 0 0 {name=l124 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 1340 550 0 1 {name=l125 sig_type=std_logic lab=m3_d}
-C {devices/lab_pin.sym} 1340 520 0 1 {name=l126 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 640 0 0 {name=M29
+C {sky130_fd_pr/nfet_01v8.sym} 600 1960 0 0 {name=M29
 L=0.15
 W=0.5
 nf=1
@@ -541,11 +774,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 610 0 1 {name=l127 sig_type=std_logic lab=m3_d}
-C {devices/lab_pin.sym} 1300 640 0 0 {name=l128 sig_type=std_logic lab=c2b}
-C {devices/lab_pin.sym} 1340 670 0 1 {name=l129 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1340 640 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 640 0 0 {name=M30
+C {sky130_fd_pr/nfet_01v8.sym} 720 1960 0 0 {name=M30
 L=0.15
 W=0.5
 nf=1
@@ -559,11 +788,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1460 610 0 1 {name=l131 sig_type=std_logic lab=m3_d}
-C {devices/lab_pin.sym} 1420 640 0 0 {name=l132 sig_type=std_logic lab=c1b}
-C {devices/lab_pin.sym} 1460 670 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1460 640 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 420 0 0 {name=M31
+C {devices/lab_pin.sym} 620 1730 1 0 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1840 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1990 1 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 1990 1 1 {name=l37 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2160 0 0 {name=M31
 L=0.15
 W=1
 nf=1
@@ -577,11 +806,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1640 390 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 420 0 0 {name=l136 sig_type=std_logic lab=c0b}
-C {devices/lab_pin.sym} 1640 450 0 1 {name=l137 sig_type=std_logic lab=f1_d}
-C {devices/lab_pin.sym} 1640 420 0 1 {name=l138 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 540 0 0 {name=M32
+C {sky130_fd_pr/nfet_01v8.sym} 600 2280 0 0 {name=M32
 L=0.15
 W=0.5
 nf=1
@@ -595,13 +820,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1640 510 0 1 {name=l139 sig_type=std_logic lab=f1_d}
-C {devices/lab_pin.sym} 1600 540 0 0 {name=l140 sig_type=std_logic lab=c0b}
-C {devices/lab_pin.sym} 1640 570 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1640 540 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {DRIVERS} 0 760 0 0 0.25 0.25 {}
-T {Sized for 500 fF of switch gates with edges under 1 ns at ss and 1.62 V.} 0 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 880 0 0 {name=M33
+C {devices/lab_pin.sym} 620 2130 1 0 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2310 1 1 {name=l39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M33
 L=0.15
 W=4
 nf=1
@@ -615,11 +836,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 850 0 1 {name=l143 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 880 0 0 {name=l144 sig_type=std_logic lab=t1_d}
-C {devices/lab_pin.sym} 40 910 0 1 {name=l145 sig_type=std_logic lab=t1_b}
-C {devices/lab_pin.sym} 40 880 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 20 1000 0 0 {name=M34
+C {sky130_fd_pr/nfet_01v8.sym} 960 120 0 0 {name=M34
 L=0.15
 W=1.5
 nf=1
@@ -633,11 +850,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 970 0 1 {name=l147 sig_type=std_logic lab=t1_b}
-C {devices/lab_pin.sym} 0 1000 0 0 {name=l148 sig_type=std_logic lab=t1_d}
-C {devices/lab_pin.sym} 40 1030 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 1000 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 20 1120 0 0 {name=M35
+C {devices/lab_pin.sym} 980 -30 1 0 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 150 1 1 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=M35
 L=0.15
 W=12
 nf=1
@@ -651,11 +866,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 1090 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 1120 0 0 {name=l152 sig_type=std_logic lab=t1_b}
-C {devices/lab_pin.sym} 40 1150 0 1 {name=l153 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 40 1120 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 20 1240 0 0 {name=M36
+C {sky130_fd_pr/nfet_01v8.sym} 1120 120 0 0 {name=M36
 L=0.15
 W=4
 nf=1
@@ -669,11 +880,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 1210 0 1 {name=l155 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 0 1240 0 0 {name=l156 sig_type=std_logic lab=t1_b}
-C {devices/lab_pin.sym} 40 1270 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 1240 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 280 880 0 0 {name=M37
+C {devices/lab_pin.sym} 1140 -30 1 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 150 1 1 {name=l43 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 360 0 0 {name=M37
 L=0.15
 W=4
 nf=1
@@ -687,11 +896,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 850 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 260 880 0 0 {name=l160 sig_type=std_logic lab=t2_d}
-C {devices/lab_pin.sym} 300 910 0 1 {name=l161 sig_type=std_logic lab=t2_b}
-C {devices/lab_pin.sym} 300 880 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1000 0 0 {name=M38
+C {sky130_fd_pr/nfet_01v8.sym} 960 480 0 0 {name=M38
 L=0.15
 W=1.5
 nf=1
@@ -705,11 +910,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 970 0 1 {name=l163 sig_type=std_logic lab=t2_b}
-C {devices/lab_pin.sym} 260 1000 0 0 {name=l164 sig_type=std_logic lab=t2_d}
-C {devices/lab_pin.sym} 300 1030 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 1000 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 280 1120 0 0 {name=M39
+C {devices/lab_pin.sym} 980 330 1 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 510 1 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 360 0 0 {name=M39
 L=0.15
 W=12
 nf=1
@@ -723,11 +926,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 1090 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 260 1120 0 0 {name=l168 sig_type=std_logic lab=t2_b}
-C {devices/lab_pin.sym} 300 1150 0 1 {name=l169 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 300 1120 0 1 {name=l170 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1240 0 0 {name=M40
+C {sky130_fd_pr/nfet_01v8.sym} 1120 480 0 0 {name=M40
 L=0.15
 W=4
 nf=1
@@ -741,11 +940,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 1210 0 1 {name=l171 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 260 1240 0 0 {name=l172 sig_type=std_logic lab=t2_b}
-C {devices/lab_pin.sym} 300 1270 0 1 {name=l173 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 300 1240 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 540 880 0 0 {name=M41
+C {devices/lab_pin.sym} 1140 330 1 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 510 1 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 760 0 0 {name=M41
 L=0.15
 W=4
 nf=1
@@ -759,11 +956,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 850 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 880 0 0 {name=l176 sig_type=std_logic lab=t3_d}
-C {devices/lab_pin.sym} 560 910 0 1 {name=l177 sig_type=std_logic lab=t3_b}
-C {devices/lab_pin.sym} 560 880 0 1 {name=l178 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1000 0 0 {name=M42
+C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=M42
 L=0.15
 W=1.5
 nf=1
@@ -777,11 +970,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 970 0 1 {name=l179 sig_type=std_logic lab=t3_b}
-C {devices/lab_pin.sym} 520 1000 0 0 {name=l180 sig_type=std_logic lab=t3_d}
-C {devices/lab_pin.sym} 560 1030 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 1000 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 540 1120 0 0 {name=M43
+C {devices/lab_pin.sym} 980 730 1 0 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 910 1 1 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 760 0 0 {name=M43
 L=0.15
 W=12
 nf=1
@@ -795,11 +986,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1090 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 1120 0 0 {name=l184 sig_type=std_logic lab=t3_b}
-C {devices/lab_pin.sym} 560 1150 0 1 {name=l185 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 560 1120 0 1 {name=l186 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1240 0 0 {name=M44
+C {sky130_fd_pr/nfet_01v8.sym} 1120 880 0 0 {name=M44
 L=0.15
 W=4
 nf=1
@@ -813,11 +1000,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 1210 0 1 {name=l187 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 520 1240 0 0 {name=l188 sig_type=std_logic lab=t3_b}
-C {devices/lab_pin.sym} 560 1270 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 1240 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 880 0 0 {name=M45
+C {devices/lab_pin.sym} 1140 730 1 0 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 910 1 1 {name=l53 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1080 0 0 {name=M45
 L=0.15
 W=4
 nf=1
@@ -831,11 +1016,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 850 0 1 {name=l191 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 880 0 0 {name=l192 sig_type=std_logic lab=m1_d}
-C {devices/lab_pin.sym} 820 910 0 1 {name=l193 sig_type=std_logic lab=m1_b}
-C {devices/lab_pin.sym} 820 880 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M46
+C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=M46
 L=0.15
 W=1.5
 nf=1
@@ -849,11 +1030,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 970 0 1 {name=l195 sig_type=std_logic lab=m1_b}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l196 sig_type=std_logic lab=m1_d}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 1000 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1120 0 0 {name=M47
+C {devices/lab_pin.sym} 980 1050 1 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1230 1 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1080 0 0 {name=M47
 L=0.15
 W=12
 nf=1
@@ -867,11 +1046,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 1120 0 0 {name=l200 sig_type=std_logic lab=m1_b}
-C {devices/lab_pin.sym} 820 1150 0 1 {name=l201 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 820 1120 0 1 {name=l202 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1240 0 0 {name=M48
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1200 0 0 {name=M48
 L=0.15
 W=4
 nf=1
@@ -885,11 +1060,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1210 0 1 {name=l203 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 780 1240 0 0 {name=l204 sig_type=std_logic lab=m1_b}
-C {devices/lab_pin.sym} 820 1270 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 1240 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 880 0 0 {name=M49
+C {devices/lab_pin.sym} 1140 1050 1 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 1230 1 1 {name=l58 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1440 0 0 {name=M49
 L=0.15
 W=4
 nf=1
@@ -903,11 +1076,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 850 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1040 880 0 0 {name=l208 sig_type=std_logic lab=m2_d}
-C {devices/lab_pin.sym} 1080 910 0 1 {name=l209 sig_type=std_logic lab=m2_b}
-C {devices/lab_pin.sym} 1080 880 0 1 {name=l210 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1000 0 0 {name=M50
+C {sky130_fd_pr/nfet_01v8.sym} 960 1560 0 0 {name=M50
 L=0.15
 W=1.5
 nf=1
@@ -921,11 +1090,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 970 0 1 {name=l211 sig_type=std_logic lab=m2_b}
-C {devices/lab_pin.sym} 1040 1000 0 0 {name=l212 sig_type=std_logic lab=m2_d}
-C {devices/lab_pin.sym} 1080 1030 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1080 1000 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 1120 0 0 {name=M51
+C {devices/lab_pin.sym} 980 1410 1 0 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1590 1 1 {name=l61 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1440 0 0 {name=M51
 L=0.15
 W=12
 nf=1
@@ -939,11 +1106,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 1090 0 1 {name=l215 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1040 1120 0 0 {name=l216 sig_type=std_logic lab=m2_b}
-C {devices/lab_pin.sym} 1080 1150 0 1 {name=l217 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1080 1120 0 1 {name=l218 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1240 0 0 {name=M52
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1560 0 0 {name=M52
 L=0.15
 W=4
 nf=1
@@ -957,11 +1120,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 1210 0 1 {name=l219 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1040 1240 0 0 {name=l220 sig_type=std_logic lab=m2_b}
-C {devices/lab_pin.sym} 1080 1270 0 1 {name=l221 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1080 1240 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 880 0 0 {name=M53
+C {devices/lab_pin.sym} 1140 1410 1 0 {name=l62 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 1590 1 1 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1840 0 0 {name=M53
 L=0.15
 W=4
 nf=1
@@ -975,11 +1136,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 850 0 1 {name=l223 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1300 880 0 0 {name=l224 sig_type=std_logic lab=m3_d}
-C {devices/lab_pin.sym} 1340 910 0 1 {name=l225 sig_type=std_logic lab=m3_b}
-C {devices/lab_pin.sym} 1340 880 0 1 {name=l226 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1000 0 0 {name=M54
+C {sky130_fd_pr/nfet_01v8.sym} 960 1960 0 0 {name=M54
 L=0.15
 W=1.5
 nf=1
@@ -993,11 +1150,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 970 0 1 {name=l227 sig_type=std_logic lab=m3_b}
-C {devices/lab_pin.sym} 1300 1000 0 0 {name=l228 sig_type=std_logic lab=m3_d}
-C {devices/lab_pin.sym} 1340 1030 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1340 1000 0 1 {name=l230 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1120 0 0 {name=M55
+C {devices/lab_pin.sym} 980 1810 1 0 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1990 1 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1840 0 0 {name=M55
 L=0.15
 W=12
 nf=1
@@ -1011,11 +1166,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 1090 0 1 {name=l231 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1300 1120 0 0 {name=l232 sig_type=std_logic lab=m3_b}
-C {devices/lab_pin.sym} 1340 1150 0 1 {name=l233 sig_type=std_logic lab=m3}
-C {devices/lab_pin.sym} 1340 1120 0 1 {name=l234 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1240 0 0 {name=M56
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1960 0 0 {name=M56
 L=0.15
 W=4
 nf=1
@@ -1029,11 +1180,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 1210 0 1 {name=l235 sig_type=std_logic lab=m3}
-C {devices/lab_pin.sym} 1300 1240 0 0 {name=l236 sig_type=std_logic lab=m3_b}
-C {devices/lab_pin.sym} 1340 1270 0 1 {name=l237 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1340 1240 0 1 {name=l238 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 880 0 0 {name=M57
+C {devices/lab_pin.sym} 1140 1810 1 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 1990 1 1 {name=l68 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2160 0 0 {name=M57
 L=0.15
 W=4
 nf=1
@@ -1047,11 +1196,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 850 0 1 {name=l239 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1560 880 0 0 {name=l240 sig_type=std_logic lab=f1_d}
-C {devices/lab_pin.sym} 1600 910 0 1 {name=l241 sig_type=std_logic lab=f1_b}
-C {devices/lab_pin.sym} 1600 880 0 1 {name=l242 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1000 0 0 {name=M58
+C {sky130_fd_pr/nfet_01v8.sym} 960 2280 0 0 {name=M58
 L=0.15
 W=1.5
 nf=1
@@ -1065,11 +1210,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 970 0 1 {name=l243 sig_type=std_logic lab=f1_b}
-C {devices/lab_pin.sym} 1560 1000 0 0 {name=l244 sig_type=std_logic lab=f1_d}
-C {devices/lab_pin.sym} 1600 1030 0 1 {name=l245 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 1000 0 1 {name=l246 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 1120 0 0 {name=M59
+C {devices/lab_pin.sym} 980 2130 1 0 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 2310 1 1 {name=l71 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 2160 0 0 {name=M59
 L=0.15
 W=12
 nf=1
@@ -1083,11 +1226,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 1090 0 1 {name=l247 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1560 1120 0 0 {name=l248 sig_type=std_logic lab=f1_b}
-C {devices/lab_pin.sym} 1600 1150 0 1 {name=l249 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 1600 1120 0 1 {name=l250 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1240 0 0 {name=M60
+C {sky130_fd_pr/nfet_01v8.sym} 1120 2280 0 0 {name=M60
 L=0.15
 W=4
 nf=1
@@ -1101,7 +1240,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 1210 0 1 {name=l251 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 1560 1240 0 0 {name=l252 sig_type=std_logic lab=f1_b}
-C {devices/lab_pin.sym} 1600 1270 0 1 {name=l253 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 1240 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 2130 1 0 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 2310 1 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 310 2220 1 0 {name=l75 sig_type=std_logic lab=c0b}
+C {devices/lab_wire.sym} 440 1650 0 1 {name=l76 sig_type=std_logic lab=c1b}
+C {devices/lab_wire.sym} 400 1520 0 1 {name=l77 sig_type=std_logic lab=c2b}
+C {devices/lab_wire.sym} 440 570 0 1 {name=l78 sig_type=std_logic lab=c3b}
+C {devices/lab_wire.sym} 400 440 0 1 {name=l79 sig_type=std_logic lab=c4b}
+C {devices/lab_wire.sym} 830 60 1 0 {name=l80 sig_type=std_logic lab=t1_d}
+C {devices/lab_wire.sym} 620 160 0 1 {name=l81 sig_type=std_logic lab=t1_d_x}
+C {devices/lab_wire.sym} 770 420 1 0 {name=l82 sig_type=std_logic lab=t2_d}
+C {devices/lab_wire.sym} 620 720 0 1 {name=l83 sig_type=std_logic lab=t3_d_x}
+C {devices/lab_wire.sym} 830 820 1 0 {name=l84 sig_type=std_logic lab=t3_d}
+C {devices/lab_wire.sym} 830 1140 1 0 {name=l85 sig_type=std_logic lab=m1_d}
+C {devices/lab_wire.sym} 620 1240 0 1 {name=l86 sig_type=std_logic lab=m1_d_x}
+C {devices/lab_wire.sym} 770 1500 1 0 {name=l87 sig_type=std_logic lab=m2_d}
+C {devices/lab_wire.sym} 620 1800 0 1 {name=l88 sig_type=std_logic lab=m3_d_x}
+C {devices/lab_wire.sym} 830 1900 1 0 {name=l89 sig_type=std_logic lab=m3_d}
+C {devices/lab_wire.sym} 770 2220 1 0 {name=l90 sig_type=std_logic lab=f1_d}
+C {devices/lab_wire.sym} 1080 70 0 1 {name=l91 sig_type=std_logic lab=t1_b}
+C {devices/lab_wire.sym} 1080 430 0 1 {name=l92 sig_type=std_logic lab=t2_b}
+C {devices/lab_wire.sym} 1080 830 0 1 {name=l93 sig_type=std_logic lab=t3_b}
+C {devices/lab_wire.sym} 1080 1150 0 1 {name=l94 sig_type=std_logic lab=m1_b}
+C {devices/lab_wire.sym} 1080 1510 0 1 {name=l95 sig_type=std_logic lab=m2_b}
+C {devices/lab_wire.sym} 1080 1910 0 1 {name=l96 sig_type=std_logic lab=m3_b}
+C {devices/lab_wire.sym} 1080 2230 0 1 {name=l97 sig_type=std_logic lab=f1_b}
