@@ -10,7 +10,7 @@ OTHER_CORNERS := ss_cold ss_hot ff_cold
 
 TYP_RUNS := build/signoff/amistep.sim.gain/spec/gain/tt build/signoff/amistep.sim.loop/spec/loop/tt
 
-.PHONY: all setup kit schematics netlist rtl build test typ corners mc signoff crossings results core model logic datasheet clean
+.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core model logic datasheet clean
 
 all: build
 
@@ -26,13 +26,6 @@ kit:
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: no sky130A kit under PDK_ROOT=$(PDK_ROOT)." \
 	  "Set PDK_ROOT to the folder that holds sky130A (the default is /opt/pdk)." >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "make: $(XSCHEMRC) is missing, so xschem cannot netlist." >&2; exit 1; }
-
-# GENERATED SCHEMATICS
-# The gain stages are drawn by scripts from their sizing tables; the other cells are drawn by hand.
-schematics:
-	$(PYTHON) xschem/gen/coarse.py xschem/gen/coarse.json xschem/amistep_coarse.sch
-	cd xschem/gen && $(PYTHON) stage.py medium.json ../amistep_medium.sch
-	cd xschem/gen && $(PYTHON) stage.py fine.json ../amistep_fine.sch
 
 # NETLISTS
 # xschem wants a writable ~/.xschem, and netlists are made one at a time because runs that
