@@ -28,3 +28,23 @@ The margin is 59.9 degrees or more (medium, 9 dB, ss_cold) and 67.0 degrees or m
 ## What was run
 
 Every check is a scratch deck run outside CI on the schematic netlist, with the output loaded by a coupling cap, 80 kohm res_high_po and 50 fF per side. The corners are tt, ss_cold, ss_hot and ff_cold, with the resistor and capacitor corners taken from the PDK parameter files. The mismatch run (30 fixed seeds) was done at tt only, and .noise at tt and ss_hot only. The C1 change was checked only with the chain gain bench at the four corners, including its 10 mismatch samples. The stability, HD3 and noise checks above were not repeated after it. No layout or crossing corner was run for these cells.
+
+## Headroom
+
+Every conducting device of these stages keeps at least 100 mV above Vdsat at the four corners.
+The figures are the least Vds - Vdsat (mV) of each block from `.op` at codes 0 and 31 on the chain
+(schematic, nominal devices, a scratch deck with the gain bench's fixture run through `signoff sim`
+at each corner). Switches are left out: the load switches and the fine stage's sink steering
+switches sit in triode by design.
+
+| block | tt | ss_cold | ss_hot | ff_cold | least at |
+|---|---|---|---|---|---|
+| medium | 116 | 142 | 102 | 113 | sink mirror, sink cascode at ss_hot |
+| fine | 123 | 152 | 107 | 118 | sink mirror, sink cascode at ss_hot |
+| buffer | 516 | 309 | 258 | 642 | follower source |
+| bias | 503 | 246 | 419 | 585 | mirror |
+
+- **Sink mirrors near triode.** The medium stage's sink mirrors sat 86 to 94 mV above Vdsat at
+  ss_hot, because the sink cascodes were narrow and dropped the mirror's drain. We widened the
+  cascodes (MK0C 6.6 to 8.2 um, MK1C 5.2 to 10.4 um, MK2C 4.2 to 8.4 um). Wider still would push
+  the cascodes themselves under 100 mV, since both share the room between the output and vss.
