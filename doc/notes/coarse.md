@@ -288,3 +288,33 @@ now 42.07 dB at tt, 41.18 dB at ss_hot and 40.75 dB at ss_hot_low, and the steps
 (gain bench, schematic, nominal devices, `make crossings` corners). The output DC drop rises by
 about 40 mV, which MC4 absorbs (its least margin was 191 mV).
 
+
+## On the extracted layout
+
+The first extraction of the drawn stage (Magic, capacitance only) moved the steps far more than the
+corners do. The coarse bench on it gave step 0 to 8 at 7.50 dB (tt) and 7.20 dB (ss_hot), with an
+error of 0.80 dB at ss_hot against the 0.3 dB row. The gain at 16 MHz was still right within
+0.1 dB, so the error is a zero, not a level.
+
+- **S parasitics lift code 0.** Each S node carries about 300 fF to ground in the extraction (the
+  isolated p-well's junction, the input device's source and the tracks). At code 0, with 8 kohm
+  across the pair and no C1, that puts a zero near 130 MHz, twice as low as the load pole, and code
+  0 gains 0.6 dB at 46 MHz. A pole placed on the output at code 0 alone cancels it: a MIM of about
+  8 um by 8 um from each output to a pfet switch on vdd, gated by t1, brought step 0 to 8 back to
+  7.97 to 8.07 dB at the four corners.
+- **Code 24 spreads over the corners.** With that fix the step 16 to 24 still ran from 7.84 dB
+  (ss_hot) to 8.27 dB (ff_cold), where the schematic holds it within 0.05 dB. About 110 fF of track
+  on each X node lowers the loop gain at 46 MHz, so Z_S grows most where gm is lowest. Shrinking
+  the fixed X capacitor by the parasitic amount cut the spread to 0.25 dB, but the common-mode
+  margin at 24 dB fell from 49.7 to 34.2 degrees, so the X capacitor stays.
+- **C1 retune.** Scaling the branch 2 C1 area by 1.2 and branch 3 by 0.9 gave a stage error of
+  0.26 dB at worst, which would meet the stage's row, but the chain's smallest step at ss_hot fell
+  to 0.69 dB (0.75 dB with branch 3 unscaled), and the mismatch rows at ss_hot add about 0.11 dB
+  of spread to that.
+
+These trials were made on a copy of the extracted netlist with the devices added or scaled by
+a scratch script, through `signoff sim` at the four corners, nominal devices. None of them is in the cell.
+The stage needs its S and X parasitics designed in (estimated loads on the schematic, then the
+zero at code 0 and the C1 values set against them), and that is left open: the chain's rows are
+still judged with the coarse stage as a schematic with estimated wire loads, and the stage's own
+row on the extraction is listed in `signoff/pending` with its figures.
