@@ -70,8 +70,19 @@ mc: build
 signoff: build
 	signoff run $(CONFIG)
 
+# LAYOUT
+# The coarse stage is drawn by its Magic script in build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+core: build/layout/amistep_coarse.gds
+
+build/layout/amistep_coarse.gds: layout/coarse.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coarse.tcl > coarse.log 2>&1
+	test -s $@
+
 # NOT BUILT YET
-core model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 

@@ -1,0 +1,610 @@
+# PARAMETERS
+# Sizes in um. Per-finger widths are the schematic's W/nf on the 5 nm grid.
+set unit_w 1.41
+set unit_l 2.321
+set unit_pitch 1.89
+
+# name type w l nf drain source gate body dummies
+set bias_fets {
+    M1  n 4    1    1  ibias vss   ibias vss 0
+    M2  n 4    1    1  pg    vss   ibias vss 0
+    M3  n 4    1    1  pg2   vss   ibias vss 0
+    M4  p 3    1    1  pg    vdd   pg    vdd 0
+    M5  p 3    1    4  pg2   vdd   pg2   vdd 0
+    M6  p 3    1    4  vcg   vdd   pg2   vdd 0
+    M8  p 3    1    1  vcas  vdd   pg    vdd 0
+    M9  n 2    0.3  1  vcas  srb   vcas  vss 0
+    M10 p 2    0.15 1  t3b   vdd   t3    vdd 0
+    M11 n 1    0.15 1  t3b   vss   t3    vss 0
+}
+
+# per side; {s} becomes p or n
+set side_fets {
+    M12 p 3    1    20 x{s}  vdd   pg    vdd 0
+    M15 n 2    0.3  20 s{s}  z{s}  vcas  vss 0
+    M18 n 2    0.3  20 out{s} d{s} vcas  vss 0
+    M19 n 5    0.15 2  cx{s} vss   t3b   vss 0
+}
+
+# M2 and M4 of each side share one diffusion: dummy, A B B A, dummy
+set mirror_w 3
+set mirror_l 0.5
+set mirror_columns {z{s} d{s} d{s} z{s}}
+
+# isolated p-wells: input device halves A B B A, input cascodes, bias replica
+set input_w 15
+set input_l 0.25
+set input_half_nf 10
+set iso_fets {
+    M13p n 10 0.15 20 xp   yp  vcg  yp  0
+    M13n n 10 0.15 20 xn   yn  vcg  yn  0
+    M7   n 15 0.25 1  vinb sra vinb sra 0
+}
+
+# degeneration switches between the two sides' branch middles
+set switches {
+    M28 n 6.4   0.15 1  m0p m0n vdd vss 0
+    M29 n 4.925 0.15 2  m1p m1n t1  vss 0
+    M30 n 4.15  0.15 6  m2p m2n t2  vss 0
+    M31 n 4.265 0.15 15 m3p m3n t3  vss 0
+}
+
+# resistor branches from their first node: {units in parallel} per step
+set load_branch {out{s} {1 1 1 1 1 1} vdd}
+set r_branches {
+    {s{s} {1 1 1 1 1} m0{s}}
+    {s{s} {1 1 1 4} m1{s}}
+    {s{s} {1 7 7} m2{s}}
+    {s{s} {2} m3{s}}
+}
+set array_dummies 2
+
+# bias resistors as snakes: name l bars a b bend
+# Magic extracts a snake shorter than the bars drawn, so each is drawn longer by its own bend
+# allowance, read from its extraction.
+set snakes {
+    R1 68.3  4  vinb vcg 1.593
+    R2 215.9 12 vss  sra 9.072
+    R3 133.4 8  vss  srb 5.32
+    R4 346.2 20 vinb gp  16.47
+    R5 346.2 20 vinb gn  16.47
+}
+set scratch_count 0
+
+# MIM capacitors: name side top bottom (top plate first)
+set caps {
+    C7  7 10.43 sp m1p
+    C9  7 16.66 sp m2p
+    C11 7 26.81 sp m3p
+    C8  7 10.43 sn m1n
+    C10 7 16.66 sn m2n
+    C12 7 26.81 sn m3n
+    C1  7 27.5  inp gp
+    C2  7 27.5  inn gn
+    C3  7 10.4  xp vss
+    C4  7 7.0   xp cxp
+    C5  7 10.4  xn vss
+    C6  7 7.0   xn cxn
+}
+
+set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
+set wide_nets {vdd 2.0 vss 2.0}
+
+# PITCHES
+set slot_pitch 0.8
+set track_pitch 0.9
+set track_w 0.4
+set gap 2.0
+set iso_gap 6.0
+
+# HELPERS
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+    set bb [box values]
+    return [lmap v $bb {expr {$v * 0.005}}]
+}
+
+# A drop runs in metal 3 from an m2 point down to its net's channel track; a rise runs up from a
+# capacitor. Both are drawn once every track has its place.
+set drops {}
+proc drop {net x y} { lappend ::drops [list $net [grid $x] [grid $y] down] }
+proc rise {net x y} { lappend ::drops [list $net [grid $x] [grid $y] up] }
+
+# MOSFET WITH GUARD RING
+# Draws the device centred on (xc, yc) with an m2 bar for each source and drain net, m2 gate pads
+# and the ring tap, each carried left to its own slot. Returns the footprint's left and right x.
+proc fet_size {type w l nft} {
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set gpc [expr {$type eq "n" ? 0.275 : 0.32}]
+    set he [expr {$nft > 1 && $l < 0.185 ? 0.095 : $l / 2.0}]
+    set dx [expr {2 * ($he + 0.145)}]
+    set hx [expr {($nft * $dx + 1.14) / 2 + 0.265}]
+    set hy [expr {($w + 2 * $gpc + 0.33 + 0.69) / 2 + 0.265}]
+    return [list $gpc $dx $hx $hy]
+}
+
+proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set nft [expr {$nf + 2 * $dummy}]
+    lassign [fet_size $type $w $l $nft] gpc dx hx hy
+    set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nft m 1 guard 1 \
+        topc 1 botc 1 full_metal 1 viagb 100]
+
+    # slots: one per net, left of the ring
+    set nets [lsort -unique [concat $dnets [list $snet $gnet $bnet]]]
+    set nslots [llength $nets]
+    set slotx {}
+    set xring [expr {$xleft + $nslots * $::slot_pitch + 0.4}]
+    set i 0
+    foreach n $nets {
+        dict set slotx $n [expr {$xring - 0.6 - $i * $::slot_pitch}]
+        incr i
+    }
+    set xc [expr {$xring + $hx}]
+    set yc [expr {$ybottom + $hy}]
+    set bb [place $cell $xc $yc]
+    if {abs([lindex $bb 2] - $xc - $hx) > 0.01 || abs([lindex $bb 3] - $yc - $hy) > 0.01} {
+        puts "WARNING: $cell box $bb differs from the computed size"
+    }
+
+    # drain nets by column
+    set intc [expr {$l < 0.26 && $nft > 1}]
+    set colnet {}
+    for {set j 0} {$j <= $nft} {incr j} {
+        if {$dummy && ($j == 0 || $j == $nft)} {
+            lappend colnet $snet
+        } elseif {$j % 2 == 1} {
+            lappend colnet $snet
+        } else {
+            lappend colnet {}
+        }
+    }
+    set k 0
+    for {set j 0} {$j <= $nft} {incr j} {
+        if {[lindex $colnet $j] eq {}} {
+            lset colnet $j [lindex $dnets [expr {min($k, [llength $dnets] - 1)}]]
+            incr k
+        }
+    }
+
+    # source and drain bars
+    set barnets [lsort -unique $colnet]
+    set nb [llength $barnets]
+    set top [expr {$yc + $w / 2 - 0.25}]
+    set step [expr {$nb > 1 ? ($w - 0.16 - 0.34) / ($nb - 1) : 0}]
+    set xlast [expr {$xc + ($nft / 2.0) * $dx + 0.2}]
+    set marks {}
+    set i 0
+    foreach n $barnets {
+        set y [expr {$nb > 1 ? $top - $i * $step : $yc}]
+        rect m2 [expr {[dict get $slotx $n] - 0.19}] [expr {$y - 0.17}] $xlast [expr {$y + 0.17}]
+        for {set j 0} {$j <= $nft} {incr j} {
+            if {[lindex $colnet $j] eq $n} {
+                via1 [expr {$xc + ($j - $nft / 2.0) * $dx}] $y
+            }
+        }
+        lappend marks $n $y
+        incr i
+    }
+
+    # gate rows
+    set ytop [expr {$yc + $w / 2 + $gpc}]
+    set ybot [expr {$yc - $w / 2 - $gpc}]
+    set padh [expr {$l >= 0.33 ? $l / 2 - 0.02 : 0.145}]
+    foreach row {top bottom} {
+        set fingers {}
+        for {set f $dummy} {$f < $nft - $dummy} {incr f} {
+            if {!$intc && $row eq "top"} { lappend fingers $f }
+            if {$intc && $row eq "top" && $f % 2 == 1} { lappend fingers $f }
+            if {$intc && $row eq "bottom" && $f % 2 == 0} { lappend fingers $f }
+        }
+        if {$fingers eq {}} continue
+        set y [expr {$row eq "top" ? $ytop : $ybot}]
+        set x1 [expr {$xc + ([lindex $fingers 0] - ($nft - 1) / 2.0) * $dx}]
+        set x2 [expr {$xc + ([lindex $fingers end] - ($nft - 1) / 2.0) * $dx}]
+        rect m1 [expr {$x1 - $padh}] [expr {$y - 0.115}] [expr {$x2 + $padh}] [expr {$y + 0.115}]
+        via1 $x1 $y
+        rect m2 [expr {[dict get $slotx $gnet] - 0.19}] [expr {$y - 0.17}] [expr {$x1 + 0.18}] [expr {$y + 0.17}]
+        lappend marks $gnet $y
+    }
+
+    # dummy gates tied to their outer columns
+    if {$dummy} {
+        foreach f [list 0 [expr {$nft - 1}]] j [list 0 $nft] {
+            set y [expr {$intc && $f % 2 == 0 ? $ybot : $ytop}]
+            set xf [expr {$xc + ($f - ($nft - 1) / 2.0) * $dx}]
+            set xj [expr {$xc + ($j - $nft / 2.0) * $dx}]
+            set ye [expr {$y > $yc ? $yc + $w / 2 - 0.1 : $yc - $w / 2 + 0.1}]
+            rect m1 [expr {$xj - 0.115}] [expr {min($y, $ye) - 0.115}] [expr {$xj + 0.115}] [expr {max($y, $ye) + 0.115}]
+            rect m1 [expr {min($xf, $xj) - 0.115}] [expr {$y - 0.115}] [expr {max($xf, $xj) + 0.115}] [expr {$y + 0.115}]
+        }
+    }
+
+    # ring tap
+    set yring [expr {$yc - $hy + 0.265}]
+    set xv [expr {$xring + 0.55}]
+    via1 $xv $yring
+    rect m2 [expr {[dict get $slotx $bnet] - 0.19}] [expr {$yring - 0.17}] [expr {$xv + 0.18}] [expr {$yring + 0.17}]
+    lappend marks $bnet $yring
+
+    # one drop per net from its highest point
+    foreach n $nets {
+        set ys {}
+        foreach {m y} $marks { if {$m eq $n} { lappend ys $y } }
+        set x [dict get $slotx $n]
+        foreach y $ys { via2 $x $y }
+        drop $n $x [tcl::mathfunc::max {*}$ys]
+    }
+    return [list $xleft [expr {$xc + $hx}] [expr {$yc + $hy}]]
+}
+
+proc fet_width {type w l nf dnets snet gnet bnet dummy} {
+    set nft [expr {$nf + 2 * $dummy}]
+    lassign [fet_size $type $w $l $nft] gpc dx hx hy
+    set nslots [llength [lsort -unique [concat $dnets [list $snet $gnet $bnet]]]]
+    return [expr {$nslots * $::slot_pitch + 0.4 + 2 * $hx}]
+}
+
+# RESISTOR UNITS
+# Units of a branch alternate in direction, so each node sits on one side of the row.
+proc branch_units {branch s tag} {
+    lassign [string map [list "{s}" $s] $branch] first steps last
+    set nodes [list $first]
+    for {set i 1} {$i < [llength $steps]} {incr i} { lappend nodes ${tag}_$i }
+    lappend nodes $last
+    set units {}
+    set i 0
+    foreach c $steps {
+        set a [lindex $nodes $i]
+        set b [lindex $nodes [expr {$i + 1}]]
+        for {set k 0} {$k < $c} {incr k} {
+            lappend units [expr {$i % 2 == 0 ? [list $a $b] : [list $b $a]}]
+        }
+        incr i
+    }
+    return $units
+}
+
+# One half of the row from the centre outwards: each branch starts at its middle node and the
+# load units are spread among them.
+proc half_row {s} {
+    set groups {}
+    set k 0
+    foreach b [lreverse $::r_branches] {
+        lappend groups [lreverse [branch_units $b $s r${k}$s]]
+        incr k
+    }
+    lappend groups [branch_units $::load_branch $s rl$s]
+    set order {}
+    set left 1
+    while {$left} {
+        set left 0
+        set next {}
+        foreach g $groups {
+            if {[llength $g]} {
+                lappend order [lindex $g 0]
+                set g [lrange $g 1 end]
+                set left 1
+            }
+            lappend next $g
+        }
+        set groups $next
+    }
+    return $order
+}
+
+# SNAKE RESISTOR
+proc snake {l bars a b bend xleft ybottom} {
+    set seg [expr {($l + $bend) / $bars}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w $::unit_w \
+        l [format %.3f $seg] m 1 nx $bars snake 1 guard 0]
+    load scratch
+    set bb [place $cell [expr {[incr ::scratch_count] * 100.0}] 0]
+    load amistep_coarse
+    set hx [expr {([lindex $bb 2] - [lindex $bb 0]) / 2}]
+    set hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 2}]
+    set bb [place $cell [expr {$xleft + $hx}] [expr {$ybottom + $hy}]]
+    lassign $bb x1 y1 x2 y2
+    foreach net [list $a $b] xa [list $x1 [expr {$x2 - $::unit_w}]] {
+        set xb [expr {$xa + $::unit_w}]
+        rect viali [expr {$xa + 0.08}] [expr {$y1 + 0.09}] [expr {$xb - 0.08}] [expr {$y1 + 2.07}]
+        rect m1 [expr {$xa + 0.05}] [expr {$y1 + 0.03}] [expr {$xb - 0.05}] [expr {$y1 + 2.13}]
+        set x [expr {($xa + $xb) / 2}]
+        via1 $x [expr {$y1 + 1.08}]
+        via2 $x [expr {$y1 + 1.08}]
+        drop $net $x [expr {$y1 + 1.08}]
+    }
+    return $x2
+}
+
+# CAPACITOR
+# The top plate leaves in metal 4 over the cap's upper edge and drops to metal 3; the bottom
+# plate rises straight from its metal 3.
+proc mim {size top bottom xleft ytop} {
+    set size [expr {double($size)}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size m 1 nx 1 ny 1]
+    set hx [expr {$size / 2 + 0.93}]
+    set hy [expr {$size / 2 + 0.2}]
+    set bb [place $cell [expr {$xleft + $hx}] [expr {$ytop - $hy}]]
+    lassign $bb x1 y1 x2 y2
+    set xt [expr {$x1 + 0.2 + $size / 2}]
+    rect m4 [expr {$xt - 0.2}] [expr {$y2 - 0.8}] [expr {$xt + 0.2}] [expr {$y2 + 1.2}]
+    via3 $xt [expr {$y2 + 1.0}]
+    rise $top $xt [expr {$y2 + 1.0}]
+    set xb [expr {$x1 + 0.5}]
+    rect m3 [expr {$xb - 0.15}] [expr {$y2 - 0.3}] [expr {$xb + 0.15}] [expr {$y2 + 1.0}]
+    rise $bottom $xb [expr {$y2 + 1.0}]
+    return $x2
+}
+
+# LAYOUT
+load amistep_coarse
+snap internal
+box values 0 0 0 0
+set ybase 1.0
+set x 0.0
+
+# degeneration and load row
+set left_half [lreverse [half_row p]]
+set right_half [half_row n]
+set dummy_units {}
+for {set i 0} {$i < $array_dummies} {incr i} { lappend dummy_units {vss vss} }
+set row_units [concat $dummy_units $left_half [list SWITCHES] $right_half $dummy_units]
+
+set ext_nets $ports
+foreach {name type w l nf d s g b dm} [concat $bias_fets $switches $iso_fets] { lappend ext_nets $d $s $g $b }
+foreach s {p n} {
+    foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $side_fets] { lappend ext_nets $d $s2 $g $b }
+    foreach c $mirror_columns { lappend ext_nets [string map [list "{s}" $s] $c] }
+    lappend ext_nets s$s y$s g$s
+}
+foreach {name l bars a b bend} $snakes { lappend ext_nets $a $b }
+foreach {name side size top bottom} $caps { lappend ext_nets $top $bottom }
+set ext_nets [lsort -unique $ext_nets]
+
+set top_nets {}
+set bottom_nets {}
+foreach u $row_units {
+    if {$u eq "SWITCHES"} continue
+    lassign $u t b
+    if {$t ni $top_nets} { lappend top_nets $t }
+    if {$b ni $bottom_nets} { lappend bottom_nets $b }
+}
+set half_h 3.24
+foreach {name type w l nf d s g b dm} $switches {
+    lassign [fet_size $type $w $l $nf] gpc dx hx hy
+    set half_h [expr {max($half_h, $hy)}]
+}
+set yrow [expr {$ybase + 0.5 + [llength $bottom_nets] * $track_pitch + $half_h + 0.6}]
+set ytrack_top [expr {$yrow + $half_h + 0.6}]
+set ytrack_bottom [expr {$yrow - $half_h - 0.6}]
+
+set zone [expr {([llength $top_nets] + [llength $bottom_nets]) * $slot_pitch + 1.0}]
+set x [expr {$x + $zone}]
+set track_x {}
+foreach u $row_units {
+    if {$u eq "SWITCHES"} {
+        set x [expr {$x + $gap}]
+        foreach {name type w l nf d s g b dm} $switches {
+            lassign [fet_size $type $w $l $nf] gpc dx hx hy
+            set r [fet $type $w $l $nf $d $s $g $b $dm $x [expr {$yrow - $hy}]]
+            set x [expr {[lindex $r 1] + $gap}]
+        }
+        continue
+    }
+    lassign $u t b
+    set xc [expr {$x + $unit_pitch / 2}]
+    set bb [place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w $unit_w l $unit_l m 1 nx 1 guard 0] $xc $yrow]
+    set ytop [lindex $bb 3]
+    set ybot [lindex $bb 1]
+    dict lappend track_x top,$t $xc
+    dict lappend track_x bottom,$b $xc
+    rect m1 [expr {$xc - 0.15}] [expr {$ytop - 0.5}] [expr {$xc + 0.15}] [expr {$ytrack_top + [lsearch $top_nets $t] * $track_pitch}]
+    rect m1 [expr {$xc - 0.15}] [expr {$ytrack_bottom - [lsearch $bottom_nets $b] * $track_pitch}] [expr {$xc + 0.15}] [expr {$ybot + 0.5}]
+    set x [expr {$x + $unit_pitch}]
+}
+set array_right $x
+
+set k 0
+foreach side {top bottom} nets [list $top_nets $bottom_nets] {
+    set i 0
+    foreach n $nets {
+        set y [expr {$side eq "top" ? $ytrack_top + $i * $track_pitch : $ytrack_bottom - $i * $track_pitch}]
+        set xs [dict get $track_x $side,$n]
+        foreach xu $xs { via1 $xu $y }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$n in $ext_nets} {
+            set x1 [expr {$zone - 0.6 - $k * $slot_pitch}]
+            via2 $x1 $y
+            drop $n $x1 $y
+            incr k
+        }
+        rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.17}] [expr {$x2 + 0.2}] [expr {$y + 0.17}]
+        incr i
+    }
+}
+set x [expr {$array_right + $gap + 2.0}]
+
+# bias resistors
+foreach {name l bars a b bend} $snakes {
+    set x [expr {[snake $l $bars $a $b $bend $x $ybase] + $gap + 1.0}]
+}
+
+# bias devices
+foreach {name type w l nf d s g b dm} $bias_fets {
+    set r [fet $type $w $l $nf $d $s $g $b $dm $x $ybase]
+    set x [expr {[lindex $r 1] + $gap}]
+}
+
+# isolated p-wells
+set x [expr {$x + $iso_gap}]
+set dn_x1 $x
+set dn_y1 [expr {$ybase + 0.4}]
+set wells {}
+foreach {name s} {A1 p B n A2 p} {
+    set nf [expr {$name eq "B" ? 2 * $input_half_nf : $input_half_nf}]
+    lappend wells [list n $input_w $input_l $nf y$s s$s g$s s$s 1]
+}
+foreach {name type w l nf d s g b dm} $iso_fets {
+    lappend wells [list $type $w $l $nf $d $s $g $b $dm]
+}
+set x [expr {$dn_x1 + 1.03 + 1.5}]
+set dn_top 0
+set stripes {}
+foreach wl $wells {
+    set r [fet {*}$wl $x [expr {$dn_y1 + 1.03 + 1.5}]]
+    set dn_top [expr {max($dn_top, [lindex $r 2])}]
+    set x [expr {[lindex $r 1] + 1.5}]
+    lappend stripes $x
+    set x [expr {$x + 2.0 + 1.5}]
+}
+set dn_x2 [expr {[lindex $stripes end] + 1.03}]
+set dn_y2 [expr {$dn_top + 1.5 + 1.03}]
+foreach xs [lrange $stripes 0 end-1] {
+    rect nwell $xs [expr {$dn_y1 + 0.5}] [expr {$xs + 2.0}] [expr {$dn_y2 - 0.5}]
+}
+box values [grid $dn_x1]um [grid $dn_y1]um [grid $dn_x2]um [grid $dn_y2]um
+sky130::deep_nwell_draw
+set yt [expr {$dn_y1 - 0.03}]
+rect viali [expr {$dn_x1 + 0.5}] [expr {$yt - 0.085}] [expr {$dn_x2 - 0.5}] [expr {$yt + 0.085}]
+rect m1 [expr {$dn_x1 + 0.44}] [expr {$yt - 0.115}] [expr {$dn_x2 - 0.44}] [expr {$yt + 0.115}]
+via1 [expr {$dn_x1 + 0.8}] $yt
+via2 [expr {$dn_x1 + 0.8}] $yt
+drop vdd [expr {$dn_x1 + 0.8}] $yt
+set x [expr {$dn_x2 + 0.4 + $iso_gap}]
+
+# output stages, p then n
+foreach s {p n} {
+    foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $side_fets] {
+        set r [fet $type $w $l $nf $d $s2 $g $b $dm $x $ybase]
+        set x [expr {[lindex $r 1] + $gap}]
+    }
+    set cols [string map [list "{s}" $s] $mirror_columns]
+    set r [fet n $mirror_w $mirror_l [expr {2 * [llength $cols]}] $cols vss x$s vss 1 $x $ybase]
+    set x [expr {[lindex $r 1] + $gap}]
+}
+set strip_right $x
+
+# CHANNEL
+# Nets that reach a capacitor take the lowest tracks, so drops from above and rises from below
+# meet their tracks without crossing.
+set rise_nets {}
+set drop_nets {}
+foreach d $drops {
+    lassign $d n xd yd dir
+    if {$dir eq "up"} { if {$n ni $rise_nets} { lappend rise_nets $n } } else { if {$n ni $drop_nets} { lappend drop_nets $n } }
+}
+foreach {name side size top bottom} $caps {
+    foreach n [list $top $bottom] { if {$n ni $rise_nets} { lappend rise_nets $n } }
+}
+set order {}
+foreach n [lsort $drop_nets] { if {$n ni $rise_nets} { lappend order $n } }
+set order [concat $order $rise_nets]
+set ytrack {}
+set y -2.0
+foreach n $order {
+    set wt [expr {[dict exists $wide_nets $n] ? [dict get $wide_nets $n] : $track_w}]
+    set y [expr {$y - $wt / 2}]
+    dict set ytrack $n $y
+    dict set ywidth $n $wt
+    set y [expr {$y - $wt / 2 - ($track_pitch - $track_w)}]
+}
+set cap_top [expr {$y - 2.5}]
+
+# capacitors under the resistor row, each moved right until its rises clear every drop
+set x [expr {$zone + 1.0}]
+foreach {name side size top bottom} $caps {
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach xr [list [expr {$x + 0.5}] [expr {$x + 0.2 + $size / 2}]] {
+            foreach d $drops {
+                if {abs([lindex $d 1] - $xr) < 0.8} { set clear 0 }
+            }
+        }
+        if {!$clear} { set x [expr {$x + 0.5}] }
+    }
+    set x [expr {[mim $size $top $bottom $x $cap_top] + 3.0}]
+}
+
+set verticals {}
+foreach d $drops {
+    lassign $d n xd yd dir
+    set yt [dict get $ytrack $n]
+    set y1 [expr {min($yd, $yt)}]
+    set y2 [expr {max($yd, $yt)}]
+    rect m3 [expr {$xd - 0.15}] $y1 [expr {$xd + 0.15}] $y2
+    via3 $xd $yt
+    lappend verticals [list $n $xd $y1 $y2]
+    dict lappend track_ends $n $xd
+}
+foreach a $verticals {
+    lassign $a na xa a1 a2
+    foreach b $verticals {
+        lassign $b nb xb b1 b2
+        if {$na ne $nb && abs($xa - $xb) < 0.75 && $a1 < $b2 + 0.5 && $b1 < $a2 + 0.5 && $na < $nb} {
+            puts "CONFLICT $na and $nb at x $xa $xb"
+        }
+    }
+}
+foreach n $order {
+    set xs [dict get $track_ends $n]
+    set yt [dict get $ytrack $n]
+    set hw [expr {[dict get $ywidth $n] / 2}]
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$yt - $hw}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$yt + $hw}]
+}
+
+# PORTS
+set i 1
+foreach p $ports {
+    set xs [dict get $track_ends $p]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set yt [dict get $ytrack $p]
+    box values [grid [expr {$x0 - 0.3}]]um [grid [expr {$yt - 0.2}]]um [grid [expr {$x0 + 0.3}]]um [grid [expr {$yt + 0.2}]]um
+    label $p c metal4
+    port make $i
+    incr i
+}
+
+# OUTPUT
+select top cell
+save amistep_coarse
+gds write amistep_coarse.gds
+puts "cell size [box values]"
+quit -noprompt
