@@ -105,12 +105,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {
+# m1 runs along y over a stripe (v) or along x over a pad row (h)
+proc via1 {x y {dir v}} {
     set x [grid $x]
     set y [grid $y]
+    set ex [expr {$dir eq "v" ? 0.13 : 0.18}]
+    set ey [expr {$dir eq "v" ? 0.18 : 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
 }
 
 proc via2 {x y} {
@@ -162,6 +165,7 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
     set nft [expr {$nf + 2 * $dummy}]
     lassign [fet_size $type $w $l $nft] gpc dx hx hy
     set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set intc [expr {$l < 0.26 && $nft > 1}]
     set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nft m 1 guard 1 \
         topc 1 botc 1 full_metal 1 viagb 100]
 
@@ -229,24 +233,30 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
     foreach row {top bottom} {
         set fingers {}
         for {set f $dummy} {$f < $nft - $dummy} {incr f} {
-            if {!$intc && $row eq "top"} { lappend fingers $f }
-            if {$intc && $row eq "top" && $f % 2 == 1} { lappend fingers $f }
-            if {$intc && $row eq "bottom" && $f % 2 == 0} { lappend fingers $f }
+            if {!$intc || ($row eq "top") == ($f % 2 == 1)} { lappend fingers $f }
         }
         if {$fingers eq {}} continue
         set y [expr {$row eq "top" ? $ytop : $ybot}]
         set x1 [expr {$xc + ([lindex $fingers 0] - ($nft - 1) / 2.0) * $dx}]
         set x2 [expr {$xc + ([lindex $fingers end] - ($nft - 1) / 2.0) * $dx}]
-        rect m1 [expr {$x1 - $padh}] [expr {$y - 0.115}] [expr {$x2 + $padh}] [expr {$y + 0.115}]
-        via1 $x1 $y
+        set ph [expr {max($padh, 0.2)}]
+        rect m1 [expr {$x1 - $ph}] [expr {$y - 0.115}] [expr {$x2 + $ph}] [expr {$y + 0.115}]
+
+        # the bottom row of a plain device is tied through its poly
+        if {!$intc && $row eq "bottom"} continue
+        via1 $x1 $y h
         rect m2 [expr {[dict get $slotx $gnet] - 0.19}] [expr {$y - 0.17}] [expr {$x1 + 0.18}] [expr {$y + 0.17}]
         lappend marks $gnet $y
     }
 
     # dummy gates tied to their outer columns
     if {$dummy} {
+        set ties {}
         foreach f [list 0 [expr {$nft - 1}]] j [list 0 $nft] {
-            set y [expr {$intc && $f % 2 == 0 ? $ybot : $ytop}]
+            if {!$intc || $f % 2 == 1} { lappend ties $f $j $ytop }
+            if {!$intc || $f % 2 == 0} { lappend ties $f $j $ybot }
+        }
+        foreach {f j y} $ties {
             set xf [expr {$xc + ($f - ($nft - 1) / 2.0) * $dx}]
             set xj [expr {$xc + ($j - $nft / 2.0) * $dx}]
             set ye [expr {$y > $yc ? $yc + $w / 2 - 0.1 : $yc - $w / 2 + 0.1}]
@@ -258,7 +268,7 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
     # ring tap
     set yring [expr {$yc - $hy + 0.265}]
     set xv [expr {$xring + 0.55}]
-    via1 $xv $yring
+    via1 $xv $yring h
     rect m2 [expr {[dict get $slotx $bnet] - 0.19}] [expr {$yring - 0.17}] [expr {$xv + 0.18}] [expr {$yring + 0.17}]
     lappend marks $bnet $yring
 
@@ -363,12 +373,14 @@ proc mim {size top bottom xleft ytop} {
     set bb [place $cell [expr {$xleft + $hx}] [expr {$ytop - $hy}]]
     lassign $bb x1 y1 x2 y2
     set xt [expr {$x1 + 0.2 + $size / 2}]
-    rect m4 [expr {$xt - 0.2}] [expr {$y2 - 0.8}] [expr {$xt + 0.2}] [expr {$y2 + 1.2}]
-    via3 $xt [expr {$y2 + 1.0}]
-    rise $top $xt [expr {$y2 + 1.0}]
-    set xb [expr {$x1 + 0.5}]
-    rect m3 [expr {$xb - 0.15}] [expr {$y2 - 0.3}] [expr {$xb + 0.15}] [expr {$y2 + 1.0}]
-    rise $bottom $xb [expr {$y2 + 1.0}]
+    set xb [expr {$x2 - 0.26}]
+    set yv [expr {$y2 + 1.8}]
+    rect m4 [expr {$xt - 0.2}] [expr {$y2 - 0.8}] [expr {$xt + 0.2}] [expr {$yv + 0.2}]
+    rect m4 [expr {$x2 - 0.5}] [expr {$y2 - 1.0}] [expr {$x2 - 0.02}] [expr {$yv + 0.2}]
+    foreach x [list $xt $xb] net [list $top $bottom] {
+        via3 $x $yv
+        rise $net $x $yv
+    }
     return $x2
 }
 
@@ -545,7 +557,7 @@ foreach n $order {
     dict set ywidth $n $wt
     set y [expr {$y - $wt / 2 - ($track_pitch - $track_w)}]
 }
-set cap_top [expr {$y - 2.5}]
+set cap_top [expr {$y - 3.0}]
 
 # capacitors under the resistor row, each moved right until its rises clear every drop
 set x [expr {$zone + 1.0}]
@@ -553,7 +565,7 @@ foreach {name side size top bottom} $caps {
     set clear 0
     while {!$clear} {
         set clear 1
-        foreach xr [list [expr {$x + 0.5}] [expr {$x + 0.2 + $size / 2}]] {
+        foreach xr [list [expr {$x + 1.6 + $size}] [expr {$x + 0.2 + $size / 2}]] {
             foreach d $drops {
                 if {abs([lindex $d 1] - $xr) < 0.8} { set clear 0 }
             }
@@ -569,7 +581,7 @@ foreach d $drops {
     set yt [dict get $ytrack $n]
     set y1 [expr {min($yd, $yt)}]
     set y2 [expr {max($yd, $yt)}]
-    rect m3 [expr {$xd - 0.15}] $y1 [expr {$xd + 0.15}] $y2
+    rect m3 [expr {$xd - 0.21}] $y1 [expr {$xd + 0.21}] $y2
     via3 $xd $yt
     lappend verticals [list $n $xd $y1 $y2]
     dict lappend track_ends $n $xd
