@@ -20,8 +20,8 @@ set bias_fets {
 
 # per side; {s} becomes p or n
 set side_fets {
-    M12 p 3    1    20 x{s}  vdd   pg    vdd 0
     M15 n 2    0.3  20 s{s}  z{s}  vcas  vss 0
+    M12 p 3    1    20 x{s}  vdd   pg    vdd 0
     M18 n 2    0.3  20 out{s} d{s} vcas  vss 0
     M19 n 5    0.15 2  cx{s} vss   t3b   vss 0
 }
@@ -71,20 +71,20 @@ set snakes {
 }
 set scratch_count 0
 
-# MIM capacitors: name side top bottom (top plate first)
+# MIM capacitors under their block: name block size top bottom (top plate first)
 set caps {
-    C7  7 10.43 sp m1p
-    C9  7 16.66 sp m2p
-    C11 7 26.81 sp m3p
-    C8  7 10.43 sn m1n
-    C10 7 16.66 sn m2n
-    C12 7 26.81 sn m3n
-    C1  7 27.5  inp gp
-    C2  7 27.5  inn gn
-    C3  7 10.4  xp vss
-    C4  7 7.0   xp cxp
-    C5  7 10.4  xn vss
-    C6  7 7.0   xn cxn
+    C1  iso   27.5  inp gp
+    C2  iso   27.5  inn gn
+    C7  array 10.43 sp m1p
+    C9  array 16.66 sp m2p
+    C11 array 26.81 sp m3p
+    C12 array 26.81 sn m3n
+    C10 array 16.66 sn m2n
+    C8  array 10.43 sn m1n
+    C3  side  10.4  xp vss
+    C4  side  7.0   xp cxp
+    C5  side  10.4  xn vss
+    C6  side  7.0   xn cxn
 }
 
 set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
@@ -92,10 +92,12 @@ set wide_nets {vdd 2.0 vss 2.0}
 
 # PITCHES
 set slot_pitch 0.8
-set track_pitch 0.9
-set track_w 0.4
+set track_pitch 1.6
+set row_pitch 0.9
+set track_w 0.3
 set gap 2.0
 set iso_gap 6.0
+set well_margin 0.4
 
 # HELPERS
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -390,13 +392,7 @@ snap internal
 box values 0 0 0 0
 set ybase 1.0
 set x 0.0
-
-# degeneration and load row
-set left_half [lreverse [half_row p]]
-set right_half [half_row n]
-set dummy_units {}
-for {set i 0} {$i < $array_dummies} {incr i} { lappend dummy_units {vss vss} }
-set row_units [concat $dummy_units $left_half [list SWITCHES] $right_half $dummy_units]
+set anchor {}
 
 set ext_nets $ports
 foreach {name type w l nf d s g b dm} [concat $bias_fets $switches $iso_fets] { lappend ext_nets $d $s $g $b }
@@ -406,8 +402,70 @@ foreach s {p n} {
     lappend ext_nets s$s y$s g$s
 }
 foreach {name l bars a b bend} $snakes { lappend ext_nets $a $b }
-foreach {name side size top bottom} $caps { lappend ext_nets $top $bottom }
+foreach {name group size top bottom} $caps { lappend ext_nets $top $bottom }
 set ext_nets [lsort -unique $ext_nets]
+
+# bias resistors
+foreach {name l bars a b bend} $snakes {
+    set x [expr {[snake $l $bars $a $b $bend $x $ybase] + $gap + 1.0}]
+}
+
+# bias devices
+foreach {name type w l nf d s g b dm} $bias_fets {
+    set r [fet $type $w $l $nf $d $s $g $b $dm $x $ybase]
+    set x [expr {[lindex $r 1] + $gap}]
+}
+
+# isolated p-wells
+set x [expr {$x + $iso_gap}]
+dict set anchor iso $x
+set dn_x1 $x
+set dn_y1 [expr {$ybase + 0.4}]
+set wells {}
+foreach {name s} {A1 p B n A2 p} {
+    set nf [expr {$name eq "B" ? 2 * $input_half_nf : $input_half_nf}]
+    lappend wells [list n $input_w $input_l $nf y$s s$s g$s s$s 1]
+}
+foreach {name type w l nf d s g b dm} $iso_fets {
+    lappend wells [list $type $w $l $nf $d $s $g $b $dm]
+}
+# Each well is its device's ring and a narrow margin; the slots sit over n-well, which keeps
+# the p-well to deep n-well junction small on S and Y.
+set x [expr {$dn_x1 + 0.6}]
+set dn_top 0
+set wells_drawn {}
+foreach wl $wells {
+    set r [fet {*}$wl $x [expr {$dn_y1 + 1.03 + $well_margin}]]
+    lassign [fet_size {*}[lrange $wl 0 2] [expr {[lindex $wl 3] + 2 * [lindex $wl 8]}]] gpc dx hx hy
+    set xr [lindex $r 1]
+    lappend wells_drawn [list [expr {$xr - 2 * $hx - $well_margin}] [expr {$dn_y1 + 1.03}] [expr {$xr + $well_margin}] [expr {[lindex $r 2] + $well_margin}]]
+    set dn_top [expr {max($dn_top, [lindex $r 2])}]
+    set x [expr {$xr + $well_margin + 1.0}]
+}
+set dn_x2 [expr {$x + 1.03 - 1.0}]
+set dn_y2 [expr {$dn_top + $well_margin + 1.03}]
+box values [grid $dn_x1]um [grid $dn_y1]um [grid $dn_x2]um [grid $dn_y2]um
+sky130::deep_nwell_draw
+rect nwell [expr {$dn_x1 + 0.5}] [expr {$dn_y1 + 0.5}] [expr {$dn_x2 - 0.5}] [expr {$dn_y2 - 0.5}]
+foreach wr $wells_drawn {
+    box values {*}[lmap v $wr {format %sum [grid $v]}]
+    erase nwell
+}
+set yt [expr {$dn_y1 - 0.03}]
+rect viali [expr {$dn_x1 + 0.5}] [expr {$yt - 0.085}] [expr {$dn_x2 - 0.5}] [expr {$yt + 0.085}]
+rect m1 [expr {$dn_x1 + 0.44}] [expr {$yt - 0.115}] [expr {$dn_x2 - 0.44}] [expr {$yt + 0.115}]
+via1 [expr {$dn_x2 - 0.8}] $yt
+via2 [expr {$dn_x2 - 0.8}] $yt
+drop vdd [expr {$dn_x2 - 0.8}] $yt
+set x [expr {$dn_x2 + 0.4 + $iso_gap}]
+
+# degeneration and load row
+dict set anchor array $x
+set left_half [lreverse [half_row p]]
+set right_half [half_row n]
+set dummy_units {}
+for {set i 0} {$i < $array_dummies} {incr i} { lappend dummy_units {vss vss} }
+set row_units [concat $dummy_units $left_half [list SWITCHES] $right_half $dummy_units]
 
 set top_nets {}
 set bottom_nets {}
@@ -422,13 +480,12 @@ foreach {name type w l nf d s g b dm} $switches {
     lassign [fet_size $type $w $l $nf] gpc dx hx hy
     set half_h [expr {max($half_h, $hy)}]
 }
-set yrow [expr {$ybase + 0.5 + [llength $bottom_nets] * $track_pitch + $half_h + 0.6}]
+set yrow [expr {$ybase + 0.5 + [llength $bottom_nets] * $row_pitch + $half_h + 0.6}]
 set ytrack_top [expr {$yrow + $half_h + 0.6}]
 set ytrack_bottom [expr {$yrow - $half_h - 0.6}]
 
-set zone [expr {([llength $top_nets] + [llength $bottom_nets]) * $slot_pitch + 1.0}]
-set x [expr {$x + $zone}]
 set track_x {}
+set array_left $x
 foreach u $row_units {
     if {$u eq "SWITCHES"} {
         set x [expr {$x + $gap}]
@@ -446,82 +503,48 @@ foreach u $row_units {
     set ybot [lindex $bb 1]
     dict lappend track_x top,$t $xc
     dict lappend track_x bottom,$b $xc
-    rect m1 [expr {$xc - 0.15}] [expr {$ytop - 0.5}] [expr {$xc + 0.15}] [expr {$ytrack_top + [lsearch $top_nets $t] * $track_pitch}]
-    rect m1 [expr {$xc - 0.15}] [expr {$ytrack_bottom - [lsearch $bottom_nets $b] * $track_pitch}] [expr {$xc + 0.15}] [expr {$ybot + 0.5}]
+    rect m1 [expr {$xc - 0.15}] [expr {$ytop - 0.5}] [expr {$xc + 0.15}] [expr {$ytrack_top + [lsearch $top_nets $t] * $row_pitch}]
+    rect m1 [expr {$xc - 0.15}] [expr {$ytrack_bottom - [lsearch $bottom_nets $b] * $row_pitch}] [expr {$xc + 0.15}] [expr {$ybot + 0.5}]
     set x [expr {$x + $unit_pitch}]
 }
 set array_right $x
 
-set k 0
+# Each net leaves the row at the free place nearest the middle of its track.
+set taken {}
+foreach d $drops { if {[lindex $d 1] > $array_left} { lappend taken [lindex $d 1] } }
 foreach side {top bottom} nets [list $top_nets $bottom_nets] {
     set i 0
     foreach n $nets {
-        set y [expr {$side eq "top" ? $ytrack_top + $i * $track_pitch : $ytrack_bottom - $i * $track_pitch}]
+        set y [expr {$side eq "top" ? $ytrack_top + $i * $row_pitch : $ytrack_bottom - $i * $row_pitch}]
         set xs [dict get $track_x $side,$n]
         foreach xu $xs { via1 $xu $y }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {$n in $ext_nets} {
-            set x1 [expr {$zone - 0.6 - $k * $slot_pitch}]
-            via2 $x1 $y
-            drop $n $x1 $y
-            incr k
+            set want [expr {($x1 + $x2) / 2}]
+            set best {}
+            for {set k 0} {$k < 400} {incr k} {
+                foreach xd [list [expr {$want + $k * 0.2}] [expr {$want - $k * 0.2}]] {
+                    set free [expr {$xd > $array_left + 0.5 && $xd < $array_right - 0.5}]
+                    foreach xt $taken { if {abs($xt - $xd) < $slot_pitch} { set free 0 } }
+                    if {$free && $best eq {}} { set best $xd }
+                }
+                if {$best ne {}} break
+            }
+            lappend taken $best
+            set x1 [expr {min($x1, $best)}]
+            set x2 [expr {max($x2, $best)}]
+            via2 $best $y
+            drop $n $best $y
         }
         rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.17}] [expr {$x2 + 0.2}] [expr {$y + 0.17}]
         incr i
     }
 }
-set x [expr {$array_right + $gap + 2.0}]
-
-# bias resistors
-foreach {name l bars a b bend} $snakes {
-    set x [expr {[snake $l $bars $a $b $bend $x $ybase] + $gap + 1.0}]
-}
-
-# bias devices
-foreach {name type w l nf d s g b dm} $bias_fets {
-    set r [fet $type $w $l $nf $d $s $g $b $dm $x $ybase]
-    set x [expr {[lindex $r 1] + $gap}]
-}
-
-# isolated p-wells
-set x [expr {$x + $iso_gap}]
-set dn_x1 $x
-set dn_y1 [expr {$ybase + 0.4}]
-set wells {}
-foreach {name s} {A1 p B n A2 p} {
-    set nf [expr {$name eq "B" ? 2 * $input_half_nf : $input_half_nf}]
-    lappend wells [list n $input_w $input_l $nf y$s s$s g$s s$s 1]
-}
-foreach {name type w l nf d s g b dm} $iso_fets {
-    lappend wells [list $type $w $l $nf $d $s $g $b $dm]
-}
-set x [expr {$dn_x1 + 1.03 + 1.5}]
-set dn_top 0
-set stripes {}
-foreach wl $wells {
-    set r [fet {*}$wl $x [expr {$dn_y1 + 1.03 + 1.5}]]
-    set dn_top [expr {max($dn_top, [lindex $r 2])}]
-    set x [expr {[lindex $r 1] + 1.5}]
-    lappend stripes $x
-    set x [expr {$x + 2.0 + 1.5}]
-}
-set dn_x2 [expr {[lindex $stripes end] + 1.03}]
-set dn_y2 [expr {$dn_top + 1.5 + 1.03}]
-foreach xs [lrange $stripes 0 end-1] {
-    rect nwell $xs [expr {$dn_y1 + 0.5}] [expr {$xs + 2.0}] [expr {$dn_y2 - 0.5}]
-}
-box values [grid $dn_x1]um [grid $dn_y1]um [grid $dn_x2]um [grid $dn_y2]um
-sky130::deep_nwell_draw
-set yt [expr {$dn_y1 - 0.03}]
-rect viali [expr {$dn_x1 + 0.5}] [expr {$yt - 0.085}] [expr {$dn_x2 - 0.5}] [expr {$yt + 0.085}]
-rect m1 [expr {$dn_x1 + 0.44}] [expr {$yt - 0.115}] [expr {$dn_x2 - 0.44}] [expr {$yt + 0.115}]
-via1 [expr {$dn_x1 + 0.8}] $yt
-via2 [expr {$dn_x1 + 0.8}] $yt
-drop vdd [expr {$dn_x1 + 0.8}] $yt
-set x [expr {$dn_x2 + 0.4 + $iso_gap}]
+set x [expr {$array_right + $iso_gap}]
 
 # output stages, p then n
+dict set anchor side $x
 foreach s {p n} {
     foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $side_fets] {
         set r [fet $type $w $l $nf $d $s2 $g $b $dm $x $ybase]
@@ -542,7 +565,7 @@ foreach d $drops {
     lassign $d n xd yd dir
     if {$dir eq "up"} { if {$n ni $rise_nets} { lappend rise_nets $n } } else { if {$n ni $drop_nets} { lappend drop_nets $n } }
 }
-foreach {name side size top bottom} $caps {
+foreach {name group size top bottom} $caps {
     foreach n [list $top $bottom] { if {$n ni $rise_nets} { lappend rise_nets $n } }
 }
 set order {}
@@ -559,9 +582,10 @@ foreach n $order {
 }
 set cap_top [expr {$y - 3.0}]
 
-# capacitors under the resistor row, each moved right until its rises clear every drop
-set x [expr {$zone + 1.0}]
-foreach {name side size top bottom} $caps {
+# capacitors under their own block, each moved right until its rises clear every drop
+set x 0
+foreach {name group size top bottom} $caps {
+    set x [expr {max($x, [dict get $anchor $group])}]
     set clear 0
     while {!$clear} {
         set clear 1
@@ -599,7 +623,7 @@ foreach n $order {
     set xs [dict get $track_ends $n]
     set yt [dict get $ytrack $n]
     set hw [expr {[dict get $ywidth $n] / 2}]
-    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$yt - $hw}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$yt + $hw}]
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$yt - $hw}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$yt + $hw}]
 }
 
 # PORTS
