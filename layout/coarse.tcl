@@ -81,10 +81,10 @@ set caps {
     C12 array 26.81 sn m3n
     C10 array 16.66 sn m2n
     C8  array 10.43 sn m1n
-    C3  side  10.4  xp vss
-    C4  side  7.0   xp cxp
-    C5  side  10.4  xn vss
-    C6  side  7.0   xn cxn
+    C3  side_p 10.4 xp vss
+    C4  side_p 7.0  xp cxp
+    C5  side_n 10.4 xn vss
+    C6  side_n 7.0  xn cxn
 }
 
 set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
@@ -386,6 +386,24 @@ proc mim {size top bottom xleft ytop} {
     return $x2
 }
 
+# OUTPUT SIDE
+# The p side is drawn mirrored left of the wells and the n side right of the resistor row, so
+# each side's S node stays short. Returns the right edge.
+proc side_block {s x ybase mirrored} {
+    set items {}
+    foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $::side_fets] {
+        lappend items [list $type $w $l $nf $d $s2 $g $b $dm]
+    }
+    set cols [string map [list "{s}" $s] $::mirror_columns]
+    lappend items [list n $::mirror_w $::mirror_l [expr {2 * [llength $cols]}] $cols vss x$s vss 1]
+    if {$mirrored} { set items [lreverse $items] }
+    foreach it $items {
+        set r [fet {*}$it $x $ybase]
+        set x [expr {[lindex $r 1] + $::gap}]
+    }
+    return $x
+}
+
 # LAYOUT
 load amistep_coarse
 snap internal
@@ -415,6 +433,11 @@ foreach {name type w l nf d s g b dm} $bias_fets {
     set r [fet $type $w $l $nf $d $s $g $b $dm $x $ybase]
     set x [expr {[lindex $r 1] + $gap}]
 }
+
+# p side
+set x [expr {$x + $gap}]
+dict set anchor side_p $x
+set x [side_block p $x $ybase 1]
 
 # isolated p-wells
 set x [expr {$x + $iso_gap}]
@@ -541,19 +564,12 @@ foreach side {top bottom} nets [list $top_nets $bottom_nets] {
         incr i
     }
 }
-set x [expr {$array_right + $iso_gap}]
+set x [expr {$array_right + $gap}]
 
-# output stages, p then n
-dict set anchor side $x
-foreach s {p n} {
-    foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $side_fets] {
-        set r [fet $type $w $l $nf $d $s2 $g $b $dm $x $ybase]
-        set x [expr {[lindex $r 1] + $gap}]
-    }
-    set cols [string map [list "{s}" $s] $mirror_columns]
-    set r [fet n $mirror_w $mirror_l [expr {2 * [llength $cols]}] $cols vss x$s vss 1 $x $ybase]
-    set x [expr {[lindex $r 1] + $gap}]
-}
+# n side
+dict set anchor side_n $x
+set x [side_block n $x $ybase 0]
+
 set strip_right $x
 
 # CHANNEL
@@ -584,7 +600,9 @@ set cap_top [expr {$y - 3.0}]
 
 # capacitors under their own block, each moved right until its rises clear every drop
 set x 0
-foreach {name group size top bottom} $caps {
+set placed {}
+foreach group [lsort -real -stride 2 -index 1 $anchor] { lappend placed {*}[lmap {n g sz t b} $caps {expr {$g eq [lindex $group 0] ? [list $n $g $sz $t $b] : [continue]}}] }
+foreach {name group size top bottom} [concat {*}$placed] {
     set x [expr {max($x, [dict get $anchor $group])}]
     set clear 0
     while {!$clear} {
