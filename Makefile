@@ -35,7 +35,8 @@ build/xschem/%.spice: xschem/%.sch
 	mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
-	test -s $@ && grep -q '^\.subckt $* ' $@
+	test -s $@
+	cd build/layout && $(PYTHON_EXE) ../../layout/png.py amistep_coarse.gds amistep_coarse.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp && grep -q '^\.subckt $* ' $@
 
 .NOTPARALLEL: $(NETLISTS)
 
@@ -73,6 +74,7 @@ signoff: build
 # LAYOUT
 # The coarse stage is drawn by its Magic script in build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 core: build/layout/amistep_coarse.gds
 
@@ -80,6 +82,7 @@ build/layout/amistep_coarse.gds: layout/coarse.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coarse.tcl > coarse.log 2>&1
 	test -s $@
+	cd build/layout && $(PYTHON_EXE) ../../layout/png.py amistep_coarse.gds amistep_coarse.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # NOT BUILT YET
 model logic datasheet:

@@ -2,7 +2,7 @@
 # Sizes in um. Per-finger widths are the schematic's W/nf on the 5 nm grid.
 set unit_w 1.41
 set unit_l 2.321
-set unit_pitch 1.89
+set snake_w 1.41
 
 # name type w l nf drain source gate body dummies
 set bias_fets {
@@ -91,6 +91,7 @@ set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
 set wide_nets {vdd 2.0 vss 2.0}
 
 # PITCHES
+set unit_pitch [expr {$unit_w + 0.48}]
 set slot_pitch 0.8
 set track_pitch 1.6
 set row_pitch 0.9
@@ -132,6 +133,19 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+proc res_cell {w l args} {
+    set name sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    return [magic::gencell_makecell sky130::$name w $w l $l m 1 guard 0 {*}$args]
+}
+
+# half width and height of a cell, read from a copy placed in a scratch cell
+proc cell_size {cell} {
+    load scratch
+    set bb [place $cell [expr {[incr ::scratch_count] * 100.0}] 0]
+    load amistep_coarse
+    return [list [expr {([lindex $bb 2] - [lindex $bb 0]) / 2}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 2}]]
 }
 
 proc place {cell x y} {
@@ -343,17 +357,12 @@ proc half_row {s} {
 # SNAKE RESISTOR
 proc snake {l bars a b bend xleft ybottom} {
     set seg [expr {($l + $bend) / $bars}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w $::unit_w \
-        l [format %.3f $seg] m 1 nx $bars snake 1 guard 0]
-    load scratch
-    set bb [place $cell [expr {[incr ::scratch_count] * 100.0}] 0]
-    load amistep_coarse
-    set hx [expr {([lindex $bb 2] - [lindex $bb 0]) / 2}]
-    set hy [expr {([lindex $bb 3] - [lindex $bb 1]) / 2}]
+    set cell [res_cell $::snake_w [format %.3f $seg] nx $bars snake 1]
+    lassign [cell_size $cell] hx hy
     set bb [place $cell [expr {$xleft + $hx}] [expr {$ybottom + $hy}]]
     lassign $bb x1 y1 x2 y2
-    foreach net [list $a $b] xa [list $x1 [expr {$x2 - $::unit_w}]] {
-        set xb [expr {$xa + $::unit_w}]
+    foreach net [list $a $b] xa [list $x1 [expr {$x2 - $::snake_w}]] {
+        set xb [expr {$xa + $::snake_w}]
         rect viali [expr {$xa + 0.08}] [expr {$y1 + 0.09}] [expr {$xb - 0.08}] [expr {$y1 + 2.07}]
         rect m1 [expr {$xa + 0.05}] [expr {$y1 + 0.03}] [expr {$xb - 0.05}] [expr {$y1 + 2.13}]
         set x [expr {($xa + $xb) / 2}]
@@ -498,7 +507,7 @@ foreach u $row_units {
     if {$t ni $top_nets} { lappend top_nets $t }
     if {$b ni $bottom_nets} { lappend bottom_nets $b }
 }
-set half_h 3.24
+set half_h [lindex [cell_size [res_cell $unit_w $unit_l nx 1]] 1]
 foreach {name type w l nf d s g b dm} $switches {
     lassign [fet_size $type $w $l $nf] gpc dx hx hy
     set half_h [expr {max($half_h, $hy)}]
@@ -521,7 +530,7 @@ foreach u $row_units {
     }
     lassign $u t b
     set xc [expr {$x + $unit_pitch / 2}]
-    set bb [place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w $unit_w l $unit_l m 1 nx 1 guard 0] $xc $yrow]
+    set bb [place [res_cell $unit_w $unit_l nx 1] $xc $yrow]
     set ytop [lindex $bb 3]
     set ybot [lindex $bb 1]
     dict lappend track_x top,$t $xc
