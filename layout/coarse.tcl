@@ -88,12 +88,14 @@ set caps {
 }
 
 set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
+set short_nets {s{s} m0{s} m1{s} m2{s} m3{s} out{s} x{s} y{s} g{s}}
+set quiet_nets {vdd vss}
 set wide_nets {vdd 2.0 vss 2.0}
 
 # PITCHES
 set unit_pitch [expr {$unit_w + 0.48}]
 set slot_pitch 0.8
-set track_pitch 1.6
+set track_pitch 1.0
 set row_pitch 0.9
 set track_w 0.3
 set gap 2.0
@@ -582,20 +584,16 @@ set x [side_block n $x $ybase 0]
 set strip_right $x
 
 # CHANNEL
-# Nets that reach a capacitor take the lowest tracks, so drops from above and rises from below
-# meet their tracks without crossing.
-set rise_nets {}
-set drop_nets {}
-foreach d $drops {
-    lassign $d n xd yd dir
-    if {$dir eq "up"} { if {$n ni $rise_nets} { lappend rise_nets $n } } else { if {$n ni $drop_nets} { lappend drop_nets $n } }
-}
-foreach {name group size top bottom} $caps {
-    foreach n [list $top $bottom] { if {$n ni $rise_nets} { lappend rise_nets $n } }
-}
+# The signal nodes whose capacitance moves the steps take the top tracks, so their drops stay
+# short; the supplies take the bottom.
 set order {}
-foreach n [lsort $drop_nets] { if {$n ni $rise_nets} { lappend order $n } }
-set order [concat $order $rise_nets]
+foreach n [string map {"{s}" p} $short_nets] { lappend order $n }
+foreach n [string map {"{s}" n} $short_nets] { lappend order $n }
+set rest {}
+foreach d $drops { lappend rest [lindex $d 0] }
+foreach {name group size top bottom} $caps { lappend rest $top $bottom }
+foreach n [lsort -unique $rest] { if {$n ni $order && $n ni $quiet_nets} { lappend order $n } }
+set order [concat $order $quiet_nets]
 set ytrack {}
 set y -2.0
 foreach n $order {
