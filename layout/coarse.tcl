@@ -100,7 +100,7 @@ set row_pitch 0.9
 set track_w 0.3
 set gap 2.0
 set iso_gap 6.0
-set well_margin 0.4
+set well_margin 0.0
 
 # HELPERS
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
