@@ -594,21 +594,11 @@ foreach d $drops { lappend rest [lindex $d 0] }
 foreach {name group size top bottom} $caps { lappend rest $top $bottom }
 foreach n [lsort -unique $rest] { if {$n ni $order && $n ni $quiet_nets} { lappend order $n } }
 set order [concat $order $quiet_nets]
-set ytrack {}
-set y -2.0
-foreach n $order {
-    set wt [expr {[dict exists $wide_nets $n] ? [dict get $wide_nets $n] : $track_w}]
-    set y [expr {$y - $wt / 2}]
-    dict set ytrack $n $y
-    dict set ywidth $n $wt
-    set y [expr {$y - $wt / 2 - ($track_pitch - $track_w)}]
-}
-set cap_top [expr {$y - 3.0}]
-
-# capacitors under their own block, each moved right until its rises clear every drop
+# capacitor places: each under its own block, moved right until its rises clear every drop
 set x 0
 set placed {}
 foreach group [lsort -real -stride 2 -index 1 $anchor] { lappend placed {*}[lmap {n g sz t b} $caps {expr {$g eq [lindex $group 0] ? [list $n $g $sz $t $b] : [continue]}}] }
+set cap_places {}
 foreach {name group size top bottom} [concat {*}$placed] {
     set x [expr {max($x, [dict get $anchor $group])}]
     set clear 0
@@ -621,7 +611,50 @@ foreach {name group size top bottom} [concat {*}$placed] {
         }
         if {!$clear} { set x [expr {$x + 0.5}] }
     }
-    set x [expr {[mim $size $top $bottom $x $cap_top] + 3.0}]
+    lappend cap_places [list $size $top $bottom $x]
+    dict lappend span $top [expr {$x + 0.2 + $size / 2}]
+    dict lappend span $bottom [expr {$x + 1.6 + $size}]
+    set x [expr {$x + 2 * 0.93 + $size + 3.0}]
+}
+foreach d $drops { dict lappend span [lindex $d 0] [lindex $d 1] }
+
+# Nets share a level where their spans do not overlap. The supplies run the whole width below.
+set levels {}
+set level_of {}
+foreach n $order {
+    if {$n in $quiet_nets} continue
+    set x1 [expr {[tcl::mathfunc::min {*}[dict get $span $n]] - 1.0}]
+    set x2 [expr {[tcl::mathfunc::max {*}[dict get $span $n]] + 1.0}]
+    set k 0
+    foreach used $levels {
+        set free 1
+        foreach {u1 u2} $used { if {$x1 < $u2 && $u1 < $x2} { set free 0 } }
+        if {$free} break
+        incr k
+    }
+    if {$k == [llength $levels]} { lappend levels {} }
+    lset levels $k [concat [lindex $levels $k] $x1 $x2]
+    dict set level_of $n $k
+}
+set ytrack {}
+set ywidth {}
+set y -2.0
+for {set k 0} {$k < [llength $levels]} {incr k} {
+    set y [expr {$y - $track_w / 2}]
+    dict for {n lv} $level_of { if {$lv == $k} { dict set ytrack $n $y; dict set ywidth $n $track_w } }
+    set y [expr {$y - $track_w / 2 - ($track_pitch - $track_w)}]
+}
+foreach n $quiet_nets {
+    set wt [expr {[dict exists $wide_nets $n] ? [dict get $wide_nets $n] : $track_w}]
+    set y [expr {$y - $wt / 2}]
+    dict set ytrack $n $y
+    dict set ywidth $n $wt
+    set y [expr {$y - $wt / 2 - ($track_pitch - $track_w)}]
+}
+set cap_top [expr {$y - 3.0}]
+foreach c $cap_places {
+    lassign $c size top bottom x
+    mim $size $top $bottom $x $cap_top
 }
 
 set verticals {}
