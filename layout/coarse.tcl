@@ -501,78 +501,114 @@ set dummy_units {}
 for {set i 0} {$i < $array_dummies} {incr i} { lappend dummy_units {vss vss} }
 set row_units [concat $dummy_units $left_half [list SWITCHES] $right_half $dummy_units]
 
-set top_nets {}
-set bottom_nets {}
-foreach u $row_units {
-    if {$u eq "SWITCHES"} continue
-    lassign $u t b
-    if {$t ni $top_nets} { lappend top_nets $t }
-    if {$b ni $bottom_nets} { lappend bottom_nets $b }
-}
-set half_h [lindex [cell_size [res_cell $unit_w $unit_l nx 1]] 1]
-foreach {name type w l nf d s g b dm} $switches {
-    lassign [fet_size $type $w $l $nf] gpc dx hx hy
-    set half_h [expr {max($half_h, $hy)}]
-}
-set yrow [expr {$ybase + 0.5 + [llength $bottom_nets] * $row_pitch + $half_h + 0.6}]
-set ytrack_top [expr {$yrow + $half_h + 0.6}]
-set ytrack_bottom [expr {$yrow - $half_h - 0.6}]
-
-set track_x {}
+# x plan of the row
 set array_left $x
+set plan {}
 foreach u $row_units {
     if {$u eq "SWITCHES"} {
         set x [expr {$x + $gap}]
         foreach {name type w l nf d s g b dm} $switches {
-            lassign [fet_size $type $w $l $nf] gpc dx hx hy
-            set r [fet $type $w $l $nf $d $s $g $b $dm $x [expr {$yrow - $hy}]]
-            set x [expr {[lindex $r 1] + $gap}]
+            lappend plan [list switch $x $type $w $l $nf $d $s $g $b $dm]
+            set x [expr {$x + [fet_width $type $w $l $nf $d $s $g $b $dm] + $gap}]
         }
         continue
     }
     lassign $u t b
-    set xc [expr {$x + $unit_pitch / 2}]
-    set bb [place [res_cell $unit_w $unit_l nx 1] $xc $yrow]
-    set ytop [lindex $bb 3]
-    set ybot [lindex $bb 1]
-    dict lappend track_x top,$t $xc
-    dict lappend track_x bottom,$b $xc
-    rect m1 [expr {$xc - 0.15}] [expr {$ytop - 0.5}] [expr {$xc + 0.15}] [expr {$ytrack_top + [lsearch $top_nets $t] * $row_pitch}]
-    rect m1 [expr {$xc - 0.15}] [expr {$ytrack_bottom - [lsearch $bottom_nets $b] * $row_pitch}] [expr {$xc + 0.15}] [expr {$ybot + 0.5}]
+    lappend plan [list unit [expr {$x + $unit_pitch / 2}] $t $b]
     set x [expr {$x + $unit_pitch}]
 }
 set array_right $x
 
-# Each net leaves the row at the free place nearest the middle of its track.
+# Each net leaves the row at the free place nearest the middle of its track, clear of the
+# switches. Tracks share a level where their spans do not overlap.
+set track_x {}
+set blocked {}
+foreach p $plan {
+    if {[lindex $p 0] eq "unit"} {
+        lassign $p kind xc t b
+        dict lappend track_x top,$t $xc
+        dict lappend track_x bottom,$b $xc
+    } else {
+        lassign $p kind xs type w l nf d s g b dm
+        lappend blocked [expr {$xs - 0.5}] [expr {$xs + [fet_width $type $w $l $nf $d $s $g $b $dm] + 0.5}]
+    }
+}
 set taken {}
-foreach d $drops { if {[lindex $d 1] > $array_left} { lappend taken [lindex $d 1] } }
-foreach side {top bottom} nets [list $top_nets $bottom_nets] {
-    set i 0
-    foreach n $nets {
-        set y [expr {$side eq "top" ? $ytrack_top + $i * $row_pitch : $ytrack_bottom - $i * $row_pitch}]
-        set xs [dict get $track_x $side,$n]
-        foreach xu $xs { via1 $xu $y }
+set row_level {}
+set row_drop {}
+foreach side {top bottom} {
+    set levels {}
+    dict for {key xs} $track_x {
+        lassign [split $key ,] sd n
+        if {$sd ne $side} continue
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {$n in $ext_nets} {
             set want [expr {($x1 + $x2) / 2}]
             set best {}
-            for {set k 0} {$k < 400} {incr k} {
+            for {set k 0} {$k < 1000 && $best eq {}} {incr k} {
                 foreach xd [list [expr {$want + $k * 0.2}] [expr {$want - $k * 0.2}]] {
                     set free [expr {$xd > $array_left + 0.5 && $xd < $array_right - 0.5}]
                     foreach xt $taken { if {abs($xt - $xd) < $slot_pitch} { set free 0 } }
+                    foreach {b1 b2} $blocked { if {$xd > $b1 && $xd < $b2} { set free 0 } }
                     if {$free && $best eq {}} { set best $xd }
                 }
-                if {$best ne {}} break
             }
             lappend taken $best
+            dict set row_drop $key $best
             set x1 [expr {min($x1, $best)}]
             set x2 [expr {max($x2, $best)}]
-            via2 $best $y
-            drop $n $best $y
         }
-        rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.17}] [expr {$x2 + 0.2}] [expr {$y + 0.17}]
-        incr i
+        set k 0
+        foreach used $levels {
+            set free 1
+            foreach {u1 u2} $used { if {$x1 - 1.0 < $u2 && $u1 < $x2 + 1.0} { set free 0 } }
+            if {$free} break
+            incr k
+        }
+        if {$k == [llength $levels]} { lappend levels {} }
+        lset levels $k [concat [lindex $levels $k] $x1 $x2]
+        dict set row_level $key [list $k $x1 $x2]
+    }
+    set nlevels($side) [llength $levels]
+}
+
+set half_h [lindex [cell_size [res_cell $unit_w $unit_l nx 1]] 1]
+foreach {name type w l nf d s g b dm} $switches {
+    lassign [fet_size $type $w $l $nf] gpc dx hx hy
+    set half_h [expr {max($half_h, $hy)}]
+}
+set yrow [expr {$ybase + 0.5 + $nlevels(bottom) * $row_pitch + $half_h + 0.6}]
+proc row_y {side k} {
+    set off [expr {$::half_h + 0.6 + $k * $::row_pitch}]
+    return [expr {$side eq "top" ? $::yrow + $off : $::yrow - $off}]
+}
+
+foreach p $plan {
+    if {[lindex $p 0] eq "switch"} {
+        lassign $p kind xs type w l nf d s g b dm
+        lassign [fet_size $type $w $l $nf] gpc dx hx hy
+        fet $type $w $l $nf $d $s $g $b $dm $xs [expr {$yrow - $hy}]
+        continue
+    }
+    lassign $p kind xc t b
+    set bb [place [res_cell $unit_w $unit_l nx 1] $xc $yrow]
+    set yt [row_y top [lindex [dict get $row_level top,$t] 0]]
+    set yb [row_y bottom [lindex [dict get $row_level bottom,$b] 0]]
+    rect m1 [expr {$xc - 0.15}] [expr {[lindex $bb 3] - 0.5}] [expr {$xc + 0.15}] $yt
+    rect m1 [expr {$xc - 0.15}] $yb [expr {$xc + 0.15}] [expr {[lindex $bb 1] + 0.5}]
+    via1 $xc $yt
+    via1 $xc $yb
+}
+dict for {key lv} $row_level {
+    lassign [split $key ,] side n
+    lassign $lv k x1 x2
+    set y [row_y $side $k]
+    rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.17}] [expr {$x2 + 0.2}] [expr {$y + 0.17}]
+    if {[dict exists $row_drop $key]} {
+        set xd [dict get $row_drop $key]
+        via2 $xd $y
+        drop $n $xd $y
     }
 }
 set x [expr {$array_right + $gap}]
