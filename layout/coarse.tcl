@@ -328,30 +328,30 @@ proc branch_units {branch s tag} {
     return $units
 }
 
-# One half of the row from the centre outwards: each branch starts at its middle node and the
-# load units are spread among them.
+# One half of the row from the centre outwards: the branches in turn, each from its middle
+# node, with the load units spread evenly among them.
 proc half_row {s} {
-    set groups {}
+    set r_units {}
     set k 0
     foreach b [lreverse $::r_branches] {
-        lappend groups [lreverse [branch_units $b $s r${k}$s]]
+        lappend r_units {*}[lreverse [branch_units $b $s r${k}$s]]
         incr k
     }
-    lappend groups [branch_units $::load_branch $s rl$s]
+    set load [branch_units $::load_branch $s rl$s]
+    set total [expr {[llength $r_units] + [llength $load]}]
+    set places {}
+    for {set i 0} {$i < [llength $load]} {incr i} {
+        lappend places [expr {int(($i + 0.5) * $total / [llength $load])}]
+    }
     set order {}
-    set left 1
-    while {$left} {
-        set left 0
-        set next {}
-        foreach g $groups {
-            if {[llength $g]} {
-                lappend order [lindex $g 0]
-                set g [lrange $g 1 end]
-                set left 1
-            }
-            lappend next $g
+    for {set i 0} {$i < $total} {incr i} {
+        if {$i in $places} {
+            lappend order [lindex $load 0]
+            set load [lrange $load 1 end]
+        } else {
+            lappend order [lindex $r_units 0]
+            set r_units [lrange $r_units 1 end]
         }
-        set groups $next
     }
     return $order
 }
