@@ -296,6 +296,9 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
         foreach {m y} $marks { if {$m eq $n} { lappend ys $y } }
         set x [dict get $slotx $n]
         foreach y $ys { via2 $x $y }
+        if {[llength $ys] > 1} {
+            rect m3 [expr {$x - 0.19}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.19}] [tcl::mathfunc::max {*}$ys]
+        }
         drop $n $x [tcl::mathfunc::max {*}$ys]
     }
     return [list $xleft [expr {$xc + $hx}] [expr {$yc + $hy}]]
@@ -699,7 +702,7 @@ foreach d $drops {
     set yt [dict get $ytrack $n]
     set y1 [expr {min($yd, $yt)}]
     set y2 [expr {max($yd, $yt)}]
-    rect m3 [expr {$xd - 0.21}] $y1 [expr {$xd + 0.21}] $y2
+    rect m3 [expr {$xd - 0.15}] $y1 [expr {$xd + 0.15}] $y2
     via3 $xd $yt
     lappend verticals [list $n $xd $y1 $y2]
     dict lappend track_ends $n $xd
