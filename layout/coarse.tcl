@@ -657,22 +657,28 @@ foreach {name group size top bottom} [concat {*}$placed] {
 }
 foreach d $drops { dict lappend span [lindex $d 0] [lindex $d 1] }
 
-# Nets share a level where their spans do not overlap. The supplies run the whole width below.
+# Nets share a level where their spans do not overlap. A node never runs beside its twin of the
+# other side, which would couple the two halves. The supplies run the whole width below.
+set twin {}
+foreach n $short_nets { dict set twin [string map {"{s}" p} $n] [string map {"{s}" n} $n]; dict set twin [string map {"{s}" n} $n] [string map {"{s}" p} $n] }
 set levels {}
 set level_of {}
 foreach n $order {
     if {$n in $quiet_nets} continue
     set x1 [expr {[tcl::mathfunc::min {*}[dict get $span $n]] - 1.0}]
     set x2 [expr {[tcl::mathfunc::max {*}[dict get $span $n]] + 1.0}]
-    set k 0
-    foreach used $levels {
+    set other [expr {[dict exists $twin $n] ? [dict get $twin $n] : {}}]
+    for {set k 0} {$k < [llength $levels]} {incr k} {
         set free 1
-        foreach {u1 u2} $used { if {$x1 < $u2 && $u1 < $x2} { set free 0 } }
+        foreach {u1 u2 un} [lindex $levels $k] { if {$x1 < $u2 && $u1 < $x2} { set free 0 } }
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$j < 0 || $j >= [llength $levels]} continue
+            foreach {u1 u2 un} [lindex $levels $j] { if {$un eq $other && $x1 < $u2 && $u1 < $x2} { set free 0 } }
+        }
         if {$free} break
-        incr k
     }
     if {$k == [llength $levels]} { lappend levels {} }
-    lset levels $k [concat [lindex $levels $k] $x1 $x2]
+    lset levels $k [concat [lindex $levels $k] $x1 $x2 $n]
     dict set level_of $n $k
 }
 set ytrack {}
