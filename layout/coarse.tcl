@@ -95,7 +95,7 @@ set wide_nets {vdd 2.0 vss 2.0}
 # PITCHES
 set unit_pitch [expr {$unit_w + 0.48}]
 set slot_pitch 0.8
-set track_pitch 1.0
+set track_pitch 0.8
 set row_pitch 0.9
 set track_w 0.3
 set gap 2.0
