@@ -100,7 +100,7 @@ set row_pitch 0.9
 set track_w 0.3
 set gap 2.0
 set iso_gap 6.0
-set well_margin 0.0
+set well_margin 0.4
 
 # HELPERS
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -166,25 +166,42 @@ proc rise {net x y} { lappend ::drops [list $net [grid $x] [grid $y] up] }
 # MOSFET WITH GUARD RING
 # Draws the device centred on (xc, yc) with an m2 bar for each source and drain net, m2 gate pads
 # and the ring tap, each carried left to its own slot. Returns the footprint's left and right x.
-proc fet_size {type w l nft} {
+# A device without its ring is tapped by a strip under it instead (tap_h tall).
+set tap_h 0.65
+proc fet_size {type w l nft {ring 1}} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     set gpc [expr {$type eq "n" ? 0.275 : 0.32}]
     set he [expr {$nft > 1 && $l < 0.185 ? 0.095 : $l / 2.0}]
     set dx [expr {2 * ($he + 0.145)}]
-    set hx [expr {($nft * $dx + 1.14) / 2 + 0.265}]
-    set hy [expr {($w + 2 * $gpc + 0.33 + 0.69) / 2 + 0.265}]
+    if {$ring} {
+        set hx [expr {($nft * $dx + 1.14) / 2 + 0.265}]
+        set hy [expr {($w + 2 * $gpc + 0.33 + 0.69) / 2 + 0.265}]
+    } else {
+        set hx [expr {$nft * $dx / 2 + 0.145}]
+        set hy [expr {$w / 2 + $gpc + 0.165}]
+    }
     return [list $gpc $dx $hx $hy]
 }
 
-proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
+# Strips are painted after the wells, since n-well painted over a p-tap turns it into an n-tap.
+set tap_strips {}
+proc tap_strip {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect li [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect psc [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.24}] [expr {$y - 0.115}] [expr {$x2 - 0.24}] [expr {$y + 0.115}]
+}
+
+proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom {ring 1}} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     set nft [expr {$nf + 2 * $dummy}]
-    lassign [fet_size $type $w $l $nft] gpc dx hx hy
+    lassign [fet_size $type $w $l $nft $ring] gpc dx hx hy
     set model [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
     set intc [expr {$l < 0.26 && $nft > 1}]
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nft m 1 guard 1 \
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nft m 1 guard $ring \
         topc 1 botc 1 full_metal 1 viagb 100]
 
     # slots: one per net, left of the ring
@@ -198,7 +215,7 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
         incr i
     }
     set xc [expr {$xring + $hx}]
-    set yc [expr {$ybottom + $hy}]
+    set yc [expr {$ybottom + $hy + ($ring ? 0 : $::tap_h)}]
     set bb [place $cell $xc $yc]
     if {abs([lindex $bb 2] - $xc - $hx) > 0.01 || abs([lindex $bb 3] - $yc - $hy) > 0.01} {
         puts "WARNING: $cell box $bb differs from the computed size"
@@ -283,8 +300,19 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
         }
     }
 
-    # ring tap
-    set yring [expr {$yc - $hy + 0.265}]
+    # ring tap, or the strip under a device without its ring
+    if {$ring} {
+        set yring [expr {$yc - $hy + 0.265}]
+    } else {
+        set yring [expr {$yc - $hy - $::tap_h + 0.2}]
+        set x1 [expr {$xring + 0.1}]
+        set x2 [expr {max($xc + $hx - 0.1, $x1 + 1.5)}]
+        set ytap [expr {$yc + $hy + $::tap_h - 0.2}]
+        lappend ::tap_strips [list $x1 $x2 $yring] [list $x1 $x2 $ytap]
+        via1 [expr {$xring + 0.55}] $ytap h
+        rect m2 [expr {[dict get $slotx $bnet] - 0.19}] [expr {$ytap - 0.17}] [expr {$xring + 0.73}] [expr {$ytap + 0.17}]
+        lappend marks $bnet $ytap
+    }
     set xv [expr {$xring + 0.55}]
     via1 $xv $yring h
     rect m2 [expr {[dict get $slotx $bnet] - 0.19}] [expr {$yring - 0.17}] [expr {$xv + 0.18}] [expr {$yring + 0.17}]
@@ -301,12 +329,14 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom} {
         }
         drop $n $x [tcl::mathfunc::max {*}$ys]
     }
-    return [list $xleft [expr {$xc + $hx}] [expr {$yc + $hy}]]
+    set extra [expr {$ring ? 0 : $::tap_h}]
+    set xright [expr {$ring ? $xc + $hx : max($xc + $hx, $x2 + 0.1)}]
+    return [list $xleft $xright [expr {$yc + $hy + $extra}] [expr {$yc - $hy - $extra}] $xring]
 }
 
-proc fet_width {type w l nf dnets snet gnet bnet dummy} {
+proc fet_width {type w l nf dnets snet gnet bnet dummy {ring 1}} {
     set nft [expr {$nf + 2 * $dummy}]
-    lassign [fet_size $type $w $l $nft] gpc dx hx hy
+    lassign [fet_size $type $w $l $nft $ring] gpc dx hx hy
     set nslots [llength [lsort -unique [concat $dnets [list $snet $gnet $bnet]]]]
     return [expr {$nslots * $::slot_pitch + 0.4 + 2 * $hx}]
 }
@@ -466,16 +496,16 @@ foreach {name s} {A1 p B n A2 p} {
 foreach {name type w l nf d s g b dm} $iso_fets {
     lappend wells [list $type $w $l $nf $d $s $g $b $dm]
 }
-# Each well is its device's ring and a narrow margin; the slots sit over n-well, which keeps
-# the p-well to deep n-well junction small on S and Y.
+# Each well is its device and the tap strip under it, with a narrow margin. The slots sit over
+# n-well, which keeps the p-well to deep n-well junction small on S and Y.
 set x [expr {$dn_x1 + 0.6}]
 set dn_top 0
 set wells_drawn {}
 foreach wl $wells {
-    set r [fet {*}$wl $x [expr {$dn_y1 + 1.03 + $well_margin}]]
-    lassign [fet_size {*}[lrange $wl 0 2] [expr {[lindex $wl 3] + 2 * [lindex $wl 8]}]] gpc dx hx hy
+    set r [fet {*}$wl $x [expr {$dn_y1 + 1.03 + $well_margin}] 0]
+    lassign [fet_size {*}[lrange $wl 0 2] [expr {[lindex $wl 3] + 2 * [lindex $wl 8]}] 0] gpc dx hx hy
     set xr [lindex $r 1]
-    lappend wells_drawn [list [expr {$xr - 2 * $hx - $well_margin}] [expr {$dn_y1 + 1.03}] [expr {$xr + $well_margin}] [expr {[lindex $r 2] + $well_margin}]]
+    lappend wells_drawn [list [expr {[lindex $r 4] - $well_margin}] [expr {[lindex $r 3] - $well_margin}] [expr {$xr + $well_margin}] [expr {[lindex $r 2] + $well_margin}]]
     set dn_top [expr {max($dn_top, [lindex $r 2])}]
     set x [expr {$xr + $well_margin + 1.0}]
 }
@@ -488,6 +518,7 @@ foreach wr $wells_drawn {
     box values {*}[lmap v $wr {format %sum [grid $v]}]
     erase nwell
 }
+foreach t $tap_strips { tap_strip {*}$t }
 set yt [expr {$dn_y1 - 0.03}]
 rect viali [expr {$dn_x1 + 0.5}] [expr {$yt - 0.085}] [expr {$dn_x2 - 0.5}] [expr {$yt + 0.085}]
 rect m1 [expr {$dn_x1 + 0.44}] [expr {$yt - 0.115}] [expr {$dn_x2 - 0.44}] [expr {$yt + 0.115}]
