@@ -69,7 +69,6 @@ set snakes {
     R4 346.2 20 vinb gp  16.47
     R5 346.2 20 vinb gn  16.47
 }
-set scratch_count 0
 
 # MIM capacitors under their block: name block size top bottom (top plate first)
 set caps {
@@ -143,6 +142,7 @@ proc res_cell {w l args} {
 }
 
 # half width and height of a cell, read from a copy placed in a scratch cell
+set scratch_count 0
 proc cell_size {cell} {
     load scratch
     set bb [place $cell [expr {[incr ::scratch_count] * 100.0}] 0]
@@ -157,16 +157,16 @@ proc place {cell x y} {
     return [lmap v $bb {expr {$v * 0.005}}]
 }
 
-# A drop runs in metal 3 from an m2 point down to its net's channel track; a rise runs up from a
-# capacitor. Both are drawn once every track has its place.
+# A drop runs in metal 3 from an m2 point down to its net's channel track, and a rise runs up to
+# it from a capacitor. Both are drawn once every track has its place.
 set drops {}
 proc drop {net x y} { lappend ::drops [list $net [grid $x] [grid $y] down] }
 proc rise {net x y} { lappend ::drops [list $net [grid $x] [grid $y] up] }
 
-# MOSFET WITH GUARD RING
-# Draws the device centred on (xc, yc) with an m2 bar for each source and drain net, m2 gate pads
-# and the ring tap, each carried left to its own slot. Returns the footprint's left and right x.
-# A device without its ring is tapped by a strip under it instead (tap_h tall).
+# MOSFET
+# Draws the device with an m2 bar for each source and drain net, m2 gate pads and its well tap,
+# each carried left to its own slot. Returns the footprint's left, right, top and bottom and the
+# device's left edge. A device drawn without its ring is tapped by strips above and below it.
 set tap_h 0.65
 proc fet_size {type w l nft {ring 1}} {
     set w [expr {double($w)}]
@@ -222,7 +222,6 @@ proc fet {type w l nf dnets snet gnet bnet dummy xleft ybottom {ring 1}} {
     }
 
     # drain nets by column
-    set intc [expr {$l < 0.26 && $nft > 1}]
     set colnet {}
     for {set j 0} {$j <= $nft} {incr j} {
         if {$dummy && ($j == 0 || $j == $nft)} {
@@ -409,8 +408,7 @@ proc snake {l bars a b bend xleft ybottom} {
 }
 
 # CAPACITOR
-# The top plate leaves in metal 4 over the cap's upper edge and drops to metal 3; the bottom
-# plate rises straight from its metal 3.
+# Both plates leave in metal 4 over the upper edge and turn to metal 3 clear of the plates.
 proc mim {size top bottom xleft ytop} {
     set size [expr {double($size)}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size m 1 nx 1 ny 1]
