@@ -35,8 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 	mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
-	test -s $@
-	cd build/layout && $(PYTHON_EXE) ../../layout/png.py amistep_coarse.gds amistep_coarse.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp && grep -q '^\.subckt $* ' $@
+	test -s $@ && grep -q '^\.subckt $* ' $@
 
 .NOTPARALLEL: $(NETLISTS)
 
