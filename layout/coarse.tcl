@@ -6,47 +6,57 @@ set snake_w 1.41
 
 # name type w l nf drain source gate body dummies
 set bias_fets {
-    M1  n 4    1    1  ibias vss   ibias vss 0
-    M2  n 4    1    1  pg    vss   ibias vss 0
-    M3  n 4    1    1  pg2   vss   ibias vss 0
-    M4  p 3    1    1  pg    vdd   pg    vdd 0
-    M5  p 3    1    4  pg2   vdd   pg2   vdd 0
-    M6  p 3    1    4  vcg   vdd   pg2   vdd 0
-    M8  p 3    1    1  vcas  vdd   pg    vdd 0
-    M9  n 2    0.3  1  vcas  srb   vcas  vss 0
-    M10 p 2    0.15 1  t3b   vdd   t3    vdd 0
-    M11 n 1    0.15 1  t3b   vss   t3    vss 0
+    MA   n 2    2    1  ibias vss   ibias vss 0
+    MA3  n 2    2    1  pa    vss   ibias vss 0
+    MPA  p 3    1    2  pa    vdd   pa    vdd 0
+    MPC  p 3    1    2  dctl  vdd   pa    vdd 0
+    MA2  n 2    2    1  dctl  vss   vr    vss 0
+    MD   n 5    0.5  2  pg    vss   dctl  vss 0
+    MPD  p 3    1    5  pg    vdd   pg    vdd 0
+    MB5  p 3    1    5  vr    vdd   pg    vdd 0
+    MD2  n 2.5  0.5  1  pb    vss   dctl  vss 0
+    MPB  p 3    1    20 pb    vdd   pb    vdd 0
+    MB6  p 3    1    20 vcas  vdd   pb    vdd 0
+    MB7  n 2    0.3  1  vcas  srb   vcas  vss 0
+    MB8  p 3    1    20 vcg   vdd   pb    vdd 0
+    MI1  p 2    0.15 1  t3b   vdd   t3    vdd 0
+    MI2  n 1    0.15 1  t3b   vss   t3    vss 0
 }
 
 # per side; {s} becomes p or n
 set side_fets {
-    M15 n 2    0.3  20 s{s}  z{s}  vcas  vss 0
-    M12 p 3    1    20 x{s}  vdd   pg    vdd 0
-    M18 n 2    0.3  20 out{s} d{s} vcas  vss 0
-    M19 n 5    0.15 2  cx{s} vss   t3b   vss 0
+    MC2 n 5    0.3  40 s{s}   z{s}  vcas  vss 0
+    MI1 p 3    1    20 x{s}   vdd   pg    vdd 0
+    MC4 n 5    0.3  40 out{s} d{s}  vcas  vss 0
+    MXS n 5    0.15 2  cx{s}  vss   t3b   vss 0
 }
 
-# M2 and M4 of each side share one diffusion: dummy, A B B A, dummy
-set mirror_w 3
-set mirror_l 0.5
-set mirror_columns {z{s} d{s} d{s} z{s}}
+# M2 and M4 of each side have sources of their own, so each half has its own diffusion:
+# dummy, A B B A, dummy
+set mirror_w 2
+set mirror_l 0.25
+set mirror_half_nf 2
+set mirror_halves {
+    A z{s} e2{s}
+    B d{s} e4{s}
+}
 
 # isolated p-wells: input device halves A B B A, input cascodes, bias replica
 set input_w 15
 set input_l 0.25
 set input_half_nf 10
 set iso_fets {
-    M13p n 10 0.15 20 xp   yp  vcg  yp  0
-    M13n n 10 0.15 20 xn   yn  vcg  yn  0
-    M7   n 15 0.25 1  vinb sra vinb sra 0
+    MC1p n 10 0.35 20 xp   yp  vcg  yp  0
+    MC1n n 10 0.35 20 xn   yn  vcg  yn  0
+    MB9  n 4  0.25 1  vinb sra vinb sra 0
 }
 
 # degeneration switches between the two sides' branch middles
 set switches {
-    M28 n 6.4   0.15 1  m0p m0n vdd vss 0
-    M29 n 4.925 0.15 2  m1p m1n t1  vss 0
-    M30 n 4.15  0.15 6  m2p m2n t2  vss 0
-    M31 n 4.265 0.15 15 m3p m3n t3  vss 0
+    MS0 n 6.4   0.15 1  m0p m0n vdd vss 0
+    MS1 n 4.925 0.15 2  m1p m1n t1  vss 0
+    MS2 n 4.15  0.15 6  m2p m2n t2  vss 0
+    MS3 n 4.265 0.15 15 m3p m3n t3  vss 0
 }
 
 # resistor branches from their first node: {units in parallel} per step
@@ -57,33 +67,40 @@ set r_branches {
     {s{s} {1 7 7} m2{s}}
     {s{s} {2} m3{s}}
 }
+
+# I1's reference chain matches the load units, half of it in each half of the row
+set ref_chain {vr {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} vss}
+
+# mirror degeneration units at the outer ends: e2 e4 e4 e2
+set mirror_units {e2{s} e4{s} e4{s} e2{s}}
 set array_dummies 2
 
 # bias resistors as snakes: name l bars a b bend
 # Magic extracts a snake shorter than the bars drawn, so each is drawn longer by its own bend
 # allowance, read from its extraction.
 set snakes {
-    R1 68.3  4  vinb vcg 1.593
-    R2 215.9 12 vss  sra 9.072
-    R3 133.4 8  vss  srb 5.32
-    R4 346.2 20 vinb gp  16.47
-    R5 346.2 20 vinb gn  16.47
+    R1 71.7  4  vinb vcg 1.593
+    R2 197.3 12 vss  sra 9.072
+    R3 117.8 8  vss  srb 5.32
+    RBp 346.2 20 vinb gp 16.47
+    RBn 346.2 20 vinb gn 16.47
 }
 
 # MIM capacitors under their block: name block size top bottom (top plate first)
 set caps {
-    C1  iso   27.5  inp gp
-    C2  iso   27.5  inn gn
-    C7  array 10.43 sp m1p
-    C9  array 16.66 sp m2p
-    C11 array 26.81 sp m3p
-    C12 array 26.81 sn m3n
-    C10 array 16.66 sn m2n
-    C8  array 10.43 sn m1n
-    C3  side_p 10.4 xp vss
-    C4  side_p 7.0  xp cxp
-    C5  side_n 10.4 xn vss
-    C6  side_n 7.0  xn cxn
+    CD   bias   45    dctl vss
+    CCp  iso    27.5  inp gp
+    CCn  iso    27.5  inn gn
+    C11p array  10.43 sp m1p
+    C12p array  16.66 sp m2p
+    C13p array  26.81 sp m3p
+    C13n array  26.81 m3n sn
+    C12n array  16.66 m2n sn
+    C11n array  10.43 m1n sn
+    CXp  side_p 11.0  xp vss
+    CXSp side_p 7.0   xp cxp
+    CXn  side_n 11.0  xn vss
+    CXSn side_n 7.0   xn cxn
 }
 
 set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
@@ -360,8 +377,29 @@ proc branch_units {branch s tag} {
     return $units
 }
 
+# extra spread evenly among base
+proc spread {base extra} {
+    set total [expr {[llength $base] + [llength $extra]}]
+    set places {}
+    for {set i 0} {$i < [llength $extra]} {incr i} {
+        lappend places [expr {int(($i + 0.5) * $total / [llength $extra])}]
+    }
+    set order {}
+    for {set i 0} {$i < $total} {incr i} {
+        if {$i in $places} {
+            lappend order [lindex $extra 0]
+            set extra [lrange $extra 1 end]
+        } else {
+            lappend order [lindex $base 0]
+            set base [lrange $base 1 end]
+        }
+    }
+    return $order
+}
+
 # One half of the row from the centre outwards: the branches in turn, each from its middle
-# node, with the load units spread evenly among them.
+# node, with the load units and this half's reference units spread evenly among them, then the
+# mirror degeneration units.
 proc half_row {s} {
     set r_units {}
     set k 0
@@ -369,22 +407,11 @@ proc half_row {s} {
         lappend r_units {*}[lreverse [branch_units $b $s r${k}$s]]
         incr k
     }
-    set load [branch_units $::load_branch $s rl$s]
-    set total [expr {[llength $r_units] + [llength $load]}]
-    set places {}
-    for {set i 0} {$i < [llength $load]} {incr i} {
-        lappend places [expr {int(($i + 0.5) * $total / [llength $load])}]
-    }
-    set order {}
-    for {set i 0} {$i < $total} {incr i} {
-        if {$i in $places} {
-            lappend order [lindex $load 0]
-            set load [lrange $load 1 end]
-        } else {
-            lappend order [lindex $r_units 0]
-            set r_units [lrange $r_units 1 end]
-        }
-    }
+    set ref [branch_units $::ref_chain {} ref]
+    set half [expr {[llength $ref] / 2}]
+    set ref [expr {$s eq "p" ? [lrange $ref 0 [expr {$half - 1}]] : [lrange $ref $half end]}]
+    set order [spread [spread $r_units [branch_units $::load_branch $s rl$s]] $ref]
+    foreach n [string map [list "{s}" $s] $::mirror_units] { lappend order [list $n vss] }
     return $order
 }
 
@@ -436,8 +463,14 @@ proc side_block {s x ybase mirrored} {
     foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $::side_fets] {
         lappend items [list $type $w $l $nf $d $s2 $g $b $dm]
     }
-    set cols [string map [list "{s}" $s] $::mirror_columns]
-    lappend items [list n $::mirror_w $::mirror_l [expr {2 * [llength $cols]}] $cols vss x$s vss 1]
+    set dummy [list n $::mirror_w $::mirror_l 1 vss vss vss vss 0]
+    lappend items $dummy
+    foreach half {A B B A} {
+        foreach {name d src} [string map [list "{s}" $s] $::mirror_halves] {
+            if {$name eq $half} { lappend items [list n $::mirror_w $::mirror_l $::mirror_half_nf $d $src x$s vss 0] }
+        }
+    }
+    lappend items $dummy
     if {$mirrored} { set items [lreverse $items] }
     foreach it $items {
         set r [fet {*}$it $x $ybase]
@@ -458,7 +491,7 @@ set ext_nets $ports
 foreach {name type w l nf d s g b dm} [concat $bias_fets $switches $iso_fets] { lappend ext_nets $d $s $g $b }
 foreach s {p n} {
     foreach {name type w l nf d s2 g b dm} [string map [list "{s}" $s] $side_fets] { lappend ext_nets $d $s2 $g $b }
-    foreach c $mirror_columns { lappend ext_nets [string map [list "{s}" $s] $c] }
+    foreach {name d src} [string map [list "{s}" $s] $mirror_halves] { lappend ext_nets $d $src }
     lappend ext_nets s$s y$s g$s
 }
 foreach {name l bars a b bend} $snakes { lappend ext_nets $a $b }
@@ -471,6 +504,7 @@ foreach {name l bars a b bend} $snakes {
 }
 
 # bias devices
+dict set anchor bias $x
 foreach {name type w l nf d s g b dm} $bias_fets {
     set r [fet $type $w $l $nf $d $s $g $b $dm $x $ybase]
     set x [expr {[lindex $r 1] + $gap}]
