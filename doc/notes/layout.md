@@ -140,4 +140,4 @@ at ss_hot, the stage's multi-finger devices drawn as single fingers read 0.15 to
 at every code than the schematic's W, nf instances, and the output sat 55 mV lower. The schematic
 netlist with each device split into its fingers (W/nf, nf = 1, mult = nf) gave the same as the
 extracted netlist with its capacitors removed, so this is the models' handling of nf and not the
-layout. The steps move by less than 0.03 dB with it.
+layout. The steps move by 0.04 dB at most with it.
