@@ -90,8 +90,21 @@ results:
 	$(PYTHON) doc/results.py "signoff run on this commit's cells" build/signoff/amistep/spec/values.csv \
 	  build/signoff/amistep_coarse/spec/values.csv
 
+# LAYOUT
+# The coarse stage is drawn by its Magic script in build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+core: build/layout/amistep_coarse.gds
+
+build/layout/amistep_coarse.gds: layout/coarse.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coarse.tcl > coarse.log 2>&1
+	test -s $@
+	cd build/layout && $(PYTHON_EXE) ../../layout/png.py amistep_coarse.gds amistep_coarse.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # NOT BUILT YET
-core model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 
