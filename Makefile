@@ -50,7 +50,7 @@ $(LOOP_VVP): rtl/amistep_loop.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-build: setup netlist rtl
+build: setup netlist rtl core
 
 # PROJECT TESTS
 test: build

@@ -60,7 +60,7 @@ set switches {
 }
 
 # resistor branches from their first node: {units in parallel} per step
-set load_branch {out{s} {1 1 1 1 1 1} vdd}
+set load_branch {out{s} {1 1 1 1 1 1 4} vdd}
 set r_branches {
     {s{s} {1 1 1 1 1} m0{s}}
     {s{s} {1 1 1 4} m1{s}}

@@ -7,6 +7,8 @@ procedures, and the script places and wires every one of them explicitly.
 
 ![coarse stage layout](../coarse_layout.png)
 
+The picture is drawn by `layout/png.py` from the GDS that `make core` writes, and copied to `doc/`.
+
 ## Floorplan
 
 The cell is one strip of devices over one routing channel, with the MIM capacitors in a row under
@@ -35,7 +37,7 @@ and the n side's output devices. The p side is drawn mirrored, so both S nodes s
   diffusion, with a dummy device on vss at each end.
 - **Resistor row.** The p units fill the left half and the n units mirror them on the right.
   From the middle outwards each half holds branch 3, 2, 1 and 0, every branch starting at its
-  middle node. The six load units and half of I1's 22-unit reference chain are spread evenly
+  middle node. The load units (six in series and a parallel quarter of four) and half of I1's 22-unit reference chain are spread evenly
   among them, so RL, r and the reference share one gradient. The mirror degeneration units follow
   as e2 e4 e4 e2, and two dummy units on vss close each end. The four switches sit in the middle
   of the row, between the two halves they join.
