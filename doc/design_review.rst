@@ -160,7 +160,7 @@ each. Every case below was mended at its cause, and no limit was changed.
      - Input noise 11.21 nV/rtHz at ss_hot against 9, set by the coarse stage.
      - serious
      - Third attempt with the budget by contributor (M1 36%, I1 sources 24%). M2 and M4 are
-       degenerated, which gives 11.14 nV/rtHz. Meeting 9 needs I1 at 1.63 times today's, about
+       degenerated, which gives 11.1 nV/rtHz (CI run). Meeting 9 needs I1 at 1.63 times today's, about
        3.25 mA for the chain, so the row stays unmet with its analysis in the coarse notes.
      - row input_noise, listed in ``signoff/pending`` with its best figure
    * - RV3

@@ -100,6 +100,17 @@ def met(value, row):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def number(value):
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    if abs(value) >= 10:
+        return f"{value:.2f}"
+    return f"{value:.3f}"
+
+
+NETLISTS = {"layout": "extracted"}
+
+
 def limit_text(row):
     if "min" in row and "max" in row:
         text = f"{row['min']:g} to {row['max']:g}"
@@ -119,7 +130,7 @@ def table(entries, rows):
         if name not in rows:
             raise ResultsError(f"row {name} is in no configuration")
         cells.setdefault(name, {}).setdefault(corner, []).append(value)
-        kinds.setdefault(name, set()).add(netlist)
+        kinds.setdefault(name, set()).add(NETLISTS.get(netlist, netlist))
     lines = ["| figure | limit | netlist | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for name in sorted(cells, key=lambda key: list(rows).index(key)):
@@ -131,7 +142,7 @@ def table(entries, rows):
                 texts.append("")
                 continue
             value = worst(values, row)
-            texts.append(f"{value:.3g}" + ("" if met(value, row) else ", unmet"))
+            texts.append(number(value) + ("" if met(value, row) else ", unmet"))
         label = LABELS.get(name, name)
         lines.append(f"| {label} | {limit_text(row)} | {', '.join(sorted(kinds[name]))} | " + " | ".join(texts) + " |")
     return lines

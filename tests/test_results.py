@@ -32,10 +32,10 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\n"
                            "step_min,tt,0.95,dB,schematic\n"
                            "step_min,ss_hot,0.65,dB,schematic\n"
-                           "step_max,ff_cold,1.05,dB,extracted\n")
+                           "step_max,ff_cold,1.05,dB,layout\n")
     lines = results.table(results.read_values(path), ROWS)
-    assert lines[2] == "| smallest step at 46 MHz (dB) | at least 0.7 | schematic | 0.95 |  | 0.65, unmet |  |"
-    assert lines[3] == "| largest step at 46 MHz (dB) | at most 1.3 | extracted |  |  |  | 1.05 |"
+    assert lines[2] == "| smallest step at 46 MHz (dB) | at least 0.7 | schematic | 0.950 |  | 0.650, unmet |  |"
+    assert lines[3] == "| largest step at 46 MHz (dB) | at most 1.3 | extracted |  |  |  | 1.050 |"
 
 
 def test_samples_and_sweeps_give_the_worst_of_a_corner(tmp_path):
@@ -44,7 +44,7 @@ def test_samples_and_sweeps_give_the_worst_of_a_corner(tmp_path):
                            "step_min,tt vref_cm=0.85,0.9,dB,schematic\n"
                            "step_min,tt vref_cm=1.2,0.8,dB,schematic\n")
     lines = results.table(results.read_values(path), ROWS)
-    assert lines[2].endswith("| 0.8 |  | 0.75 |  |")
+    assert lines[2].endswith("| 0.800 |  | 0.750 |  |")
 
 
 def test_garbled_value_fails(tmp_path):

@@ -29,56 +29,72 @@ samples and steps the code by one a window until the count sits in a band around
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/amistep.toml` on this commit's cells, on
-the schematic (no block is drawn yet), at the specification's four corners: tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and
-capacitor corners that go with them.
+The table is written by `doc/results.py` from the `spec/values.csv` of the two sign-off runs
+(`signoff run signoff/amistep.toml` and `signoff run signoff/amistep_coarse.toml`) of the CI run
+named in it, at the specification's four corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners that
+go with them. The netlist column says what was simulated. The chain's rows are judged on the
+schematics, with estimated wire loads between the blocks. The coarse stage is drawn, and its own
+row is judged on its extracted layout. Mismatch rows give the worst sample, or the mean minus or
+plus three sigma, over 20 fixed-seed samples (10 at tt for the _mc step rows, 30 for the offset).
 
 <!-- results: written by doc/results.py, do not edit by hand -->
-| figure | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| smallest step at 46 MHz (dB) | at least 0.7 | 0.958 | 0.999 | 0.910 | 0.946 |
-| largest step at 46 MHz (dB) | at most 1.3 | 1.005 | 1.099 | 1.011 | 1.009 |
-| largest step error (dB), stretch | at most 0.2 | 0.042 | 0.099 | 0.090 | 0.054 |
-| gain at code 0 (dB) | 9.5 to 12.5 | 10.85 | 10.94 | 9.86 | 11.11 |
-| gain at code 31 (dB) | 40.5 to 43.5 | 41.80 | 42.19 | 40.86 | 42.02 |
-| lowest -3 dB bandwidth over the codes (MHz) | at least 60 (stretch 80) | 318 | 420 | 239 | 372 |
-| HD3 at code 0, 400 mV diff peak out (dBc) | at most -35 | -44.1 | -43.8 | -36.8 | -42.7 |
-| HD3 at code 31, 400 mV diff peak out (dBc) | at most -35 | -54.2 | -56.5 | -43.7 | -50.6 |
-| input noise at 46 MHz, code 31 (nV/rtHz) | at most 9 | 8.93 | 8.23 | 11.21, unmet | 7.49 |
-| comparator offset sigma, 30 samples (mV) | at most 4 | 2.66 | 2.44 | 2.89 | 2.68 |
-| closed loop, locked error (dB) | at most 1 | 0.50 | 0.37 | 0.29 | 0.78 |
-| closed loop, error from the third window after +2 dB (dB) | at most 1 | 0.56 | 0.69 | 0.27 | 0.82 |
-| supply current (mA) | at most 3.2 at tt | 2.66 | 2.50 | 2.65 | 2.68 |
-| start-up from a supply ramp (us) | at most 3 | 2.00 | 2.35 | 2.32 | 1.77 |
-| least phase margin of the boost loops (deg) | at least 45 | 58.7 | 51.0 | 61.1 | 57.9 |
+
+Written by `doc/results.py` from the clean-clone CI run of commit d435d8c (2026-12-23), whose cells this commit keeps. A blank cell is a corner where the row is not run.
+
+| figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| smallest step at 46 MHz (dB) | at least 0.7 | schematic | 0.988 | 0.998 | 0.887 | 0.983 |
+| largest step at 46 MHz (dB) | at most 1.3 | schematic | 1.050 | 1.098 | 1.011 | 1.085 |
+| smallest step, each mismatch sample (dB) | at least 0.7 | schematic | 0.888 |  |  |  |
+| largest step, each mismatch sample (dB) | at most 1.3 | schematic | 1.110 |  |  |  |
+| largest step error (dB), stretch | at most 0.2, stretch | schematic | 0.050 | 0.098 | 0.113 | 0.085 |
+| gain at code 0 (dB) | 9.5 to 12.5 | schematic | 10.98 | 11.10 | 10.28 | 11.22 |
+| gain at code 31 (dB) | 40.5 to 43.5 | schematic | 42.07 | 42.28 | 41.18 | 42.36 |
+| lowest -3 dB bandwidth over the codes (MHz) | at least 60 | schematic | 216 | 244 | 150 | 283 |
+| lowest -3 dB bandwidth, stretch (MHz) | at least 80, stretch | schematic | 216 | 244 | 150 | 283 |
+| HD3 at code 0, 400 mV diff peak out (dBc) | at most -35 | schematic | -47.31 | -49.74 | -39.75 | -44.04 |
+| HD3 at code 31, 400 mV diff peak out (dBc) | at most -35 | schematic | -54.21 | -56.30 | -44.32 | -50.61 |
+| input noise at 46 MHz, code 31 (nV/rtHz) | at most 9 | schematic | 8.580 | 7.573 | 11.12, unmet | 7.059 |
+| comparator offset sigma (mV) | at most 4 | schematic | 1.970 | 2.017 | 2.069 | 2.108 |
+| closed loop, locked error at tt (dB) | at most 1 | schematic | 0.383 |  |  |  |
+| closed loop, locked error (dB) | at most 1 | schematic | 0.383 | 0.284 | 0.316 | 0.061 |
+| closed loop, error from the third window after +2 dB (dB) | at most 1 | schematic | 0.396 | 0.292 | 0.315 | 0.121 |
+| supply current (mA) | at most 3.2 | schematic | 2.756 |  |  |  |
+| start-up from a supply ramp (us) | at most 3 | schematic | 2.325 | 2.830 | 2.663 | 2.026 |
+| least phase margin of the boost loops (deg) | at least 45 | schematic | 51.68 | 51.87 | 50.25 | 53.56 |
+| comparator trip error at REFP/REFN 0.85 and 1.2 V (mV) | -10 to 10 | schematic | 5.030 | 4.653 | 6.281 | 5.370 |
+| gain at code 0, each mismatch sample (dB) | 9.5 to 12.5 | schematic |  | 11.46 | 10.04 |  |
+| gain at code 31, each mismatch sample (dB) | 40.5 to 43.5 | schematic |  | 42.54 | 40.89 |  |
+| smallest step, mean - 3 sigma over mismatch (dB) | at least 0.7 | schematic |  | 0.862 | 0.740 |  |
+| largest step, mean + 3 sigma over mismatch (dB) | at most 1.3 | schematic |  | 1.248 | 1.028 |  |
+| coarse stage alone, largest 8 dB step error (dB) | at most 0.3 | extracted | 0.539, unmet | 0.690, unmet | 0.845, unmet | 0.351, unmet |
+
 <!-- end of results -->
 
-Under ten fixed-seed mismatch samples of the stages at tt, the steps span 0.865 to 1.110 dB
-(limit 0.7 to 1.3). The noise figure is a `.noise` estimate with the clock stopped, because ngspice
+The noise figure is a `.noise` estimate with the clock stopped, because ngspice
 has no periodic noise analysis. The closed loop runs the transistor chain with the loop logic in
 Icarus through d_cosim, at acquire speed. It locks from code 16, and a +2 dB input step then falls
 16 samples before a window ends. The lock error is read over the two windows before the step and
 the settling error from the third window after it. On acquire the band is one count either side
-of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. With
-the current logic (loop bench, schematic, four corners) the lock error is 0.29 to 0.56 dB and the
-error from the third window after the step 0.30 to 0.74 dB. At tt the code goes from 16 through 18
-to 17, which it holds at -0.55 dB, and after the step it goes to 16 and then 15 (-0.56 dB). OUT's
-common mode moves by at most 5.5 mV at a code change (ss_hot). Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
+of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. OUT's
+common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
 never moves.
 
-Input noise at ss_hot misses its limit. The coarse stage alone gives 11.1 nV/rtHz there, and more
-sizing within the plan's current does not reach 9. That row stays in `signoff/pending` with the
-other parts not built yet: the coarse stage's layout, the behavioural model, the loop logic's own
-bench, reset test and flow, the crossing-corner checks, the datasheet and the planted faults.
+Two rows are unmet and listed in `signoff/pending` with their figures. Input noise at ss_hot misses
+9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
+of reach for this topology within the supply limit. The coarse stage's own row misses on its
+extracted layout, because about 300 fF on each S node puts a zero at code 0 near 130 MHz, so the
+chain is still judged with the coarse schematic. The behavioural model, the loop logic's own bench,
+reset test and flow, and the datasheet are not built yet.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Icarus Verilog,
-the sky130A kit under `$PDK_ROOT` and the `signoff` command installed):
+Magic, KLayout, the sky130A kit under `$PDK_ROOT` and the `signoff` command installed):
 
 ```
-make typ      # netlists the cells, sweeps codes 0 to 31 and runs the closed loop at typical
+make typ      # netlists and draws the cells, sweeps codes 0 to 31 and runs the closed loop at typical
 make test     # installs the pinned Python packages and runs the project's own tests
 ```
 
@@ -95,9 +111,12 @@ amplitude of every loop window.
 | `build/signoff/amistep.sim.BENCH/spec/BENCH/CORNER/` | one bench run: deck, ngspice log, records (`gain.txt`, `loop.txt`) and the post's figures |
 | `build/signoff/amistep.sim.BENCH/spec/` | `table.md` and `values.csv`, the rows that the run judged |
 
-`make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
+`make core` draws the coarse stage in Magic into `build/layout/` (every build does). `make
+crossings` runs the short benches at the crossings of process, temperature and passives that the
+locked corners leave out, into `build/crossings/`. `make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
 under fixed-seed mismatch. `make signoff` runs the whole sign-off, as CI does, into
-`build/signoff/amistep/`.
+`build/signoff/amistep/` and `build/signoff/amistep_coarse/`, and `make results` then rewrites
+the table above from them.
 
 The project needs the `signoff` command, which judges every row of the specification at every
 corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
@@ -107,13 +126,14 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: coarse, medium and fine stages, buffer, comparator, bias, decoder |
+| `xschem/` | leaf cells and their symbols: coarse, medium and fine stages, buffer, comparator, bias, decoder |
+| `layout/` | the coarse stage's Magic script and its picture script |
 | `spice/` | `amistep_chain.spice`, the hand-written top |
 | `rtl/` | `amistep_loop.sv`, the loop logic (Icarus through ngspice's d_cosim in the loop bench) |
 | `bench/` | ngspice decks for every row, the shared fixture, and the measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and the loop logic's ideal-plant sweep in Icarus |
-| `doc/` | design review, design notes and failures met while building |
+| `tests/` | tests of the measurement code, the loop logic's ideal-plant sweep in Icarus, and the planted faults |
+| `doc/` | design review, design notes and failures met while building, the layout picture, the results writer |
 
 ## Ports
 

@@ -185,12 +185,14 @@ scratch configuration under build/ that includes the stage's locked limits and a
 | ff | 1.98 | 125 | high | 0.040 | -0.07 |
 
 Every crossing holds the stage row (0.3 dB). The lowest code 0 gain of the stage alone,
--0.81 dB at ss, 125 C and low passives, is where I1 and gm1 are lowest. The chain was not run at
-the crossings.
+-0.81 dB at ss, 125 C and low passives, is where I1 and gm1 are lowest. These figures are on the
+schematic before the load's quarter unit, which moves every setting alike. The chain at the
+crossings is in the crossing notes.
 
 ## Chain figures
 
-The chain benches on this stage, at the four corners (schematic, nominal devices). The first
+The chain benches on this stage, at the four corners (schematic, nominal devices, before the load's
+quarter unit; the README gives the current figures). The first
 cut's figures are in parentheses where they moved.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
