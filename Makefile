@@ -71,7 +71,7 @@ corners: build
 	done
 
 mc: build
-	signoff sim $(CONFIG) gain --corner tt --samples 10
+	signoff sim $(CONFIG) gain --corner tt,ss_cold,ss_hot
 	signoff sim $(CONFIG) cmp --corner tt --samples 30
 
 signoff: build
