@@ -97,10 +97,12 @@ PYTHON_EXE ?= python3
 
 core: build/layout/amistep_coarse.gds
 
-build/layout/amistep_coarse.gds: layout/coarse.tcl
+build/layout/amistep_coarse.gds: layout/coarse.tcl | kit
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coarse.tcl > coarse.log 2>&1
-	test -s $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coarse.tcl > coarse.log 2>&1 \
+	  && test -s amistep_coarse.gds \
+	  || { echo "make: Magic gave no layout of amistep_coarse; its log (build/layout/coarse.log):" >&2; \
+	       cat coarse.log >&2; rm -f amistep_coarse.gds; exit 1; }
 	cd build/layout && $(PYTHON_EXE) ../../layout/png.py amistep_coarse.gds amistep_coarse.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # NOT BUILT YET
