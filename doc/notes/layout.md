@@ -68,8 +68,9 @@ Every port is labelled on its metal 4 track in the top cell.
 DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen) are clean in
 `signoff run signoff/amistep_coarse.toml`. The planted well-tap fault fails LVS in the same run.
 
-`coarse.step_err_db` from that run, on the extracted layout of the redesigned stage, no
-mismatch:
+`coarse.step_err_db` from that run, on the extracted layout of the redesigned stage before the
+load's quarter unit was drawn, no mismatch (the README gives the CI run's figures, 0.351 to
+0.845 dB):
 
 | corner | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) | limit |
 |---|---|---|---|---|---|
@@ -79,9 +80,9 @@ mismatch:
 | ff_cold | 7.673 | 8.030 | 8.272 | 0.327 | 0.3 |
 
 The row is missed at every corner. The same netlist with its parasitic capacitors removed gives
-7.92, 7.92 and 7.96 dB at ss_hot (ngspice run by hand on the signoff deck), so the loss is all
+7.92, 7.92 and 7.96 dB at ss_hot (ngspice on a copy of the signoff deck), so the loss is all
 capacitance. The chain's gain bench with this layout (`signoff sim signoff/amistep.toml gain`,
-each corner, no mismatch) gives a smallest step of 0.481 (tt), 0.336 (ss_cold), 0.156 (ss_hot)
+each corner, no mismatch, with the layout key then in that configuration) gives a smallest step of 0.481 (tt), 0.336 (ss_cold), 0.156 (ss_hot)
 and 0.666 dB (ff_cold) against 0.7, at step 7 to 8, and 40.40 dB at code 31 at ss_hot against
 40.5. The stab, noise and supply benches at tt meet their rows.
 
@@ -133,7 +134,7 @@ left sits mostly in the devices and capacitors themselves (ss_hot extraction of 
 | m3p to m3n | 12 | switch fingers |
 
 Removing only the capacitors on S lifts step 0 to 8 from 7.11 to 7.47 dB, and removing only those
-on the branch middles lifts it to 7.57 dB (runs by hand on the ss_hot deck). The stage has to be
+on the branch middles lifts it to 7.57 dB (runs on a copy of the ss_hot deck). The stage has to be
 tuned on its extracted netlist, for example by setting the branches' C1 and the code 0 zero
 against this capacitance.
 
