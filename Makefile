@@ -10,7 +10,7 @@ OTHER_CORNERS := ss_cold ss_hot ff_cold
 
 TYP_RUNS := build/signoff/amistep.sim.gain/spec/gain/tt build/signoff/amistep.sim.loop/spec/loop/tt
 
-.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core model logic datasheet clean
+.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core pex model logic datasheet clean
 
 all: build
 
@@ -50,7 +50,7 @@ $(LOOP_VVP): rtl/amistep_loop.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-build: setup netlist rtl core
+build: setup netlist rtl core pex
 
 # PROJECT TESTS
 test: build
@@ -82,9 +82,13 @@ signoff: build
 # Process, temperature and passives crossed beyond the locked corners, run once outside CI.
 CROSSINGS := ss_cold,ss_hot,ss_cold_low,ss_hot_low,ff_cold_low_1v62,ff_cold_high_1v62,ff_hot_low_1v62,ff_hot_high_1v62,ff_hot_low,ff_hot_high
 
+# Input noise misses at the hot crossings (signoff/pending), so both runs are made and the target
+# fails after the second when either missed a row.
 crossings: build
-	signoff sim bench/crossings_chain.toml gain cmp stab supply --corner $(CROSSINGS) --samples 0 --out build/crossings/chain
-	signoff sim bench/crossings_coarse.toml coarse --corner $(CROSSINGS) --out build/crossings/coarse
+	status=0; \
+	signoff sim bench/crossings_chain.toml gain cmp stab supply noise --corner $(CROSSINGS) --samples 0 --out build/crossings/chain || status=1; \
+	signoff sim bench/crossings_coarse.toml coarse --corner $(CROSSINGS) --out build/crossings/coarse || status=1; \
+	exit $$status
 
 results:
 	$(PYTHON) doc/results.py "signoff run on this commit's cells" build/signoff/amistep/spec/values.csv \
@@ -104,6 +108,19 @@ build/layout/amistep_coarse.gds: layout/coarse.tcl | kit
 	  || { echo "make: Magic gave no layout of amistep_coarse; its log (build/layout/coarse.log):" >&2; \
 	       cat coarse.log >&2; rm -f amistep_coarse.gds; exit 1; }
 	cd build/layout && $(PYTHON_EXE) ../../layout/png.py amistep_coarse.gds amistep_coarse.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# The chain's benches simulate the coarse stage extracted. Magic gives every finger as a device of
+# its own, so make pex merges the parallel fingers of signoff's extraction into mult groups
+# (layout/merge_fingers.py): the same circuit and mismatch. The closed-loop bench at tt took 12
+# minutes on the merged netlist and had not finished after 30 on Magic's.
+PEX := build/pex/amistep_coarse.spice
+
+pex: $(PEX)
+
+$(PEX): build/layout/amistep_coarse.gds build/xschem/amistep_coarse.spice layout/merge_fingers.py layout/extract.toml
+	mkdir -p build/pex && rm -f $@
+	signoff extract layout/extract.toml amistep_coarse
+	$(PYTHON) layout/merge_fingers.py build/extracted/amistep_coarse.spice $@
 
 # NOT BUILT YET
 model logic datasheet:

@@ -28,6 +28,7 @@ set side_fets {
     MC2 n 5    0.3  40 s{s}   z{s}  vcas  vss 0
     MI1 p 3    1    20 x{s}   vdd   pg    vdd 0
     MC4 n 5    0.3  40 out{s} d{s}  vcas  vss 0
+    MZ  p 5    0.15 2  qz{s}  vdd   t1    vdd 0
     MXS n 5    0.15 2  cx{s}  vss   t3b   vss 0
 }
 
@@ -60,7 +61,7 @@ set switches {
 }
 
 # resistor branches from their first node: {units in parallel} per step
-set load_branch {out{s} {1 1 1 1 1 1 4} vdd}
+set load_branch {out{s} {1 1 1 1 1 1 2} vdd}
 set r_branches {
     {s{s} {1 1 1 1 1} m0{s}}
     {s{s} {1 1 1 4} m1{s}}
@@ -89,23 +90,27 @@ set snakes {
 # MIM capacitors under their block: name block size top bottom (top plate first)
 set caps {
     CD   bias   45    dctl vss
-    CCp  iso    27.5  inp gp
-    CCn  iso    27.5  inn gn
-    C11p array  10.43 sp m1p
-    C12p array  16.66 sp m2p
-    C13p array  26.81 sp m3p
-    C13n array  26.81 m3n sn
-    C12n array  16.66 m2n sn
-    C11n array  10.43 m1n sn
+    CCp  iso    32    gp inp
+    CCn  iso    32    gn inn
+    C11p array  10.02 sp m1p
+    C12p array  21.47 sp m2p
+    C13p array  31.55 sp m3p
+    C13n array  31.55 sn m3n
+    C12n array  21.47 sn m2n
+    C11n array  10.02 sn m1n
     CXp  side_p 11.0  xp vss
-    CXSp side_p 7.0   xp cxp
+    CXSp side_p 9.39  xp cxp
     CXn  side_n 11.0  xn vss
-    CXSn side_n 7.0   xn cxn
+    CXSn side_n 9.39  xn cxn
+    CZp  side_p 8.21  outp qzp
+    CZn  side_n 8.21  outn qzn
 }
 
 set ports {vdd vss inp inn outp outn ibias t1 t2 t3}
 set short_nets {s{s} m0{s} m1{s} m2{s} m3{s} out{s} x{s} y{s} g{s}}
 set quiet_nets {vdd vss}
+# The input gates sit behind CC, so every fF on them divides the input: no track runs beside them.
+set lonely_nets {gp gn}
 set wide_nets {vdd 2.0 vss 2.0}
 
 # PITCHES
@@ -721,26 +726,63 @@ foreach {name group size top bottom} [concat {*}$placed] {
 foreach d $drops { dict lappend span [lindex $d 0] [lindex $d 1] }
 
 # Nets share a level where their spans do not overlap. A node never runs beside its twin of the
-# other side, which would couple the two halves. The supplies run the whole width below.
-set twin {}
-foreach n $short_nets { dict set twin [string map {"{s}" p} $n] [string map {"{s}" n} $n]; dict set twin [string map {"{s}" n} $n] [string map {"{s}" p} $n] }
+# other side, which would couple the two halves. An output keeps two levels from every node of the
+# input side (S, the branch middles, X, Y, the input gates) of either half: the output swings up to
+# 16 times as far, so a few fF there feed it back into the loop. The input gates have no track
+# beside them (lonely_nets). The supplies run the whole width below.
+set apart {}
+foreach n $short_nets {
+    foreach a {p n} b {n p} { dict lappend apart [string map [list "{s}" $a] $n] [string map [list "{s}" $b] $n] }
+}
+set far {}
+foreach o {outp outn} {
+    foreach n $short_nets {
+        if {$n eq "out{s}"} continue
+        foreach side {p n} {
+            set m [string map [list "{s}" $side] $n]
+            dict lappend far $o $m
+            dict lappend far $m $o
+        }
+    }
+}
+# X swings up to four times the input in antiphase, so it keeps off the tracks beside S, the
+# branch middles, Y and the input gates as well.
+foreach x {xp xn} {
+    foreach n {s{s} m0{s} m1{s} m2{s} m3{s} y{s} g{s}} {
+        foreach side {p n} {
+            set m [string map [list "{s}" $side] $n]
+            dict lappend apart $x $m
+            dict lappend apart $m $x
+        }
+    }
+}
+# pg sets both I1 sources, so an output beside it would modulate I1.
+foreach o {outp outn} { dict lappend apart $o pg; dict lappend apart pg $o }
+proc keep_from {table n} { return [expr {[dict exists $table $n] ? [dict get $table $n] : {}}] }
 set levels {}
 set level_of {}
 foreach n $order {
     if {$n in $quiet_nets} continue
     set x1 [expr {[tcl::mathfunc::min {*}[dict get $span $n]] - 1.0}]
     set x2 [expr {[tcl::mathfunc::max {*}[dict get $span $n]] + 1.0}]
-    set other [expr {[dict exists $twin $n] ? [dict get $twin $n] : {}}]
-    for {set k 0} {$k < [llength $levels]} {incr k} {
+    set next_to [concat [keep_from $apart $n] [keep_from $far $n]]
+    set two_from [keep_from $far $n]
+    if {$n in $lonely_nets} { set next_to * }
+    # a level past the last is empty, and a new one near a net kept away leaves the gap free
+    for {set k 0} {1} {incr k} {
         set free 1
         foreach {u1 u2 un} [lindex $levels $k] { if {$x1 < $u2 && $u1 < $x2} { set free 0 } }
-        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
-            if {$j < 0 || $j >= [llength $levels]} continue
-            foreach {u1 u2 un} [lindex $levels $j] { if {$un eq $other && $x1 < $u2 && $u1 < $x2} { set free 0 } }
+        foreach j [list [expr {$k - 2}] [expr {$k - 1}] [expr {$k + 1}] [expr {$k + 2}]] {
+            if {$j < 0} continue
+            set keep [expr {abs($j - $k) == 1 ? $next_to : $two_from}]
+            foreach {u1 u2 un} [lindex $levels $j] {
+                set away [expr {$keep eq "*" || $un in $keep || (abs($j - $k) == 1 && $un in $lonely_nets)}]
+                if {$away && $x1 < $u2 && $u1 < $x2} { set free 0 }
+            }
         }
         if {$free} break
     }
-    if {$k == [llength $levels]} { lappend levels {} }
+    while {$k >= [llength $levels]} { lappend levels {} }
     lset levels $k [concat [lindex $levels $k] $x1 $x2 $n]
     dict set level_of $n $k
 }

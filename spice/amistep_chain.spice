@@ -26,10 +26,8 @@ cw_fine_n fine_n vss 30f
 cw_out_p outp vss 60f
 cw_out_n outn vss 60f
 
-* Select lines reach every switch of a stage, about 200 um each.
-cw_t1 t1 vss 40f
-cw_t2 t2 vss 40f
-cw_t3 t3 vss 40f
+* Select lines reach every switch of a stage, about 200 um each. The coarse stage's own select
+* lines are in its extracted layout.
 cw_m1 m1 vss 40f
 cw_m2 m2 vss 40f
 cw_m3 m3 vss 40f

@@ -111,7 +111,7 @@ T {input cascode holds Y still} -700 -490 0 0 0.2 0.2 {}
 T {M1, body on S in its own p-well} -700 -350 0 0 0.2 0.2 {}
 T {M2 cascode, shares vcas with MC4} -700 -210 0 0 0.2 0.2 {}
 T {M2 = M4, half-unit degeneration} -700 -75 0 0 0.2 0.2 {}
-T {RL, 6.25 units, the quarter centres the gain over the crossings} -1000 -690 0 0 0.2 0.2 {}
+T {RL, 6.5 units, the half unit centres the drawn stage's gain over the crossings} -1000 -690 0 0 0.2 0.2 {}
 T {X capacitance, 7 um part off at code 24} -740 -580 0 0 0.2 0.2 {}
 N -380 -570 -380 -530 {}
 N -380 -530 -380 -490 {}
@@ -133,7 +133,7 @@ N -380 -290 -380 -250 {}
 N -380 -250 -380 -210 {}
 N -380 -150 -380 -70 {}
 N -380 -10 -380 50 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -450 -370 0 0 {name=CCp model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -450 -370 2 0 {name=CCp model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -450 -260 0 0 {name=RBp
 W=1.41
 L=346.2
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} -450 -230 0 1 {name=l12 sig_type=std_logic lab=vinb}
 C {devices/lab_pin.sym} -470 -260 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -560 -500 0 0 {name=CXp model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -470 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -500 0 0 {name=CXSp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -500 0 0 {name=CXSp model=cap_mim_m3_1 W=9.39 L=9.39 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -640 -410 0 0 {name=MXSp
 L=0.15
 W=10
@@ -265,12 +265,34 @@ W=1.41
 L=2.321
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=2}
 N -720 -690 -720 -670 {}
 C {devices/lab_pin.sym} -740 -720 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -720 -750 0 1 {name=l29 sig_type=std_logic lab=vdd}
 N -720 -210 -790 -210 {}
 C {devices/lab_pin.sym} -790 -210 0 0 {name=l30 sig_type=std_logic lab=outp}
+N -790 -210 -850 -210 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -850 -180 0 0 {name=CZp model=cap_mim_m3_1 W=8.21 L=8.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -870 -120 0 0 {name=MZp
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -890 -120 0 0 {name=l300 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} -850 -90 0 1 {name=l301 sig_type=std_logic lab=vdd}
+N -850 -120 -830 -120 {}
+C {devices/lab_pin.sym} -850 -150 0 0 {name=l306 sig_type=std_logic lab=qzp}
+C {devices/lab_pin.sym} -830 -120 0 1 {name=l302 sig_type=std_logic lab=vdd}
+T {code 0 pole: CZ on the output while t1 is low, against the zero that the S and branch-middle capacitance put at code 0} -1180 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -380 -250 0 0 {name=l31 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} -380 -350 0 0 {name=l32 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} -380 -70 0 0 {name=l33 sig_type=std_logic lab=zp}
@@ -386,7 +408,7 @@ N 380 -290 380 -250 {}
 N 380 -250 380 -210 {}
 N 380 -150 380 -70 {}
 N 380 -10 380 50 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -370 0 0 {name=CCn model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -370 2 0 {name=CCn model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 450 -260 0 0 {name=RBn
 W=1.41
 L=346.2
@@ -401,7 +423,7 @@ C {devices/lab_pin.sym} 450 -230 0 0 {name=l49 sig_type=std_logic lab=vinb}
 C {devices/lab_pin.sym} 430 -260 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -500 0 0 {name=CXn model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -470 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -500 0 0 {name=CXSn model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -500 0 0 {name=CXSn model=cap_mim_m3_1 W=9.39 L=9.39 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -410 0 1 {name=MXSn
 L=0.15
 W=10
@@ -518,12 +540,33 @@ W=1.41
 L=2.321
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=2}
 N 720 -690 720 -670 {}
 C {devices/lab_pin.sym} 700 -720 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -750 0 0 {name=l66 sig_type=std_logic lab=vdd}
 N 720 -210 790 -210 {}
 C {devices/lab_pin.sym} 790 -210 0 1 {name=l67 sig_type=std_logic lab=outn}
+N 790 -210 850 -210 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -180 0 0 {name=CZn model=cap_mim_m3_1 W=8.21 L=8.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 870 -120 0 1 {name=MZn
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 890 -120 0 1 {name=l303 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 850 -90 0 0 {name=l304 sig_type=std_logic lab=vdd}
+N 850 -120 830 -120 {}
+C {devices/lab_pin.sym} 850 -150 0 1 {name=l307 sig_type=std_logic lab=qzn}
+C {devices/lab_pin.sym} 830 -120 0 0 {name=l305 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -250 0 1 {name=l68 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 380 -350 0 1 {name=l69 sig_type=std_logic lab=yn}
 C {devices/lab_pin.sym} 380 -70 0 1 {name=l70 sig_type=std_logic lab=zn}
@@ -725,11 +768,11 @@ mult=1}
 N -180 390 -180 410 {}
 C {devices/lab_pin.sym} -200 440 0 0 {name=l100 sig_type=std_logic lab=vss}
 N -180 470 -180 650 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -200 0 0 {name=C11p model=cap_mim_m3_1 W=10.43 L=10.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -200 0 0 {name=C11p model=cap_mim_m3_1 W=10.02 L=10.02 MF=1 spiceprefix=X}
 N -140 -250 -140 -230 {}
 N -140 -170 -140 80 {}
 N -140 80 -180 80 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 200 0 0 {name=C11n model=cap_mim_m3_1 W=10.43 L=10.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 200 2 0 {name=C11n model=cap_mim_m3_1 W=10.02 L=10.02 MF=1 spiceprefix=X}
 N -180 160 -140 160 {}
 N -140 160 -140 170 {}
 N -140 230 -140 650 {}
@@ -804,11 +847,11 @@ mult=1}
 N -80 230 -80 250 {}
 C {devices/lab_pin.sym} -100 280 0 0 {name=l110 sig_type=std_logic lab=vss}
 N -80 310 -80 650 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 -200 0 0 {name=C12p model=cap_mim_m3_1 W=16.66 L=16.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 -200 0 0 {name=C12p model=cap_mim_m3_1 W=21.47 L=21.47 MF=1 spiceprefix=X}
 N -40 -250 -40 -230 {}
 N -40 -170 -40 0 {}
 N -40 0 -80 0 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 120 0 0 {name=C12n model=cap_mim_m3_1 W=16.66 L=16.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 120 2 0 {name=C12n model=cap_mim_m3_1 W=21.47 L=21.47 MF=1 spiceprefix=X}
 N -80 80 -40 80 {}
 N -40 80 -40 90 {}
 N -40 150 -40 650 {}
@@ -851,11 +894,11 @@ mult=2}
 N 20 -80 20 -70 {}
 C {devices/lab_pin.sym} 0 -40 0 0 {name=l116 sig_type=std_logic lab=vss}
 N 20 -10 20 650 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -200 0 0 {name=C13p model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -200 0 0 {name=C13p model=cap_mim_m3_1 W=31.55 L=31.55 MF=1 spiceprefix=X}
 N 60 -250 60 -230 {}
 N 60 -170 60 -160 {}
 N 60 -160 20 -160 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -40 0 0 {name=C13n model=cap_mim_m3_1 W=26.81 L=26.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -40 2 0 {name=C13n model=cap_mim_m3_1 W=31.55 L=31.55 MF=1 spiceprefix=X}
 N 20 -80 60 -80 {}
 N 60 -80 60 -70 {}
 N 60 -10 60 650 {}

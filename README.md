@@ -33,9 +33,9 @@ The table is written by `doc/results.py` from the `spec/values.csv` of the two s
 (`signoff run signoff/amistep.toml` and `signoff run signoff/amistep_coarse.toml`) of the CI run
 named in it, at the specification's four corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners that
-go with them. The netlist column says what was simulated. The chain's rows are judged on the
-schematics, with estimated wire loads between the blocks. The coarse stage is drawn, and its own
-row is judged on its extracted layout. Mismatch rows give the worst sample, or the mean minus or
+go with them. The netlist column says what was simulated. The coarse stage is drawn, and every
+bench, the chain's included, simulates it extracted from its layout (`make pex`). The other six
+blocks are simulated as schematics, with estimated wire loads between the blocks. Mismatch rows give the worst sample, or the mean minus or
 plus three sigma, over 20 fixed-seed samples (10 at tt for the _mc step rows, 30 for the offset).
 
 <!-- results: written by doc/results.py, do not edit by hand -->
@@ -81,12 +81,10 @@ of N (0.77 dB wide), narrower than a step, so the code may alternate between two
 common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
 never moves.
 
-Two rows are unmet and listed in `signoff/pending` with their figures. Input noise at ss_hot misses
+One row is unmet and listed in `signoff/pending` with its figures: input noise at ss_hot misses
 9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
-of reach for this topology within the supply limit. The coarse stage's own row misses on its
-extracted layout, because about 300 fF on each S node puts a zero at code 0 near 130 MHz, so the
-chain is still judged with the coarse schematic. The behavioural model, the loop logic's own bench,
-reset test and flow, and the datasheet are not built yet.
+of reach for this topology within the supply limit. The behavioural model, the loop logic's own
+bench, reset test and flow, and the datasheet are not built yet.
 
 ## Set-up and use
 
@@ -111,7 +109,9 @@ amplitude of every loop window.
 | `build/signoff/amistep.sim.BENCH/spec/BENCH/CORNER/` | one bench run: deck, ngspice log, records (`gain.txt`, `loop.txt`) and the post's figures |
 | `build/signoff/amistep.sim.BENCH/spec/` | `table.md` and `values.csv`, the rows that the run judged |
 
-`make core` draws the coarse stage in Magic into `build/layout/` (every build does). `make
+`make core` draws the coarse stage in Magic into `build/layout/`, and `make pex` writes the
+netlist that the benches simulate into `build/pex/` (signoff's extraction with the parallel
+fingers merged; every build does both). `make
 crossings` runs the short benches at the crossings of process, temperature and passives that the
 locked corners leave out, into `build/crossings/`. `make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
 under fixed-seed mismatch. `make signoff` runs the whole sign-off, as CI does, into
@@ -127,7 +127,7 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols: coarse, medium and fine stages, buffer, comparator, bias, decoder |
-| `layout/` | the coarse stage's Magic script and its picture script |
+| `layout/` | the coarse stage's Magic script, its picture script and the extraction's finger merger |
 | `spice/` | `amistep_chain.spice`, the hand-written top |
 | `rtl/` | `amistep_loop.sv`, the loop logic (Icarus through ngspice's d_cosim in the loop bench) |
 | `bench/` | ngspice decks for every row, the shared fixture, and the measurement scripts |

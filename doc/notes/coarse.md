@@ -6,18 +6,23 @@ M2 and its k = 1 copy M4. M2 sits under a cascode MC2 at S, and M4 feeds RL thro
 cascodes share vcas, so M2 and M4 see the same drain voltage. M2 and M4 each have half a unit of
 degeneration. The degeneration r is four branches of the RL unit (res_high_po, W 1.41 um,
 L 2.321 um, 812 ohm at tt) with an nfet switch at each branch middle, and C1 sits across each
-half branch. RL is six units in series with a quarter unit (four units in parallel).
+half branch. RL is six units in series with a half unit (two units in parallel). At code 0
+alone, a pole on each output (CZ, 8.21 um MIM, through a pfet switch MZ on vdd that t1 turns off
+from code 8) cancels the zero that the drawn stage's S capacitance puts there (see On the
+extracted layout).
 
 I1 follows the load resistors. A V/R reference forces vr, the V_GS of a diode-connected nfet at
 the 10 uA bias current, across RREF (22 RL units), and the MI1 sources are 4:1 copies of its pfet.
 I1 RL is then set by a V_GS and a resistor ratio, so it no longer moves with the poly corner.
 
-| corner | I1 per side | I1 RL |
+| corner | I1 per side | I1 RL (output's drop from vdd) |
 |---|---|---|
-| tt | 189 uA | 0.93 V |
-| ss_cold | 180 uA | 0.96 V |
-| ss_hot | 164 uA | 0.93 V |
-| ff_cold | 223 uA | 0.92 V |
+| tt | 189 uA | 1.00 V |
+| ss_cold | 177 uA | 1.03 V |
+| ss_hot | 162 uA | 1.01 V |
+| ff_cold | 222 uA | 0.99 V |
+
+(`.op` on the schematic netlist, code 0, the scratch headroom run below.)
 
 ## Bias
 
@@ -36,33 +41,38 @@ I1 RL is then set by a V_GS and a resistor ratio, so it no longer moves with the
 ## Headroom
 
 Every conducting device of the stage keeps at least 100 mV above Vdsat at the four corners. The
-table gives Vds - Vdsat in mV from `.op` on the netlist of the drawn schematic, at code 0 with the
-input at 0.9 V and the medium stage as load. The n side is equal to the p side. The switches
-(MS0 to MS3, MXSp/n) carry no DC and sit in triode by design, and MI1/MI2 is the select inverter.
+table gives Vds - Vdsat in mV from `.op` on the schematic netlist of this design (RL of 6.5
+units, the code 0 pole), at code 0 with the input at 0.9 V and the medium stage as load, run as
+`signoff sim` of a scratch `.op` deck with `--schematic` at the four corners. The n side is equal
+to the p side. The switches (MS0 to MS3, MXSp/n, MZp/n) carry no DC and sit in triode by design,
+and MI1/MI2 is the select inverter. The extracted stage was not run through `.op`.
 
 | device | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| MI1p | 514 | 336 | 335 | 694 |
-| MC1p | 201 | 269 | 125 | 260 |
-| M1p | 126 | 140 | 102 | 141 |
-| MC2p | 113 | 116 | 106 | 115 |
-| M2p | 117 | 139 | 111 | 121 |
-| M4p | 123 | 141 | 113 | 130 |
-| MC4p | 427 | 245 | 191 | 650 |
-| MA | 603 | 681 | 544 | 646 |
-| MA3 | 350 | 119 | 218 | 510 |
+| MI1p | 513 | 336 | 335 | 694 |
+| MC1p | 201 | 271 | 126 | 260 |
+| M1p | 126 | 140 | 102 | 142 |
+| MC2p | 113 | 115 | 105 | 115 |
+| M2p | 117 | 138 | 111 | 121 |
+| M4p | 121 | 139 | 111 | 129 |
+| MC4p | 351 | 172 | 116 | 574 |
+| MA | 603 | 680 | 544 | 646 |
+| MA3 | 350 | 123 | 219 | 509 |
 | MPA | 992 | 1111 | 847 | 1087 |
-| MPC | 842 | 637 | 662 | 1025 |
-| MA2 | 501 | 598 | 406 | 573 |
-| MD | 379 | 144 | 294 | 500 |
+| MPC | 842 | 639 | 662 | 1024 |
+| MA2 | 502 | 600 | 406 | 573 |
+| MD | 379 | 144 | 293 | 499 |
 | MPD | 1010 | 1125 | 863 | 1106 |
-| MB5 | 667 | 492 | 461 | 867 |
-| MD2 | 655 | 383 | 604 | 752 |
+| MB5 | 667 | 495 | 461 | 866 |
+| MD2 | 654 | 383 | 604 | 752 |
 | MPB | 934 | 1065 | 761 | 1046 |
-| MB6 | 601 | 387 | 421 | 782 |
-| MB7 | 705 | 778 | 652 | 743 |
-| MB8 | 332 | 127 | 155 | 517 |
+| MB6 | 600 | 389 | 421 | 781 |
+| MB7 | 705 | 777 | 652 | 743 |
+| MB8 | 331 | 129 | 155 | 516 |
 | MB9 | 635 | 701 | 574 | 677 |
+
+MC4 lost 75 mV at ss_hot to the two quarter units that the load has gained since it had six
+units (191 mV then), and keeps 116 mV. A larger RL would take it under 100 mV, so the level is not raised further this way.
 
 The stack under X is the tight one. X = V_GS2 + I1 RE2 must hold M2, MC2, M1 and MC1, each with
 100 mV of margin, and at ss_hot the four margins add up to only 44 mV more than the 400 mV they
@@ -73,14 +83,21 @@ rise. The levels were then re-centred for ss_hot.
 
 ## Noise
 
-Input noise at code 31 is a `.noise` estimate from the noise bench.
+Input noise at code 31 is a `.noise` estimate from the noise bench. The first two columns are on
+the schematic (before and after the redesign), the last on the drawn stage as extracted, with its
+load's half unit and the code 0 pole (`signoff sim signoff/amistep.toml noise` at the four
+corners).
 
-| corner | before | now |
-|---|---|---|
-| tt | 8.93 | 8.60 |
-| ss_cold | 8.23 | 7.59 |
-| ss_hot | 11.21 | 11.14 |
-| ff_cold | 7.49 | 7.08 |
+| corner | before | redesign, schematic | drawn, extracted |
+|---|---|---|---|
+| tt | 8.93 | 8.60 | 8.77 |
+| ss_cold | 8.23 | 7.59 | 7.69 |
+| ss_hot | 11.21 | 11.14 | 11.33 |
+| ff_cold | 7.49 | 7.08 | 7.24 |
+
+The drawn stage reads about 0.2 nV/rtHz more at every corner. Its input gates carry about 75 fF
+to quiet nodes against CC's 1.5 pF, which divides the signal by 4 % ahead of M1 but not M1's own
+noise.
 
 The budget below is from `.noise` at ss_hot, code 31, on the chain with this stage, split by
 device and referred to the input. The p and n halves are added.
@@ -143,18 +160,27 @@ differential mode the switch's middle is a virtual ground. The V/R bias loop, pr
 at MD's gate, crosses at 15 to 34 MHz with 55 to 67 degrees at the four corners, and
 with 56 degrees or more at the ten crossings.
 
+On the drawn stage the project's stab bench (AC current into S, both modes, every setting;
+`signoff sim signoff/amistep.toml stab`, coarse stage extracted) gives its least margin in the
+common mode at code 24: 48.9 (tt), 49.7 (ss_cold), 48.2 (ss_hot) and 49.5 degrees (ff_cold). The
+differential mode keeps 59 degrees or more. The Tian figures above are from the schematic and were
+not repeated on the extraction.
+
 ## Mismatch
 
 The project rows run the chain's gain bench under 20 fixed-seed mismatch samples at ss_hot and
 ss_cold (every sample must hold the gain limits at codes 0 and 31, and the steps must hold at
-3 sigma).
+3 sigma). The figures are from `signoff sim signoff/amistep.toml gain` with the coarse stage
+extracted, every device's mismatch on.
 
 | figure | ss_hot, nominal | ss_hot, 20 samples | ss_cold, nominal | ss_cold, 20 samples | limit |
 |---|---|---|---|---|---|
-| gain, code 0 (dB) | 10.00 | 9.73 to 10.26 (sigma 0.15) | 10.81 | 10.51 to 11.10 (sigma 0.16) | 9.5 to 12.5 |
-| gain, code 31 (dB) | 40.90 | 40.63 to 41.15 (sigma 0.14) | 41.98 | 41.76 to 42.22 (sigma 0.12) | 40.5 to 43.5 |
-| smallest step, mean - 3 sigma (dB) | 0.887 | 0.774 | 0.999 | 0.923 | at least 0.7 |
-| largest step, mean + 3 sigma (dB) | 1.010 | 1.032 | 1.098 | 1.269 | at most 1.3 |
+| gain, code 0 (dB) | 10.02 | 9.67 to 10.29 (sigma 0.16) | 10.91 | 10.51 to 11.22 (sigma 0.17) | 9.5 to 12.5 |
+| gain, code 31 (dB) | 40.96 | 40.59 to 41.24 (sigma 0.17) | 42.20 | 41.85 to 42.49 (sigma 0.16) | 40.5 to 43.5 |
+| smallest step, mean - 3 sigma (dB) | 0.888 | 0.742 | 0.999 | 0.967 | at least 0.7 |
+| largest step, mean + 3 sigma (dB) | 1.011 | 1.033 | 1.114 | 1.245 | at most 1.3 |
+
+The code 31 gain at ss_hot keeps 0.09 dB above its limit in the lowest sample.
 
 Before this change, ten samples at ss_hot spread the absolute gain with a sigma near 0.5 dB and
 reached 8.68 dB at code 0 and 39.79 dB at code 31.
@@ -168,26 +194,25 @@ peaking in the first cut and would need every C1 retuned.
 
 ## Crossings
 
-We ran the stage bench (coarse, its three 8 dB steps at 46 MHz) once at each crossing, from a
-scratch configuration under build/ that includes the stage's locked limits and adds these corners.
+We ran the stage bench (coarse, its three 8 dB steps at 46 MHz) once at each crossing with
+`make crossings` (`bench/crossings_coarse.toml`), on the extracted stage, nominal devices.
 
-| process | vdd (V) | temp (C) | passives | step error (dB) | gain at code 0 (dB) |
-|---|---|---|---|---|---|
-| ss | 1.62 | -40 | low | 0.044 | -0.46 |
-| ss | 1.62 | -40 | high | 0.116 | -0.21 |
-| ss | 1.62 | 125 | low | 0.113 | -0.81 |
-| ss | 1.62 | 125 | high | 0.065 | -0.46 |
-| ff | 1.62 | -40 | low | 0.070 | -0.22 |
-| ff | 1.62 | -40 | high | 0.139 | -0.05 |
-| ff | 1.62 | 125 | low | 0.104 | -0.60 |
-| ff | 1.62 | 125 | high | 0.068 | -0.33 |
-| ff | 1.98 | 125 | low | 0.065 | -0.26 |
-| ff | 1.98 | 125 | high | 0.040 | -0.07 |
+| process | vdd (V) | temp (C) | passives | code 0 (dB) | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss | 1.62 | -40 | low | -0.17 | 7.870 | 7.985 | 8.044 | 0.130 |
+| ss | 1.62 | -40 | high | -0.11 | 8.070 | 8.075 | 8.133 | 0.133 |
+| ss | 1.62 | 125 | low | -0.55 | 7.775 | 7.881 | 7.850 | 0.225 |
+| ss | 1.62 | 125 | high | -0.44 | 7.993 | 7.963 | 7.938 | 0.062 |
+| ff | 1.62 | -40 | low | 0.06 | 7.925 | 8.032 | 8.075 | 0.075 |
+| ff | 1.62 | -40 | high | 0.03 | 8.165 | 8.131 | 8.163 | 0.165 |
+| ff | 1.62 | 125 | low | -0.31 | 7.815 | 7.961 | 7.859 | 0.185 |
+| ff | 1.62 | 125 | high | -0.29 | 8.064 | 8.032 | 7.907 | 0.093 |
+| ff | 1.98 | 125 | low | 0.04 | 7.865 | 7.966 | 7.899 | 0.135 |
+| ff | 1.98 | 125 | high | 0.00 | 8.102 | 8.042 | 7.940 | 0.102 |
 
-Every crossing holds the stage row (0.3 dB). The lowest code 0 gain of the stage alone,
--0.81 dB at ss, 125 C and low passives, is where I1 and gm1 are lowest. These figures are on the
-schematic before the load's quarter unit, which moves every setting alike. The chain at the
-crossings is in the crossing notes.
+Every crossing holds the stage row (0.3 dB). The worst is ss, 125 C and low passives (0.225 dB),
+where the code 0 pole's MIM is at its smallest and step 0 to 8 is short (see Open). The chain at
+the crossings is in the crossing notes.
 
 ## Chain figures
 
@@ -261,23 +286,26 @@ resistor corner there.
 
 ## Open
 
-- Input noise at ss_hot (11.14 nV/rtHz) misses the 9 nV/rtHz limit. See Noise.
-- The gain at code 31 under mismatch at ss_hot keeps only about 0.1 dB above 40.5 dB, and the
-  3-sigma step rows keep 0.074 dB (smallest step, ss_hot) and 0.031 dB (largest step,
-  ss_cold). Code 24 is the sensitive setting, because Z_S grows where
-  I1 and the loop gain are lowest.
-- The project's stab bench reads the margin from the ringing at X and in the differential mode
-  only. The figures above are the broken-loop reference.
+- Input noise at ss_hot (11.33 nV/rtHz with the stage extracted) misses the 9 nV/rtHz limit. See
+  Noise.
+- The gain at code 31 under mismatch at ss_hot keeps only 0.09 dB above 40.5 dB, and the 3-sigma
+  step rows keep 0.042 dB (smallest step, ss_hot) and 0.055 dB (largest step, ss_cold). Code 24
+  is the sensitive setting, because Z_S grows where I1 and the loop gain are lowest.
+- The code 0 pole is a MIM capacitor against a zero that is mostly wiring and junction
+  capacitance, so it follows the capacitor corner and the zero does not: step 0 to 8 runs from
+  7.77 dB (ss, 125 C, low passives) to 8.17 dB (ff, 1.62 V, -40 C, high passives) over the
+  crossings.
 
 ## What was run
 
-Every figure in these notes comes from the schematic netlist. The chain figures are from
-`signoff sim signoff/amistep.toml BENCH --corner CORNER` (gain with its 20 mismatch samples at
-ss_hot and ss_cold, noise, supply, stab, hd3). The stage figures are from
-`signoff sim signoff/amistep_coarse.toml coarse`, the crossings from the scratch configuration
-named above, and the margins, the noise budget and the loop margins from scratch decks outside CI
-with the PDK's corner files for the same corners. The older figures in the failure list come from
-the first cut's block benches.
+The figures before the section on the extracted layout come from the schematic netlist unless a
+table says otherwise. The chain figures are from `signoff sim signoff/amistep.toml BENCH --corner
+CORNER` (gain with its 20 mismatch samples at ss_hot and ss_cold, noise, supply, stab, hd3), which
+simulates the stage extracted since it was drawn. The stage figures are from `signoff sim
+signoff/amistep_coarse.toml coarse`, the crossings from `make crossings`, and the Tian margins,
+the noise budget, the headroom and the loop margins from scratch decks outside CI with the PDK's
+corner files for the same corners. The older figures in the failure list come from the first
+cut's block benches.
 
 ## Gain centring after the crossings
 
@@ -288,35 +316,48 @@ steps were fine, so only the level was off. We added a quarter unit to each RL (
 parallel, in series with the six), which raises every code by 0.31 dB. Chain gain at code 31 is
 now 42.07 dB at tt, 41.18 dB at ss_hot and 40.75 dB at ss_hot_low, and the steps did not move
 (gain bench, schematic, nominal devices, `make crossings` corners). The output DC drop rises by
-about 40 mV, which MC4 absorbs (its least margin was 191 mV).
-
+about 40 mV, which MC4 absorbs (its least margin was 191 mV). The drawn stage lost about 0.3 dB
+more at every code to its parasitic loading, and RL gained a second quarter (a half unit of two
+in parallel) with it (see below).
 
 ## On the extracted layout
 
-The first extraction of the drawn stage (Magic, capacitance only) moved the steps far more than the
-corners do. The coarse bench on it gave step 0 to 8 at 7.50 dB (tt) and 7.20 dB (ss_hot), with an
-error of 0.80 dB at ss_hot against the 0.3 dB row. The gain at 16 MHz was still right within
-0.1 dB, so the error is a zero, not a level.
+The first extraction of the redesigned stage missed the stage's row at every corner (0.35 to
+0.85 dB) and took the chain's smallest step at ss_hot to 0.11 dB. The gain at 16 MHz was right
+within 0.1 dB, so the error was in zeros and poles, not in the level. The layout notes give the
+three causes and how each was found by removing the capacitance of chosen nets from copies of the
+extracted netlist. Two were layout faults (an output track beside the input gate, and bottom
+plates on the signal side), mended in the layout script. The third is the stage's own: S, the
+branch middles and X carry capacitance that the schematic does not show, and the stage is now
+designed against it.
 
-- **S parasitics lift code 0.** Each S node carries about 300 fF to ground in the extraction (the
-  isolated p-well's junction, the input device's source and the tracks). At code 0, with 8 kohm
-  across the pair and no C1, that puts a zero near 130 MHz, twice as low as the load pole, and code
-  0 gains 0.6 dB at 46 MHz. A pole placed on the output at code 0 alone cancels it: a MIM of about
-  8 um by 8 um from each output to a pfet switch on vdd, gated by t1, brought step 0 to 8 back to
-  7.97 to 8.07 dB at the four corners.
-- **Code 24 spreads over the corners.** With that fix the step 16 to 24 still ran from 7.84 dB
-  (ss_hot) to 8.27 dB (ff_cold), where the schematic holds it within 0.05 dB. About 110 fF of track
-  on each X node lowers the loop gain at 46 MHz, so Z_S grows most where gm is lowest. Shrinking
-  the fixed X capacitor by the parasitic amount cut the spread to 0.25 dB, but the common-mode
-  margin at 24 dB fell from 49.7 to 34.2 degrees, so the X capacitor stays.
-- **C1 retune.** Scaling the branch 2 C1 area by 1.2 and branch 3 by 0.9 gave a stage error of
-  0.26 dB at worst, which would meet the stage's row, but the chain's smallest step at ss_hot fell
-  to 0.69 dB (0.75 dB with branch 3 unscaled), and the mismatch rows at ss_hot add about 0.11 dB
-  of spread to that.
+- **Code 0 pole.** With every switch open, S and the branch middles put a zero between 120 and
+  150 MHz at code 0 alone. CZ (8.21 um MIM) on each output, switched to vdd by the pfet MZ (W 10
+  um in 2 fingers, L 0.15 um) while t1 is low, puts a pole against it at code 0 and is off from
+  code 8. MZ's gate is t1 itself, so it needs no inverter. The bottom plate sits on the switch side.
+- **C1 against the extracted S capacitance.** C11, C12 and C13 are 10.02, 21.47 and 31.55 um
+  (10.43, 16.66 and 26.81 on the schematic design).
+- **X capacitance.** The switched part of the X capacitor (off at code 24) grew from 7 to 9.39 um,
+  so codes 0 to 16 slow in the same way as code 24 does at 125 C, and the corner spread of step 16
+  to 24 falls. The fixed part stays 11 um for the common-mode margin at code 24.
+- **Level.** The drawn stage reads about 0.3 dB less at every code than its schematic, partly the
+  models' handling of nf and partly the gate and output loading. RL is 6.5 units.
 
-These trials were made on a copy of the extracted netlist with the devices added or scaled by
-a scratch script, through `signoff sim` at the four corners, nominal devices. None of them is in the cell.
-The stage needs its S and X parasitics designed in (estimated loads on the schematic, then the
-zero at code 0 and the C1 values set against them), and that is left open: the chain's rows are
-still judged with the coarse stage as a schematic with estimated wire loads, and the stage's own
-row on the extraction is listed in `signoff/pending` with its figures.
+The sizes were set together by a scratch search on the extracted netlist (devices scaled in a copy,
+`signoff sim` at the four corners) that kept every step of the stage within 7.90 to 8.20 dB at
+ss_hot and 7.87 to 8.17 dB at ss_cold, the window that the chain's 3-sigma step rows leave once the
+medium and fine stages' 7 dB span is taken off. They were then drawn and the stage extracted again.
+
+The schematic netlist no longer shows the stage's behaviour by itself: it has none of the
+capacitance that CZ, the larger C1 and the larger switched X capacitor are set against, so code 0
+reads low and every step high on it (step 0 to 8 at 8.50 dB at tt and 8.79 dB at ss_hot, same
+bench with `--schematic`). Every row is judged on the extraction.
+
+Stage row on the extraction (`signoff sim signoff/amistep_coarse.toml coarse`, nominal devices):
+
+| corner | code 0 (dB) | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) |
+|---|---|---|---|---|---|
+| tt | 0.117 | 7.975 | 8.027 | 8.068 | 0.068 |
+| ss_cold | -0.106 | 8.070 | 8.075 | 8.133 | 0.133 |
+| ss_hot | -0.439 | 7.993 | 7.963 | 7.938 | 0.062 |
+| ff_cold | 0.280 | 7.947 | 8.039 | 8.098 | 0.098 |

@@ -19,12 +19,18 @@ and the n side's output devices. The p side is drawn mirrored, so both S nodes s
 - Every source, drain, gate and well tap of a device is brought out on metal 2 to its own slot
   left of the device. From each slot a metal 3 drop runs down to the net's metal 4 track.
 - Nets share a track level where their spans do not overlap. The S nodes, branch middles,
-  outputs, X, Y and input gates take the top levels, so their drops are the shortest. A node
-  never runs beside its twin of the other side. The supplies run the full width at the bottom,
-  2 um wide.
+  outputs, X, Y and input gates take the top levels, so their drops are the shortest. The
+  supplies run the full width at the bottom, 2 um wide.
+- Some nets are kept apart where their spans overlap. A node never runs beside its twin of the
+  other side. An output keeps two levels from every node of the input side of either half (S,
+  the branch middles, X, Y, the input gates) and one level from pg, the I1 gate line. X keeps
+  one level from S, the branch middles, Y and the input gates. No track runs beside an input
+  gate. A new level next to a net kept away leaves the gap between them empty.
 - Each capacitor sits under its own block (bias loop, input pair, degeneration row or output
   side). Its plates rise in metal 3 to their tracks, and each capacitor is moved along until its rises
-  clear every drop.
+  clear every drop. Every capacitor whose one plate is on a quiet or driven node has its bottom
+  plate (metal 3, with its capacitance to the substrate) there: C1 on the branch middle, CC on
+  the input pin, CZ on its switch.
 
 ## Matching
 
@@ -37,7 +43,7 @@ and the n side's output devices. The p side is drawn mirrored, so both S nodes s
   diffusion, with a dummy device on vss at each end.
 - **Resistor row.** The p units fill the left half and the n units mirror them on the right.
   From the middle outwards each half holds branch 3, 2, 1 and 0, every branch starting at its
-  middle node. The load units (six in series and a parallel quarter of four) and half of I1's 22-unit reference chain are spread evenly
+  middle node. The load units (six in series and a parallel half of two) and half of I1's 22-unit reference chain are spread evenly
   among them, so RL, r and the reference share one gradient. The mirror degeneration units follow
   as e2 e4 e4 e2, and two dummy units on vss close each end. The four switches sit in the middle
   of the row, between the two halves they join.
@@ -68,23 +74,27 @@ Every port is labelled on its metal 4 track in the top cell.
 DRC (KLayout deck and Magic's full rules) and LVS (Magic and netgen) are clean in
 `signoff run signoff/amistep_coarse.toml`. The planted well-tap fault fails LVS in the same run.
 
-`coarse.step_err_db` from that run, on the extracted layout of the redesigned stage before the
-load's quarter unit was drawn, no mismatch (the README gives the CI run's figures, 0.351 to
-0.845 dB):
+The benches simulate the extraction that `make pex` writes: signoff's extraction of the GDS with
+each group of parallel fingers merged into one instance with mult = m = its count
+(`layout/merge_fingers.py`). Magic gives 550 instances, the merged netlist 128, and every
+parasitic capacitor is kept. The kit divides each device's mismatch by the square root of mult,
+which is the spread of that many independent fingers. On the stage bench the two netlists agree
+within 0.002 dB at every corner. The closed-loop bench on the unmerged netlist did not finish in
+its 30 minutes at tt.
 
-| corner | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) | limit |
-|---|---|---|---|---|---|
-| tt | 7.496 | 7.930 | 8.139 | 0.504 | 0.3 |
-| ss_cold | 7.355 | 7.896 | 8.187 | 0.645 | 0.3 |
-| ss_hot | 7.204 | 7.742 | 7.842 | 0.796 | 0.3 |
-| ff_cold | 7.673 | 8.030 | 8.272 | 0.327 | 0.3 |
+`coarse.step_err_db` on the extracted layout, nominal devices
+(`signoff sim signoff/amistep_coarse.toml coarse` at the four corners; the README gives the CI
+run's figures):
 
-The row is missed at every corner. The same netlist with its parasitic capacitors removed gives
-7.92, 7.92 and 7.96 dB at ss_hot (ngspice on a copy of the signoff deck), so the loss is all
-capacitance. The chain's gain bench with this layout (`signoff sim signoff/amistep.toml gain`,
-each corner, no mismatch, with the layout key then in that configuration) gives a smallest step of 0.481 (tt), 0.336 (ss_cold), 0.156 (ss_hot)
-and 0.666 dB (ff_cold) against 0.7, at step 7 to 8, and 40.40 dB at code 31 at ss_hot against
-40.5. The stab, noise and supply benches at tt meet their rows.
+| corner | code 0 (dB) | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) | limit |
+|---|---|---|---|---|---|---|
+| tt | 0.117 | 7.975 | 8.027 | 8.068 | 0.068 | 0.3 |
+| ss_cold | -0.106 | 8.070 | 8.075 | 8.133 | 0.133 | 0.3 |
+| ss_hot | -0.439 | 7.993 | 7.963 | 7.938 | 0.062 | 0.3 |
+| ff_cold | 0.280 | 7.947 | 8.039 | 8.098 | 0.098 | 0.3 |
+
+The row is met at every corner. The chain's figures with this extraction are in the coarse
+stage's notes.
 
 ## Failures met
 
@@ -112,35 +122,70 @@ and 0.666 dB (ff_cold) against 0.7, at step 7 to 8, and 40.40 dB at code 31 at s
   into n-taps. The strips are painted after the wells.
 - **Latch-up distance.** With one strip under a 15 um device its top was more than 15 um from a
   tap. Each isolated device has a strip above and below.
+- **A new level beside a net kept apart.** The track levels were filled first-fit, and when no
+  level was free a new one was opened below the last without checking its neighbour, so gp
+  landed next to outp for 130 um. The output fed its swing back into the gate and step 16 to 24
+  rose by up to 0.3 dB. A new level now leaves an empty level where its neighbour must stay away.
+- **Gaps do not shield.** Keeping outp one level from gp left the level between them empty, and
+  7.6 fF remained across the 1.3 um gap. Outputs now keep two levels from the input side, so a
+  quiet track usually runs between.
+- **Bottom plates on the signal.** CC had its bottom plate on the gate and the n side's C1 had
+  theirs on S, which loaded both nodes with the plate's capacitance to the substrate. Each now has
+  its bottom plate on the quiet or driven side.
 
 ## Parasitics and the steps
 
-The code 0 gain rises with every femtofarad to ground on S and on the branch middles, because the
-current that flows there is copied to the output like the current in r. The switches are open at
-code 0, so each branch's C1 hangs from S through the middle node's capacitance. On the first cut
-of the stage the first extraction put step 0 to 8 at 7.05 dB (ss_hot). We took the error from
-0.95 dB to 0.32 dB there by keeping each output side beside its own S node, giving those nodes the
-top tracks and shared levels, cutting the p-wells to the devices and keeping twins apart. The
-redesigned stage adds a 200 um M2 cascode (MC2) on S, and its error is back at 0.80 dB. What is
-left sits mostly in the devices and capacitors themselves (ss_hot extraction of the redesign):
+The first extraction of the redesigned stage missed its row at every corner (0.35 to 0.85 dB, step
+0 to 8 at 7.15 dB at ss_hot), and in the chain the smallest step at ss_hot was 0.11 dB. The same
+netlist with its parasitic capacitors removed gives the schematic's steps, so the whole loss is
+capacitance. Scratch runs on copies of the extracted netlist, with the capacitors of chosen nets
+or pairs of nets taken out, split it into three causes:
 
-| node | capacitance (fF) | source |
+- **Output to input gate (layout).** outp ran on the track next to gp for 130 um, and next to sn:
+  11.5 fF and 15.5 fF. The output swings up to 16 times as far as the gate, so this was positive
+  feedback that grew with the code: removing just those two pairs moved step 16 to 24 down by
+  0.25 to 0.3 dB. The twin rule had meant to keep such pairs apart, but a new level was opened
+  next to the last one without looking at its neighbour. New levels now leave a gap, outputs keep
+  two levels from the input side and one from pg, X keeps one from S, the branch middles, Y and
+  the gates, and no track runs beside an input gate. outp has no capacitance to gp or to any S
+  node above 5 fF now.
+- **S and the branch middles (circuit).** S carries about 330 fF to other nets in the drawn
+  stage (the table below), and at code 0, with every switch open, each branch middle's own
+  capacitance to ground (27 fF on m3) hangs from S through its C1 as well. With 4 kohm to the
+  virtual ground this puts a zero between about 120 and 150 MHz at code 0 only. The stage now has a pole that is there at code 0 alone: CZ (8.21 um MIM) from
+  each output to a pfet switch MZ on vdd, which t1 turns off from code 8. The C1 of branches 1 to
+  3 are set against the same capacitance at codes 8 to 24 (10.02, 21.47 and 31.55 um, from 10.43,
+  16.66 and 26.81), and RL gained a quarter unit (6.5 units) for the level that the parasitic
+  loading takes at every code.
+- **X (circuit).** The X track adds 120 to 140 fF to each X node, which lowers the loop gain at
+  46 MHz and lets Z_S grow most where gm is lowest, so step 16 to 24 fell at 125 C and rose at
+  -40 C. Shrinking the fixed X capacitor would have cut the spread but took the common-mode margin
+  at code 24 to 44 degrees at ss_hot. Instead the switched part (off at code 24) grew from 7 to 9.39 um,
+  which slows codes 0 to 16 in the same way at hot, and the fixed part stays 11 um.
+
+The C1 sizes, CZ and the switched X capacitor were set together on the extracted netlist by a
+scratch search (outside the project) over the four corners that kept every step of the stage in the window that the chain's
+mismatch rows leave (7.90 to 8.20 dB at ss_hot, 7.87 to 8.17 dB at ss_cold), then drawn, and the
+final extraction reads as the table under Results. The C1 bottom plates now sit on the branch
+middles on both sides (the n side had them on S, 35 fF more on sn than on sp), and CC's bottom
+plate on the input pin, which took about 25 fF off each gate.
+
+Capacitance of the p side's S node in the drawn stage (ss_hot extraction, the n side is within
+3 %):
+
+| to | capacitance (fF) | source |
 |---|---|---|
-| S to Y | 46 | input device's interleaved source and drain |
-| S to vdd | 40 | p-well to deep n-well junction |
-| S to Z | 27 | MC2's interleaved source and drain |
-| S to vss | 26 | tracks and drops |
-| m3 to vss | 22 | C13 bottom plate and its track |
-| m3p to m3n | 12 | switch fingers |
+| m3p | 87 | C13's edge and its plate track (in parallel with C13) |
+| Y | 46 | input device's interleaved source and drain |
+| m2p | 42 | C12's edge and its plate track (in parallel with C12) |
+| vdd | 40 | p-well to deep n-well junction |
+| vss | 29 | tracks and drops |
+| Z | 27 | MC2's interleaved source and drain |
+| gp | 18 | input device's gate overlap |
 
-Removing only the capacitors on S lifts step 0 to 8 from 7.11 to 7.47 dB, and removing only those
-on the branch middles lifts it to 7.57 dB (runs on a copy of the ss_hot deck). The stage has to be
-tuned on its extracted netlist, for example by setting the branches' C1 and the code 0 zero
-against this capacitance.
-
-Note that the devices as drawn also simulate differently from the schematic's. On the first cut
-at ss_hot, the stage's multi-finger devices drawn as single fingers read 0.15 to 0.22 dB less gain
-at every code than the schematic's W, nf instances, and the output sat 55 mV lower. The schematic
+The devices as drawn also simulate a little differently from the schematic. On the first cut at
+ss_hot, the stage's multi-finger devices drawn as single fingers read 0.15 to 0.22 dB less gain at
+every code than the schematic's W, nf instances, and the output sat 55 mV lower. The schematic
 netlist with each device split into its fingers (W/nf, nf = 1, mult = nf) gave the same as the
 extracted netlist with its capacitors removed, so this is the models' handling of nf and not the
 layout. The steps move by 0.04 dB at most with it.
