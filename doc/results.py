@@ -36,6 +36,7 @@ LABELS = {
     "startup": "start-up from a supply ramp (us)",
     "stability": "least phase margin of the boost loops (deg)",
     "coarse_steps": "coarse stage alone, largest 8 dB step error (dB)",
+    "model_gain": "model against transistors, largest gain difference over the codes (dB)",
 }
 
 
@@ -63,8 +64,24 @@ def load_rows(config):
     return rows
 
 
-def read_values(path):
-    """(row, corner, qualifier, value, netlist) for every line of a values.csv."""
+def drawn_cells(config):
+    """Short names of the cells that a configuration simulates from their layout."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    return [cell["name"].removeprefix("amistep_") for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def config_of(path):
+    """signoff/NAME.toml for a run's build/signoff/NAME/spec/values.csv."""
+    parts = os.path.normpath(path).split(os.sep)
+    if len(parts) < 3 or parts[-2] != "spec":
+        raise ResultsError(f"{path}: not a sign-off run's spec/values.csv")
+    return os.path.join("signoff", parts[-3] + ".toml")
+
+
+def read_values(path, drawn=()):
+    """(row, corner, qualifier, value, netlist) for every line of a values.csv. A configuration of
+    kind models calls its rows schematic even where a cell in it is simulated extracted."""
     if not os.path.isfile(path):
         raise ResultsError(f"{path}: no such file")
     entries = []
@@ -80,7 +97,12 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise ResultsError(f"{path}:{number}: {line['value']!r} is not a number") from None
-            entries.append((line["row"], match.group(1), match.group(2), value, line["netlist"]))
+            netlist = line["netlist"]
+            if netlist == "schematic" and drawn:
+                netlist = "schematic, " + " and ".join(drawn) + " extracted"
+            if line["row"].startswith("model"):
+                netlist = "model against " + netlist
+            entries.append((line["row"], match.group(1), match.group(2), value, netlist))
     if not entries:
         raise ResultsError(f"{path}: no values")
     return entries
@@ -157,7 +179,7 @@ def main(argv):
         rows.update(load_rows(config))
     entries = []
     for path in argv[2:]:
-        entries += read_values(path)
+        entries += read_values(path, drawn_cells(config_of(path)))
     block = [START, "", f"Written by `doc/results.py` from {run}. A blank cell is a corner where the row is not run.", ""]
     block += table(entries, rows) + ["", END]
     readme = os.path.join(ROOT, "README.md")

@@ -64,3 +64,16 @@ def test_unknown_row_fails(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\nnoise_x,tt,1,dB,schematic\n")
     with pytest.raises(results.ResultsError):
         results.table(results.read_values(path), ROWS)
+
+
+def test_drawn_cells_are_named_in_a_schematic_row(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\nstep_min,tt,0.95,dB,schematic\n")
+    lines = results.table(results.read_values(path, ["coarse"]), ROWS)
+    assert lines[2].startswith("| smallest step at 46 MHz (dB) | at least 0.7 | schematic, coarse extracted |")
+
+
+def test_run_folder_names_its_configuration():
+    assert results.config_of("build/signoff/amistep/spec/values.csv") == os.path.join("signoff", "amistep.toml")
+    assert results.drawn_cells("signoff/amistep.toml") == ["coarse"]
+    with pytest.raises(results.ResultsError):
+        results.config_of("values.csv")

@@ -40,35 +40,35 @@ plus three sigma, over 20 fixed-seed samples (10 at tt for the _mc step rows, 30
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this commit's cells (16.5 minutes on 8 cores). A blank cell is a corner where the row is not run.
+Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this commit's cells (20.3 minutes on 8 cores). A blank cell is a corner where the row is not run.
 
 | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| smallest step at 46 MHz (dB) | at least 0.7 | schematic | 0.988 | 0.998 | 0.887 | 0.983 |
-| largest step at 46 MHz (dB) | at most 1.3 | schematic | 1.050 | 1.098 | 1.011 | 1.085 |
-| smallest step, each mismatch sample (dB) | at least 0.7 | schematic | 0.888 |  |  |  |
-| largest step, each mismatch sample (dB) | at most 1.3 | schematic | 1.110 |  |  |  |
-| largest step error (dB), stretch | at most 0.2, stretch | schematic | 0.050 | 0.098 | 0.113 | 0.085 |
-| gain at code 0 (dB) | 9.5 to 12.5 | schematic | 10.98 | 11.10 | 10.28 | 11.22 |
-| gain at code 31 (dB) | 40.5 to 43.5 | schematic | 42.07 | 42.28 | 41.18 | 42.36 |
-| lowest -3 dB bandwidth over the codes (MHz) | at least 60 | schematic | 216 | 244 | 150 | 283 |
-| lowest -3 dB bandwidth, stretch (MHz) | at least 80, stretch | schematic | 216 | 244 | 150 | 283 |
-| HD3 at code 0, 400 mV diff peak out (dBc) | at most -35 | schematic | -47.31 | -49.74 | -39.75 | -44.04 |
-| HD3 at code 31, 400 mV diff peak out (dBc) | at most -35 | schematic | -54.21 | -56.30 | -44.32 | -50.61 |
-| input noise at 46 MHz, code 31 (nV/rtHz) | at most 9 | schematic | 8.580 | 7.573 | 11.12, unmet | 7.059 |
-| comparator offset sigma (mV) | at most 4 | schematic | 1.970 | 2.017 | 2.069 | 2.108 |
-| closed loop, locked error at tt (dB) | at most 1 | schematic | 0.383 |  |  |  |
-| closed loop, locked error (dB) | at most 1 | schematic | 0.383 | 0.284 | 0.316 | 0.061 |
-| closed loop, error from the third window after +2 dB (dB) | at most 1 | schematic | 0.396 | 0.292 | 0.315 | 0.121 |
-| supply current (mA) | at most 3.2 | schematic | 2.756 |  |  |  |
-| start-up from a supply ramp (us) | at most 3 | schematic | 2.325 | 2.830 | 2.663 | 2.026 |
-| least phase margin of the boost loops (deg) | at least 45 | schematic | 51.68 | 51.87 | 50.25 | 53.56 |
-| comparator trip error at REFP/REFN 0.85 and 1.2 V (mV) | -10 to 10 | schematic | 5.030 | 4.653 | 6.281 | 5.370 |
-| gain at code 0, each mismatch sample (dB) | 9.5 to 12.5 | schematic |  | 11.46 | 10.04 |  |
-| gain at code 31, each mismatch sample (dB) | 40.5 to 43.5 | schematic |  | 42.54 | 40.89 |  |
-| smallest step, mean - 3 sigma over mismatch (dB) | at least 0.7 | schematic |  | 0.862 | 0.740 |  |
-| largest step, mean + 3 sigma over mismatch (dB) | at most 1.3 | schematic |  | 1.248 | 1.028 |  |
-| coarse stage alone, largest 8 dB step error (dB) | at most 0.3 | extracted | 0.539, unmet | 0.690, unmet | 0.845, unmet | 0.351, unmet |
+| smallest step at 46 MHz (dB) | at least 0.7 | schematic, coarse extracted | 0.962 | 0.999 | 0.921 | 0.942 |
+| largest step at 46 MHz (dB) | at most 1.3 | schematic, coarse extracted | 1.066 | 1.121 | 1.010 | 1.098 |
+| smallest step, each mismatch sample (dB) | at least 0.7 | schematic, coarse extracted | 0.851 |  |  |  |
+| largest step, each mismatch sample (dB) | at most 1.3 | schematic, coarse extracted | 1.120 |  |  |  |
+| largest step error (dB), stretch | at most 0.2, stretch | schematic, coarse extracted | 0.066 | 0.121 | 0.079 | 0.098 |
+| gain at code 0 (dB) | 9.5 to 12.5 | schematic, coarse extracted | 11.14 | 11.12 | 10.24 | 11.46 |
+| gain at code 31 (dB) | 40.5 to 43.5 | schematic, coarse extracted | 42.25 | 42.43 | 41.23 | 42.56 |
+| lowest -3 dB bandwidth over the codes (MHz) | at least 60 | schematic, coarse extracted | 173 | 196 | 118 | 229 |
+| lowest -3 dB bandwidth, stretch (MHz) | at least 80, stretch | schematic, coarse extracted | 173 | 196 | 118 | 229 |
+| HD3 at code 0, 400 mV diff peak out (dBc) | at most -35 | schematic, coarse extracted | -46.87 | -48.82 | -39.96 | -43.64 |
+| HD3 at code 31, 400 mV diff peak out (dBc) | at most -35 | schematic, coarse extracted | -54.25 | -56.27 | -44.24 | -50.59 |
+| input noise at 46 MHz, code 31 (nV/rtHz) | at most 9 | schematic, coarse extracted | 8.307 | 7.350 | 10.77, unmet | 6.816 |
+| comparator offset sigma (mV) | at most 4 | schematic, coarse extracted | 1.970 | 2.017 | 2.069 | 2.108 |
+| closed loop, locked error at tt (dB) | at most 1 | schematic, coarse extracted | 0.223 |  |  |  |
+| closed loop, locked error (dB) | at most 1 | schematic, coarse extracted | 0.223 | 0.157 | 0.725 | 0.159 |
+| closed loop, error from the third window after +2 dB (dB) | at most 1 | schematic, coarse extracted | 0.267 | 0.225 | 0.289 | 0.946 |
+| supply current (mA) | at most 3.2 | schematic, coarse extracted | 2.756 |  |  |  |
+| start-up from a supply ramp (us) | at most 3 | schematic, coarse extracted | 2.469 | 2.901 | 2.673 | 2.130 |
+| least phase margin of the boost loops (deg) | at least 45 | schematic, coarse extracted | 48.19 | 49.15 | 47.51 | 48.68 |
+| comparator trip error at REFP/REFN 0.85 and 1.2 V (mV) | -10 to 10 | schematic, coarse extracted | 5.030 | 4.653 | 6.281 | 5.370 |
+| gain at code 0, each mismatch sample (dB) | 9.5 to 12.5 | schematic, coarse extracted |  | 11.39 | 9.686 |  |
+| gain at code 31, each mismatch sample (dB) | 40.5 to 43.5 | schematic, coarse extracted |  | 42.71 | 40.68 |  |
+| smallest step, mean - 3 sigma over mismatch (dB) | at least 0.7 | schematic, coarse extracted |  | 0.955 | 0.751 |  |
+| largest step, mean + 3 sigma over mismatch (dB) | at most 1.3 | schematic, coarse extracted |  | 1.222 | 1.029 |  |
+| coarse stage alone, largest 8 dB step error (dB) | at most 0.3 | extracted | 0.081 | 0.139 | 0.031 | 0.104 |
 
 <!-- end of results -->
 

@@ -85,19 +85,19 @@ rise. The levels were then re-centred for ss_hot.
 
 Input noise at code 31 is a `.noise` estimate from the noise bench. The first two columns are on
 the schematic (before and after the redesign), the last on the drawn stage as extracted, with its
-load's half unit and the code 0 pole (`signoff sim signoff/amistep.toml noise` at the four
-corners).
+load's half unit, the code 0 pole and CC of 32 um (the clean-clone CI run that the README's table
+names).
 
 | corner | before | redesign, schematic | drawn, extracted |
 |---|---|---|---|
-| tt | 8.93 | 8.60 | 8.77 |
-| ss_cold | 8.23 | 7.59 | 7.69 |
-| ss_hot | 11.21 | 11.14 | 11.33 |
-| ff_cold | 7.49 | 7.08 | 7.24 |
+| tt | 8.93 | 8.60 | 8.31 |
+| ss_cold | 8.23 | 7.59 | 7.35 |
+| ss_hot | 11.21 | 11.14 | 10.77 |
+| ff_cold | 7.49 | 7.08 | 6.82 |
 
-The drawn stage reads about 0.2 nV/rtHz more at every corner. Its input gates carry about 75 fF
-to quiet nodes against CC's 1.5 pF, which divides the signal by 4 % ahead of M1 but not M1's own
-noise.
+The drawn stage with the first CC (27.5 um) read 11.33 nV/rtHz at ss_hot, because its input gates
+carry about 75 fF to quiet nodes, which divides the signal ahead of M1 but not M1's own noise. The
+larger CC takes back that division and a little more.
 
 The budget below is from `.noise` at ss_hot, code 31, on the chain with this stage, split by
 device and referred to the input. The p and n halves are added.
@@ -162,25 +162,25 @@ with 56 degrees or more at the ten crossings.
 
 On the drawn stage the project's stab bench (AC current into S, both modes, every setting;
 `signoff sim signoff/amistep.toml stab`, coarse stage extracted) gives its least margin in the
-common mode at code 24: 48.9 (tt), 49.7 (ss_cold), 48.2 (ss_hot) and 49.5 degrees (ff_cold). The
-differential mode keeps 59 degrees or more. The Tian figures above are from the schematic and were
+common mode at code 24: 48.2 (tt), 49.2 (ss_cold), 47.5 (ss_hot) and 48.7 degrees (ff_cold), in
+the clean-clone CI run that the README's table names. The Tian figures above are from the schematic and were
 not repeated on the extraction.
 
 ## Mismatch
 
 The project rows run the chain's gain bench under 20 fixed-seed mismatch samples at ss_hot and
 ss_cold (every sample must hold the gain limits at codes 0 and 31, and the steps must hold at
-3 sigma). The figures are from `signoff sim signoff/amistep.toml gain` with the coarse stage
-extracted, every device's mismatch on.
+3 sigma). The figures are from the clean-clone CI run that the README's table names, with the
+coarse stage extracted and every device's mismatch on.
 
 | figure | ss_hot, nominal | ss_hot, 20 samples | ss_cold, nominal | ss_cold, 20 samples | limit |
 |---|---|---|---|---|---|
-| gain, code 0 (dB) | 10.02 | 9.67 to 10.29 (sigma 0.16) | 10.91 | 10.51 to 11.22 (sigma 0.17) | 9.5 to 12.5 |
-| gain, code 31 (dB) | 40.96 | 40.59 to 41.24 (sigma 0.17) | 42.20 | 41.85 to 42.49 (sigma 0.16) | 40.5 to 43.5 |
-| smallest step, mean - 3 sigma (dB) | 0.888 | 0.742 | 0.999 | 0.967 | at least 0.7 |
-| largest step, mean + 3 sigma (dB) | 1.011 | 1.033 | 1.114 | 1.245 | at most 1.3 |
+| gain, code 0 (dB) | 10.24 | 9.69 to 10.53 (sigma 0.21) | 11.12 | 10.73 to 11.39 (sigma 0.19) | 9.5 to 12.5 |
+| gain, code 31 (dB) | 41.23 | 40.68 to 41.52 (sigma 0.21) | 42.43 | 42.07 to 42.71 (sigma 0.19) | 40.5 to 43.5 |
+| smallest step, mean - 3 sigma (dB) | 0.921 | 0.751 | 0.999 | 0.955 | at least 0.7 |
+| largest step, mean + 3 sigma (dB) | 1.010 | 1.029 | 1.121 | 1.222 | at most 1.3 |
 
-The code 31 gain at ss_hot keeps 0.09 dB above its limit in the lowest sample.
+The code 31 gain at ss_hot keeps 0.18 dB above its limit in the lowest sample.
 
 Before this change, ten samples at ss_hot spread the absolute gain with a sigma near 0.5 dB and
 reached 8.68 dB at code 0 and 39.79 dB at code 31.
@@ -238,6 +238,28 @@ output and at X. Start-up is slower because the V/R loop's 4 pF is charged by 10
 ss_cold it keeps 0.16 us to the limit. The current rises at ff_cold because I1 follows the low
 resistor corner there.
 
+
+The chain on the drawn stage, extracted, at the four corners, nominal devices (the clean-clone CI
+run that the README's table names, which also gives the mismatch rows):
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| smallest step (dB) | at least 0.7 | 0.962 | 0.999 | 0.921 | 0.942 |
+| largest step (dB) | at most 1.3 | 1.066 | 1.121 | 1.010 | 1.098 |
+| gain, code 0 (dB) | 9.5 to 12.5 | 11.14 | 11.12 | 10.24 | 11.46 |
+| gain, code 31 (dB) | 40.5 to 43.5 | 42.25 | 42.43 | 41.23 | 42.56 |
+| bandwidth (MHz) | at least 60 | 173 | 196 | 118 | 229 |
+| HD3, code 0 (dBc) | at most -35 | -46.9 | -48.8 | -40.0 | -43.6 |
+| HD3, code 31 (dBc) | at most -35 | -54.3 | -56.3 | -44.2 | -50.6 |
+| supply current (mA) | at most 3.2 at tt | 2.76 | | | |
+| start-up (us) | at most 3 | 2.47 | 2.90 | 2.67 | 2.13 |
+| stab bench, least margin (deg) | at least 45 | 48.2 | 49.2 | 47.5 | 48.7 |
+| closed loop, locked error (dB) | at most 1 | 0.223 | 0.157 | 0.725 | 0.159 |
+| closed loop, third window after +2 dB (dB) | at most 1 | 0.267 | 0.225 | 0.289 | 0.946 |
+
+The closed loop's settling error at ff_cold (0.946 dB) keeps little margin. It is one window's
+count, which the model studies over level, phase and step time (model notes).
+
 ## Design failures and fixes
 
 - **Miller load on the input.** In the plain follower, X swings up to four times the input at
@@ -283,13 +305,21 @@ resistor corner there.
 - **V/R loop oscillated.** With 0.5 pF at dctl the bias loop crossed at 65 to 125 MHz with 14
   degrees of margin or none, and the power-up transient at ff_cold never settled. 4 pF brings the
   crossover to 15 to 34 MHz with 55 to 67 degrees.
+- **Parasitic zero at code 0 on the drawn stage.** About 330 fF on each S node and the branch
+  middles' capacitance, which hangs from S while every switch is open, put a zero at code 0 only,
+  and step 0 to 8 came out 0.45 to 0.85 dB short. A switched output pole (CZ through MZ, on at
+  code 0) cancels it, and the C1 are set against the same capacitance.
+- **Closed loop too slow on the extraction.** Magic gives every finger as a device, 550 instances
+  against 50, and the closed-loop bench at tt did not finish in its 30 minutes. The benches now
+  simulate the extraction with parallel fingers merged into mult groups (`make pex`), which reads
+  the same within 0.002 dB on the stage bench and runs the loop in about 12 minutes.
 
 ## Open
 
-- Input noise at ss_hot (11.33 nV/rtHz with the stage extracted) misses the 9 nV/rtHz limit. See
+- Input noise at ss_hot (10.77 nV/rtHz with the stage extracted) misses the 9 nV/rtHz limit. See
   Noise.
-- The gain at code 31 under mismatch at ss_hot keeps only 0.09 dB above 40.5 dB, and the 3-sigma
-  step rows keep 0.042 dB (smallest step, ss_hot) and 0.055 dB (largest step, ss_cold). Code 24
+- The gain at code 31 under mismatch at ss_hot keeps 0.18 dB above 40.5 dB, and the 3-sigma
+  step rows keep 0.051 dB (smallest step, ss_hot) and 0.078 dB (largest step, ss_cold). Code 24
   is the sensitive setting, because Z_S grows where I1 and the loop gain are lowest.
 - The code 0 pole is a MIM capacitor against a zero that is mostly wiring and junction
   capacitance, so it follows the capacitor corner and the zero does not: step 0 to 8 runs from
@@ -353,11 +383,11 @@ capacitance that CZ, the larger C1 and the larger switched X capacitor are set a
 reads low and every step high on it (step 0 to 8 at 8.50 dB at tt and 8.79 dB at ss_hot, same
 bench with `--schematic`). Every row is judged on the extraction.
 
-Stage row on the extraction (`signoff sim signoff/amistep_coarse.toml coarse`, nominal devices):
+Stage row on the extraction (the clean-clone CI run that the README's table names, nominal devices):
 
 | corner | code 0 (dB) | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) |
 |---|---|---|---|---|---|
-| tt | 0.117 | 7.975 | 8.027 | 8.068 | 0.068 |
-| ss_cold | -0.106 | 8.070 | 8.075 | 8.133 | 0.133 |
-| ss_hot | -0.439 | 7.993 | 7.963 | 7.938 | 0.062 |
-| ff_cold | 0.280 | 7.947 | 8.039 | 8.098 | 0.098 |
+| tt | 0.353 | 7.977 | 8.031 | 8.081 | 0.081 |
+| ss_cold | 0.105 | 8.072 | 8.077 | 8.139 | 0.139 |
+| ss_hot | -0.217 | 7.999 | 7.976 | 7.969 | 0.031 |
+| ff_cold | 0.538 | 7.948 | 8.040 | 8.104 | 0.104 |

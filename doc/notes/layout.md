@@ -82,16 +82,15 @@ which is the spread of that many independent fingers. On the stage bench the two
 within 0.002 dB at every corner. The closed-loop bench on the unmerged netlist did not finish in
 its 30 minutes at tt.
 
-`coarse.step_err_db` on the extracted layout, nominal devices
-(`signoff sim signoff/amistep_coarse.toml coarse` at the four corners; the README gives the CI
-run's figures):
+`coarse.step_err_db` on the extracted layout, nominal devices, from the clean-clone CI run that
+the README's table names:
 
 | corner | code 0 (dB) | step 0 to 8 (dB) | step 8 to 16 (dB) | step 16 to 24 (dB) | error (dB) | limit |
 |---|---|---|---|---|---|---|
-| tt | 0.117 | 7.975 | 8.027 | 8.068 | 0.068 | 0.3 |
-| ss_cold | -0.106 | 8.070 | 8.075 | 8.133 | 0.133 | 0.3 |
-| ss_hot | -0.439 | 7.993 | 7.963 | 7.938 | 0.062 | 0.3 |
-| ff_cold | 0.280 | 7.947 | 8.039 | 8.098 | 0.098 | 0.3 |
+| tt | 0.353 | 7.977 | 8.031 | 8.081 | 0.081 | 0.3 |
+| ss_cold | 0.105 | 8.072 | 8.077 | 8.139 | 0.139 | 0.3 |
+| ss_hot | -0.217 | 7.999 | 7.976 | 7.969 | 0.031 | 0.3 |
+| ff_cold | 0.538 | 7.948 | 8.040 | 8.104 | 0.104 | 0.3 |
 
 The row is met at every corner. The chain's figures with this extraction are in the coarse
 stage's notes.
