@@ -122,8 +122,17 @@ $(PEX): build/layout/amistep_coarse.gds build/xschem/amistep_coarse.spice layout
 	signoff extract layout/extract.toml amistep_coarse
 	$(PYTHON) layout/merge_fingers.py build/extracted/amistep_coarse.spice $@
 
+# MODEL
+# The model bench at tt takes the model's parameters from its block simulations, and the loop
+# studies run on that model.
+MODEL_RUN := build/signoff/amistep.sim.model/spec/model/tt
+
+model: build
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) model/report.py $(MODEL_RUN) build/model/report.md
+
 # NOT BUILT YET
-model logic datasheet:
+logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 

@@ -1,0 +1,48 @@
+"""Comparator decisions on a carrier sampled by the loop clock."""
+
+import numpy as np
+from scipy.special import ndtr
+
+CLOCK = 20.48e6
+CARRIER = 46e6              # 575/256 of the clock
+V_REF = 0.300
+
+
+def edge_phases(first_edge, edges, carrier=CARRIER, clock=CLOCK, phase=0.0):
+    """Carrier phase at each rising clock edge, edge k at time k / clock."""
+    k = first_edge + np.arange(edges)
+    return 2 * np.pi * carrier * k / clock + phase
+
+
+def decisions(amplitude, phases, trip=V_REF, noise=0.0, rng=None):
+    """High where the differential output at the edge, with its noise, is above the trip point.
+
+    amplitude is OUT's differential peak in volts, trip the comparator's trip point (V_REF plus its
+    offset) and noise the rms noise at OUT in volts, drawn afresh for every edge.
+    """
+    out = amplitude * np.cos(phases)
+    if noise > 0:
+        out = out + noise * rng.standard_normal(out.shape)
+    return out > trip
+
+
+def expected_fraction(amplitude, trip=V_REF):
+    """Fraction of high samples for phases spread evenly over the cycle and no noise."""
+    ratio = np.clip(trip / np.maximum(amplitude, 1e-12), -1.0, 1.0)
+    return np.arccos(ratio) / np.pi
+
+
+def amplitude_for_fraction(fraction, trip=V_REF):
+    """OUT's peak that gives a fraction of high samples, phases spread evenly, no noise."""
+    return trip / np.cos(np.pi * fraction)
+
+
+def count_statistics(amplitude, phases, trip=V_REF, noise=0.0):
+    """Mean and standard deviation of a window's count: each edge is high with the probability
+    that its noise lifts the carrier past the trip point, independently of the others."""
+    out = amplitude * np.cos(phases)
+    if noise > 0:
+        p = ndtr((out - trip) / noise)
+    else:
+        p = (out > trip).astype(float)
+    return p.sum(), np.sqrt(np.sum(p * (1 - p)))

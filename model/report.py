@@ -1,0 +1,102 @@
+"""make model: the loop studies on the model whose parameters a model bench run took at one corner.
+
+Usage: report.py RUN_FOLDER REPORT
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import count, loop, study  # noqa: E402
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.splitlines()[2], file=sys.stderr)
+        return 2
+    folder, report = Path(argv[1]), Path(argv[2])
+    try:
+        params = json.loads((folder / "model_params.json").read_text())
+    except (OSError, ValueError) as error:
+        print(f"report.py: cannot read the model's parameters in {folder}: {error}", file=sys.stderr)
+        return 1
+    plant = loop.Plant(np.array(params["gain_db"]), trip=params["trip_v"], noise=params["noise_v"], seed=1)
+    out = [f"# Loop on the model, corner {params['corner']}", "",
+           f"Every figure below comes from the model (model/), with the gains per code, the "
+           f"comparator's trip point ({1000 * plant.trip:.1f} mV) and the rms noise at OUT "
+           f"({1000 * plant.noise:.2f} mV) taken from the block simulations in {folder}. "
+           f"N_A = {study.N_A} and BAND = {study.BAND} unless a table says otherwise.", ""]
+
+    out += ["## Acquisition from code 16", ""]
+    rows = study.acquisition(plant)
+    out += table(["ideal code", "windows to lock", "error after lock (dB)"],
+                 [(f"{code:.1f}", f"{windows}", f"{error:.3f}") for code, windows, error in rows])
+    out += ["", f"Slowest: {max(r[1] for r in rows)} windows. Worst error after lock: "
+            f"{max(r[2] for r in rows):.3f} dB.", ""]
+
+    out += ["## Settling after a 2 dB step", "",
+            "Worst error from the third window after the step, over input level, carrier phase and "
+            "the step's place in a window.", ""]
+    rows = []
+    for step in (2.0, -2.0):
+        for speed, acquire in (("acquire", True), ("track", False)):
+            rows.append((f"{step:+.0f} dB", speed, f"{study.settling(plant, step, acquire):.3f}"))
+    out += table(["step", "speed", "worst error (dB)"], rows) + [""]
+
+    out += ["## Lock error and alternation", "",
+            "Over input levels from code 2 to 29 in quarter codes and five carrier phases, 12 windows "
+            "each after lock. Alternation is the share of windows that end in a code change.", ""]
+    rows = []
+    for band in (study.BAND, 0, 63):
+        for n_a in sorted(set(study.legal_n_a(band) + (study.N_A,))):
+            if n_a > 255 or n_a < study.legal_n_a(band)[0]:
+                continue
+            for speed, acquire in (("acquire", True), ("track", False)):
+                mean, sigma, worst, alternation = study.lock_spread(plant, acquire, n_a=n_a, band=band)
+                rows.append((f"{n_a}", f"{band}", speed, f"{mean:.3f}", f"{sigma:.3f}", f"{worst:.3f}",
+                             f"{alternation:.4f}"))
+    out += table(["N_A", "BAND", "speed", "mean error (dB)", "sigma (dB)", "worst (dB)", "alternation"],
+                 rows) + [""]
+
+    out += ["## Count at the setpoint", "",
+            "Mean and standard deviation of a window's count with OUT on the acquire and track "
+            "setpoints, for the carrier phase at which the count departs most from its target.", ""]
+    rows = []
+    for frequency in (46e6, 46.04e6, 46.08e6):
+        for speed, acquire in (("acquire", True), ("track", False)):
+            samples = loop.ACQUIRE_SAMPLES if acquire else loop.TRACK_SAMPLES
+            target = loop.thresholds(study.N_A, study.BAND, acquire)[0]
+            amplitude = loop.setpoint(study.N_A, acquire, plant.trip)
+            worst = None
+            for phase in np.linspace(0, 2 * np.pi, 64, endpoint=False):
+                phases = count.edge_phases(1, samples, frequency, count.CLOCK, phase)
+                mean, sigma = count.count_statistics(amplitude, phases, plant.trip, plant.noise)
+                if worst is None or abs(mean - target) > abs(worst[0] - target):
+                    worst = (mean, sigma)
+            rows.append((f"{frequency / 1e6:.2f}", speed, f"{target}", f"{worst[0]:.2f}", f"{worst[1]:.2f}"))
+    out += table(["carrier (MHz)", "speed", "target", "mean count", "sigma"], rows) + [""]
+
+    out += ["## Carrier frequency", "",
+            "Worst lock error at each speed and worst error from the third window after a +2 dB "
+            "acquire step, input levels from code 10 to 20.", ""]
+    rows = [(f"{frequency / 1e6:.2f}", f"{acq:.3f}", f"{trk:.3f}", f"{settle:.3f}")
+            for frequency, acq, trk, settle in study.carrier_map(plant)]
+    out += table(["carrier (MHz)", "lock, acquire (dB)", "lock, track (dB)", "settling, acquire (dB)"], rows)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(out) + "\n")
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,111 @@
+"""What the model says of the closed loop: acquisition, settling, lock spread, alternation and
+the carrier's frequency."""
+
+import numpy as np
+
+from model import count, loop
+
+PHASES = np.linspace(0, 2 * np.pi, 5, endpoint=False)
+N_A = 120
+BAND = 14
+
+
+def level_for_code(plant, code, n_a=N_A, acquire=True):
+    """Input peak at which a (fractional) code puts OUT on the setpoint."""
+    gain = np.interp(code, np.arange(len(plant.gain_db)), plant.gain_db)
+    return loop.setpoint(n_a, acquire, plant.trip) / 10 ** (gain / 20)
+
+
+def steady(level):
+    return lambda k: np.full(k.shape, level)
+
+
+def with_plant(plant, **changes):
+    values = dict(gain_db=plant.gain_db, trip=plant.trip, noise=plant.noise,
+                  carrier=plant.carrier, phase=plant.phase, seed=plant.seed)
+    values.update(changes)
+    return loop.Plant(**values)
+
+
+def held_error(plant, level, record, n_a, last):
+    """Worst setpoint error of the codes held over the last windows of a record."""
+    return max(abs(loop.error_db(plant, level, w.code, n_a, w.acquire)) for w in record[-last:])
+
+
+def acquisition(plant, codes=np.arange(0.0, 31.01, 0.5), n_a=N_A, band=BAND, windows=40):
+    """From reset (code 16) at acquire speed, for input levels across the codes' range."""
+    rows = []
+    for target in codes:
+        level = level_for_code(plant, target, n_a)
+        worst_windows, worst_error = 0, 0.0
+        for phase in PHASES:
+            record, final = loop.run(with_plant(plant, phase=phase), steady(level), windows, n_a, band)
+            errors = [abs(loop.error_db(plant, level, w.code, n_a, True)) for w in record]
+            settled = next((i for i in range(len(errors)) if max(errors[i:]) <= 1.0), None)
+            worst_windows = max(worst_windows, windows if settled is None else settled)
+            worst_error = max(worst_error, max(errors[-4:]))
+        rows.append((target, worst_windows, worst_error))
+    return rows
+
+
+def settling(plant, step_db, acquire, codes=np.arange(2.0, 29.01, 1.25), offsets=(0, 17, 33, 50),
+             n_a=N_A, band=BAND):
+    """Error from the third window after an input step, over level, carrier phase and step time."""
+    samples = loop.ACQUIRE_SAMPLES if acquire else loop.TRACK_SAMPLES
+    speed = (lambda edge: True) if acquire else (lambda edge: False)
+    worst = 0.0
+    for target in codes:
+        level = level_for_code(plant, target, n_a, acquire)
+        for phase in PHASES:
+            lock, code = loop.run(with_plant(plant, phase=phase), steady(level), 30, n_a, band)
+            for offset in offsets:
+                step_edge = int(offset / 64 * samples) + 1
+                stepped = lambda k, level=level, e=step_edge: np.where(k >= e, level * 10 ** (step_db / 20), level)
+                record, _ = loop.run(with_plant(plant, phase=phase + 1.0), stepped, 8, n_a, band,
+                                     speed=speed, code=code)
+                after = [w for w in record if w.start >= step_edge]
+                if len(after) < 4:
+                    continue
+                new_level = level * 10 ** (step_db / 20)
+                error = max(abs(loop.error_db(plant, new_level, w.code, n_a, acquire)) for w in after[2:])
+                worst = max(worst, error)
+    return worst
+
+
+def lock_spread(plant, acquire, codes=np.arange(2.0, 29.01, 0.25), n_a=N_A, band=BAND):
+    """Setpoint error of the held code over level and phase, and how often the code alternates."""
+    speed = (lambda edge: True) if acquire else (lambda edge: False)
+    errors, changes, windows = [], 0, 0
+    for target in codes:
+        level = level_for_code(plant, target, n_a, acquire)
+        for phase in PHASES:
+            _, code = loop.run(with_plant(plant, phase=phase), steady(level), 30, n_a, band)
+            record, _ = loop.run(with_plant(plant, phase=phase + 2.0), steady(level), 12, n_a, band,
+                                 speed=speed, code=code)
+            errors += [loop.error_db(plant, level, w.code, n_a, acquire) for w in record]
+            changes += sum(1 for a, b in zip(record, record[1:]) if a.code != b.code)
+            windows += len(record) - 1
+    errors = np.abs(np.array(errors))
+    return errors.mean(), errors.std(), errors.max(), changes / windows
+
+
+def legal_n_a(band):
+    """Lowest and highest legal N_A for a BAND. The acquire target (N_A + 4) >> 3 must stay
+    below half the window, so N_A stops at 251."""
+    return max(band + 1, 8 * max(1, band >> 3) + 4), 251
+
+
+def carrier_map(plant, frequencies=np.linspace(45.9e6, 46.1e6, 21), n_a=N_A, band=BAND):
+    """Lock and settling error against the carrier's frequency, at both speeds."""
+    rows = []
+    for frequency in frequencies:
+        moved = with_plant(plant, carrier=frequency)
+        lock_acquire = lock_spread(moved, True, codes=np.arange(10.0, 20.01, 0.5), n_a=n_a, band=band)[2]
+        lock_track = lock_spread(moved, False, codes=np.arange(10.0, 20.01, 0.5), n_a=n_a, band=band)[2]
+        settle = settling(moved, 2.0, True, codes=np.arange(10.0, 20.01, 2.5), n_a=n_a, band=band)
+        rows.append((frequency, lock_acquire, lock_track, settle))
+    return rows
+
+
+def expected_count(amplitude, samples, trip=count.V_REF):
+    return samples * count.expected_fraction(amplitude, trip)

@@ -176,10 +176,10 @@ steps again, and IN_BAND is then low although the count may lie inside the band.
 
 The locked output amplitude is V_M = V_REF / cos(pi N / W), which is 405 mV differential peak for
 V_REF = 300 mV and N_A = 120. N must stay above B at both speeds, because with N at or below B a
-dead carrier (a count of 0) reads in band. N_A must also stay below 256. At W / 2 or above no
-carrier reaches N and the code runs to 31, and with N + B at or above W the code could never step
-down. The legal range is therefore N_A from the larger of BAND + 1 and 8 max(1, BAND >> 3) + 4 up
-to 255 (15 to 255 for BAND = 14).
+dead carrier (a count of 0) reads in band. At W / 2 or above no carrier reaches N and the code
+runs to 31, so N_A must stay below 256 and the acquire target (N_A + 4) >> 3 below 32, and with
+N + B at or above W the code could never step down. The legal range is therefore N_A from the
+larger of BAND + 1 and 8 max(1, BAND >> 3) + 4 up to 251 (15 to 251 for BAND = 14).
 On track, BAND = 14 at N_A = 120 gives a band 1.36 dB wide, wider than the largest legal step
 (1.3 dB), so a code holds. On acquire B = 1 gives 0.77 dB, narrower than a step, so the code can
 alternate between two neighbours that are both within 1 dB of the setpoint.
