@@ -1,0 +1,11 @@
+# WORST SLACK OF EACH CORNER
+set report $::env(REPORTS_DIR)/6_corner_slack.rpt
+close [open $report w]
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set handle [open $report a]
+    puts $handle "corner $corner $check"
+    close $handle
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3 >> $report
+  }
+}
