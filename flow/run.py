@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the loop logic through the stock OpenROAD flow and prints its violations and slacks."""
 import json
 import os
 import re
