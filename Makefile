@@ -50,6 +50,14 @@ $(LOOP_VVP): rtl/amistep_loop.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# The reset test runs in Icarus and the flow through OpenROAD-flow-scripts in $FLOW_HOME.
+LOGIC_BENCHES := reset flow
+
+logic: rtl
+	for bench in $(LOGIC_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench || exit 1; \
+	done
+
 build: setup netlist rtl core pex
 
 # PROJECT TESTS
@@ -123,7 +131,7 @@ $(PEX): build/layout/amistep_coarse.gds build/xschem/amistep_coarse.spice layout
 	$(PYTHON) layout/merge_fingers.py build/extracted/amistep_coarse.spice $@
 
 # NOT BUILT YET
-model logic datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 
