@@ -84,12 +84,13 @@ never moves.
 One row is unmet and listed in `signoff/pending` with its figures: input noise at ss_hot misses
 9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
 of reach for this topology within the supply limit. The behavioural model, the loop logic's own
-bench, reset test and flow, and the datasheet are not built yet.
+bench and the datasheet are not built yet.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Icarus Verilog,
-Magic, KLayout, the sky130A kit under `$PDK_ROOT` and the `signoff` command installed):
+Magic, KLayout, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under
+`$PDK_ROOT` and the `signoff` command installed):
 
 ```
 make typ      # netlists and draws the cells, sweeps codes 0 to 31 and runs the closed loop at typical
@@ -113,7 +114,10 @@ amplitude of every loop window.
 netlist that the benches simulate into `build/pex/` (signoff's extraction with the parallel
 fingers merged; every build does both). `make
 crossings` runs the short benches at the crossings of process, temperature and passives that the
-locked corners leave out, into `build/crossings/`. `make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
+locked corners leave out, into `build/crossings/`. `make logic` runs the loop logic's reset test
+in Icarus and takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd (about 2.5
+minutes on two cores), into `build/signoff/amistep.sim.reset/` and `build/signoff/amistep.sim.flow/`.
+`make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
 under fixed-seed mismatch. `make signoff` runs the whole sign-off, as CI does, into
 `build/signoff/amistep/` and `build/signoff/amistep_coarse/`, and `make results` then rewrites
 the table above from them.
@@ -130,9 +134,10 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 | `layout/` | the coarse stage's Magic script, its picture script and the extraction's finger merger |
 | `spice/` | `amistep_chain.spice`, the hand-written top |
 | `rtl/` | `amistep_loop.sv`, the loop logic (Icarus through ngspice's d_cosim in the loop bench) |
+| `flow/` | the loop logic's OpenROAD-flow-scripts configuration, its constraints and the script that runs it |
 | `bench/` | ngspice decks for every row, the shared fixture, and the measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the loop logic's ideal-plant sweep in Icarus, and the planted faults |
+| `tests/` | tests of the measurement code, the loop logic's ideal-plant sweep and reset test in Icarus, and the planted faults |
 | `doc/` | design review, design notes and failures met while building, the layout picture, the results writer |
 
 ## Ports

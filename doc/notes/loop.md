@@ -33,6 +33,59 @@ so its step cases are read from three windows and three clocks after the step. A
 (1280 acquire lock cases, 3900 step cases) gave no miss, a worst lock error of 0.837 dB and a worst
 step error of 0.875 dB. The same run without the repeat rule missed one step case by 1.025 dB.
 
+## Reset test
+
+`tests/reset_tb.sv` runs the logic in Icarus with every input at a known value (acquire, N_A = 120,
+BAND = 14, and CMP from a fixed-seed LFSR that is high 7 times in 16). RST_N is held low for 8
+clocks and released between edges. Two acquire windows and one track window follow, and then reset
+is asserted again in mid-run and released once more. Every output bit is sampled four times a clock
+from 1 ns after RST_N first falls, and each bit that was X or Z at any sample counts once in
+`unknown_outputs`. If Icarus fails to compile or simulate, `tests/reset.sh` exits non-zero and
+signoff reads no figure.
+
+| logic | run | samples | unknown_outputs |
+|---|---|---|---|
+| `rtl/amistep_loop.sv` | `signoff sim signoff/amistep.toml reset` | 3680 | 0 |
+| scratch copy, reset of IN_BAND removed | `signoff sim signoff/amistep.toml reset` (row missed) | 3680 | 1 (in_band) |
+| scratch copy, reset of CODE removed | the testbench in Icarus alone | 3680 | 5 (code[4:0]) |
+
+## Stock flow
+
+`flow/run.py` takes the logic through the `finish` target of OpenROAD-flow-scripts in `$FLOW_HOME`
+on sky130hd, with `flow/config.mk` and `flow/amistep_loop.sdc`, and works in `orfs/` under the run
+folder (`build/flow/` when run alone). Synthesis reads the SystemVerilog with read_slang and maps
+on the platform's typical Liberty. Every OpenROAD step loads two corners (`CORNERS = slow fast`):
+ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V. These are the kit's slowest and fastest
+sky130_fd_sc_hd views that bracket our 1.62 to 1.98 V supply, since the kit has no 125 C view.
+
+The SDC clocks the logic at 20.48 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty, and
+derates cells and nets by 5% early and late. CMP is given an input delay of 0.2 to 1.5 ns from the
+rising edge, which covers the comparator's 0.40 to 1.13 ns at the four corners. The half-period
+paths from CMP into cmp_q and from cmp_q into the count and the code are therefore timed. The
+settings, RST_N and the outputs take 20% of the period.
+
+The stock final report gives only the worst slack over both corners. The flow therefore sources
+`flow/corner_slack.tcl` after its final report (POST_FINAL_REPORT_TCL), which writes each corner's
+worst setup and hold slack over every path group, recovery and removal included, from the same
+session after the SPEF is read. The route violations are the route metrics' DRC count, checked
+against the DRC report, and the antenna figure is the net count of the check after detailed routing.
+The script fails when the flow stops or a report is missing or not understood.
+
+| row | figure | limit | result |
+|---|---|---|---|
+| route_violations | detailed-route violations | 0 | 0 |
+| antenna_violations | antenna violations | 0 | 0 |
+| setup_slow | worst setup slack, slow (ns) | at least 0 | 12.984 |
+| hold_slow | worst hold slack, slow (ns) | at least 0 | 0.389 |
+| setup_fast | worst setup slack, fast (ns) | at least 0 | 20.819 |
+| hold_fast | worst hold slack, fast (ns) | at least 0 | 0.139 |
+
+The figures come from `signoff sim signoff/amistep.toml flow`, which took 2.1 minutes on two cores.
+The routed logic has 475 cells (32 flip-flops and 31 buffers added by repair) in 3652 um2 at 42% utilisation.
+The worst setup path runs from cmp_q on the falling edge through the count adder and the decision
+into code[4] on the next rising edge. The worst hold check is the removal of the slot counter's
+reset against the released reset at the fast corner.
+
 ## Design failures and fixes
 
 - **First sample after a code change.** The comparator decides on the rising edge at which the
