@@ -50,6 +50,14 @@ $(LOOP_VVP): rtl/amistep_loop.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# The reset test runs in Icarus and the flow through OpenROAD-flow-scripts in $FLOW_HOME.
+LOGIC_BENCHES := reset flow
+
+logic: rtl
+	for bench in $(LOGIC_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench || exit 1; \
+	done
+
 build: setup netlist rtl core pex
 
 # PROJECT TESTS
@@ -132,7 +140,7 @@ model: build
 	$(PYTHON) model/report.py $(MODEL_RUN) build/model/report.md
 
 # NOT BUILT YET
-logic datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 
