@@ -1,0 +1,105 @@
+import math
+
+import numpy as np
+
+CLOCK = 20.48e6        # Hz
+CARRIER = 46e6         # Hz, 575/256 of the clock
+V_REF = 0.3            # V, REFP - REFN
+CODES = 32
+NOISE_BLOCK = 4096     # decisions drawn at a time
+
+
+class PlantError(ValueError):
+    pass
+
+
+# COUNTING STATISTICS
+
+def setpoint(count, window, v_ref=V_REF):
+    """Carrier peak V_M whose fraction of high samples is count / window."""
+    if not 0 <= count < window / 2:
+        raise PlantError(f"a count of {count} in {window} has no carrier peak")
+    return v_ref / math.cos(math.pi * count / window)
+
+
+def high_fraction(peak, v_ref=V_REF):
+    """P = 1/2 - arcsin(V_REF / V_M) / pi, the share of a carrier cycle above V_REF."""
+    if peak <= v_ref:
+        return 0.0
+    return 0.5 - math.asin(v_ref / peak) / math.pi
+
+
+def nominal_gain_db():
+    return 11.0 + np.arange(CODES, dtype=float)
+
+
+# CHAIN AND COMPARATOR
+
+class Plant:
+    """The gain chain at OUT and the comparator that samples it, one decision per rising CLK edge.
+
+    Edge k falls at k / clock, and the carrier there has the phase phase + 2 pi carrier k / clock.
+    The comparator takes (1 - path_loss) of OUT+ - OUT- and decides high when that exceeds
+    V_REF + offset + noise. The code that it sees is the one held before the edge, because the
+    loop moves the code on that same edge and the chain answers only after it.
+    """
+
+    def __init__(self, input_peak, gain_error_db=None, path_loss=0.0, offset_mv=0.0, noise_mv=0.0,
+                 carrier=CARRIER, phase=0.0, clock=CLOCK, v_ref=V_REF, seed=1):
+        error = np.zeros(CODES) if gain_error_db is None else np.asarray(gain_error_db, dtype=float)
+        if error.shape != (CODES,) or not np.all(np.isfinite(error)):
+            raise PlantError(f"the gain error needs {CODES} finite values in dB")
+        if not 0.0 <= path_loss < 1.0:
+            raise PlantError(f"path loss {path_loss} is not a fraction below 1")
+        if noise_mv < 0.0:
+            raise PlantError("noise must not be negative")
+        if carrier <= 0.0 or clock <= 0.0:
+            raise PlantError("carrier and clock must be positive")
+        for name, value in (("input_peak", input_peak), ("offset_mv", offset_mv), ("phase", phase),
+                            ("v_ref", v_ref)):
+            if not math.isfinite(value):
+                raise PlantError(f"{name} is not finite")
+
+        self.gain_db = nominal_gain_db() + error
+        self.input_peak = input_peak       # V, differential peak at IN
+        self.path_loss = path_loss
+        self.offset = offset_mv * 1e-3
+        self.noise = noise_mv * 1e-3       # rms, referred to the comparator's input
+        self.cycles_per_edge = carrier / clock
+        self.phase = phase                 # rad, at edge 0
+        self.v_ref = v_ref
+        self.seed = seed
+        self._gain = [10.0 ** (gain / 20.0) for gain in self.gain_db]
+        self._noise_blocks = {}
+
+    def gain(self, code):
+        return self._gain[self._check(code)]
+
+    def output_peak(self, code):
+        return self.input_peak * self.gain(code)
+
+    def output(self, edge, code):
+        """OUT+ - OUT- at the edge."""
+        angle = 2.0 * math.pi * self.cycles_per_edge * edge + self.phase
+        return self.output_peak(code) * math.sin(angle)
+
+    def noise_at(self, edge):
+        """Comparator noise at the edge, the same for a seed whatever order edges are asked in."""
+        if self.noise == 0.0:
+            return 0.0
+        block, index = divmod(edge, NOISE_BLOCK)
+        if block not in self._noise_blocks:
+            generator = np.random.default_rng([self.seed, block])
+            self._noise_blocks[block] = generator.normal(0.0, self.noise, NOISE_BLOCK)
+        return float(self._noise_blocks[block][index])
+
+    def decision(self, edge, code):
+        if edge < 0:
+            raise PlantError(f"edge {edge} is before the first")
+        compared = (1.0 - self.path_loss) * self.output(edge, code)
+        return compared > self.v_ref + self.offset + self.noise_at(edge)
+
+    def _check(self, code):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+            raise PlantError(f"code {code!r} is not one of 0 to {CODES - 1}")
+        return int(code)

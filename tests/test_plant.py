@@ -1,0 +1,124 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import plant  # noqa: E402
+from plant import Plant, PlantError  # noqa: E402
+
+
+def count(chain, code, edges, start=0):
+    return sum(chain.decision(edge, code) for edge in range(start, start + edges))
+
+
+# COUNTING STATISTICS
+
+def test_setpoint_of_the_bench():
+    assert plant.setpoint(120, 512) == pytest.approx(0.4048, abs=1e-4)
+    assert plant.setpoint(15, 64) == pytest.approx(plant.setpoint(120, 512))
+
+
+@pytest.mark.parametrize("count_value, window", [(0, 64), (15, 64), (120, 512), (200, 512)])
+def test_fraction_inverts_setpoint(count_value, window):
+    assert plant.high_fraction(plant.setpoint(count_value, window)) == pytest.approx(count_value / window)
+
+
+def test_fraction_below_reference_is_zero():
+    assert plant.high_fraction(0.29) == 0.0
+    assert plant.high_fraction(0.0) == 0.0
+
+
+@pytest.mark.parametrize("count_value, window", [(256, 512), (32, 64), (-1, 64)])
+def test_setpoint_outside_half_window_fails(count_value, window):
+    with pytest.raises(PlantError):
+        plant.setpoint(count_value, window)
+
+
+# SAMPLING
+
+def test_decisions_follow_the_high_fraction():
+    # 575/256 cycles an edge, so 256 edges visit every 1/256 of the carrier once
+    peak = plant.setpoint(15, 64)
+    chain = Plant(peak / 10 ** (27 / 20))
+    assert count(chain, 16, 2560) / 2560 == pytest.approx(15 / 64, abs=1 / 256)
+
+
+def test_output_at_an_edge():
+    chain = Plant(0.01, phase=0.3)
+    for edge in (0, 1, 7, 1000):
+        expected = 0.01 * 10 ** (31 / 20) * math.sin(2 * math.pi * 575 / 256 * edge + 0.3)
+        assert chain.output(edge, 20) == pytest.approx(expected, rel=1e-9)
+
+
+def test_decision_at_the_peak_and_trough():
+    peak = 0.31 / 10 ** (11 / 20)
+    assert Plant(peak, phase=math.pi / 2).decision(0, 0)
+    assert not Plant(peak, phase=-math.pi / 2).decision(0, 0)
+    assert not Plant(peak, phase=math.pi / 2, path_loss=0.05).decision(0, 0)
+
+
+def test_code_sets_the_gain():
+    chain = Plant(1e-3)
+    assert chain.output_peak(0) == pytest.approx(1e-3 * 10 ** (11 / 20))
+    assert chain.output_peak(31) / chain.output_peak(30) == pytest.approx(10 ** (1 / 20))
+    error = np.zeros(32)
+    error[5] = 0.5
+    assert Plant(1e-3, gain_error_db=error).output_peak(5) == pytest.approx(1e-3 * 10 ** (16.5 / 20))
+
+
+def test_loss_and_offset_move_the_count_down():
+    peak = plant.setpoint(15, 64) / 10 ** (27 / 20)
+    clean = count(Plant(peak), 16, 2560)
+    lossy = count(Plant(peak, path_loss=0.1), 16, 2560)
+    high_trip = count(Plant(peak, offset_mv=20.0), 16, 2560)
+    low_trip = count(Plant(peak, offset_mv=-20.0), 16, 2560)
+    assert lossy / 2560 == pytest.approx(plant.high_fraction(0.9 * plant.setpoint(15, 64)), abs=1 / 256)
+    assert high_trip / 2560 == pytest.approx(plant.high_fraction(plant.setpoint(15, 64), 0.32), abs=1 / 256)
+    assert low_trip > clean > high_trip
+
+
+def test_dead_carrier_never_trips():
+    chain = Plant(0.0, noise_mv=1.0)
+    assert count(chain, 31, 5000) == 0
+
+
+# NOISE
+
+def test_noise_is_seeded_and_order_free():
+    first = Plant(0.0, noise_mv=2.0, seed=7)
+    second = Plant(0.0, noise_mv=2.0, seed=7)
+    forward = [first.noise_at(edge) for edge in range(0, 9000, 3)]
+    backward = [second.noise_at(edge) for edge in reversed(range(0, 9000, 3))]
+    assert forward == list(reversed(backward))
+    assert forward != [Plant(0.0, noise_mv=2.0, seed=8).noise_at(edge) for edge in range(0, 9000, 3)]
+
+
+def test_noise_rms():
+    chain = Plant(0.0, noise_mv=2.0, seed=3)
+    draws = np.array([chain.noise_at(edge) for edge in range(40000)])
+    assert np.sqrt(np.mean(draws ** 2)) == pytest.approx(2e-3, rel=0.03)
+    assert Plant(0.0).noise_at(123) == 0.0
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, True, None])
+def test_bad_code_fails(code):
+    with pytest.raises(PlantError):
+        Plant(1e-3).output_peak(code)
+
+
+@pytest.mark.parametrize("settings", [dict(gain_error_db=np.zeros(31)), dict(gain_error_db=[math.nan] * 32),
+                                      dict(path_loss=1.0), dict(path_loss=-0.1), dict(noise_mv=-1.0),
+                                      dict(carrier=0.0), dict(offset_mv=math.inf)])
+def test_bad_settings_fail(settings):
+    with pytest.raises(PlantError):
+        Plant(1e-3, **settings)
+
+
+def test_edge_before_the_first_fails():
+    with pytest.raises(PlantError):
+        Plant(1e-3).decision(-1, 0)
