@@ -10,7 +10,7 @@ OTHER_CORNERS := ss_cold ss_hot ff_cold
 
 TYP_RUNS := build/signoff/amistep.sim.gain/spec/gain/tt build/signoff/amistep.sim.loop/spec/loop/tt
 
-.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core pex model logic datasheet clean
+.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core pex model logic logic-bench datasheet clean
 
 all: build
 
@@ -121,6 +121,11 @@ $(PEX): build/layout/amistep_coarse.gds build/xschem/amistep_coarse.spice layout
 	mkdir -p build/pex && rm -f $@
 	signoff extract layout/extract.toml amistep_coarse
 	$(PYTHON) layout/merge_fingers.py build/extracted/amistep_coarse.spice $@
+
+# LOOP LOGIC BENCH
+# cocotb compiles the loop logic into the bench's own run folder, so only the Python packages are needed.
+logic-bench: setup
+	signoff sim $(CONFIG) logic
 
 # NOT BUILT YET
 model logic datasheet:

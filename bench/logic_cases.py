@@ -1,0 +1,415 @@
+import json
+import math
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from logic_measure import (ACQUIRE, TRACK, changes, changes_between, error_db, stray_changes, window_ends,
+                           worst_error)
+from plant import Plant, setpoint
+
+PERIOD_PS = 48828      # 20.48 MHz to the picosecond; the plant takes its phase from the edge count
+RESET_EDGES = 4        # edges with RST_N low at the start of a run
+LIMIT_DB = 1.0         # lock and settling error, the specification's 1 dB
+PATH_LOSS = 0.018      # comparator coupling loss at tt
+NOISE_MV = 1.0         # comparator noise, assumed until the model gives it
+OFFSETS_MV = (-6.0, 0.0, 6.0)   # about three sigma of the measured comparator offset
+N_A = 120
+BAND = 14
+
+CLOCKS = {True: ACQUIRE + 1, False: TRACK + 1}   # a window with its dropped slot
+
+with open(os.environ["LOGIC_MISSES"]) as handle:
+    LISTED = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
+
+
+# CHECKS
+
+class Checks:
+    def __init__(self, test):
+        self.test = test
+        self.misses = []
+        self.results = open(os.environ["LOGIC_RESULTS"], "a")
+
+    def check(self, case, criterion, figure, passed, limit):
+        name = f"{self.test}:{case}:{criterion}"
+        self.results.write(json.dumps(dict(check=name, figure=figure, limit=limit, passed=bool(passed))) + "\n")
+        self.results.flush()
+        if not passed and name not in LISTED:
+            self.misses.append(f"{name} = {figure} ({limit})")
+
+    def error(self, case, loop, start, stop, criterion="error"):
+        worst = worst_error(loop.errors(), start, stop)
+        self.check(case, criterion, round(worst, 3), worst <= LIMIT_DB, f"at most {LIMIT_DB} dB")
+
+    def hold(self, case, loop, start, stop, criterion="hunting"):
+        moves = changes_between(loop.codes, start, stop)
+        self.check(case, criterion, moves, moves == 0, "no code change")
+
+    def steps(self, case, loop, ends=None, reset=None):
+        stray = stray_changes(loop.codes, loop.ends() if ends is None else ends)
+        stray = [(edge, step) for edge, step in stray if edge != reset]
+        self.check(case, "steps", len(stray), not stray, "one step at a window's end only")
+
+    def finish(self):
+        self.results.write(json.dumps(dict(test=self.test, done=True)) + "\n")
+        self.results.close()
+        assert not self.misses, "misses not listed: " + "; ".join(self.misses)
+
+
+# LOOP AROUND THE PLANT
+
+class Loop:
+    def __init__(self, dut, plant, n_a=N_A, band=BAND, acquire=True):
+        self.dut = dut
+        self.plant = plant
+        self.n_a = n_a
+        self.band = band
+        self.acquire = acquire
+        self.first_speed = acquire
+        self.setpoint = setpoint(n_a, TRACK)
+        self.codes = []        # held before each edge
+        self.in_band = []
+        self.speeds = []
+        self.peaks = []        # OUT peak before each edge
+        self.edge = 0
+        self.release = None
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.speed.value = int(self.acquire)
+        dut.n_a.value = self.n_a
+        dut.band.value = self.band
+        dut.cmp.value = 0
+        self.clock = Clock(dut.clk, PERIOD_PS, unit="ps")
+        self.clock.start(start_high=False)
+        self.driver = cocotb.start_soon(self._drive())
+        await self.until(RESET_EDGES - 1)
+        await Timer(10, unit="ns")
+        dut.rst_n.value = 1
+        self.release = RESET_EDGES
+        return self
+
+    async def _drive(self):
+        # A value read on the rising edge is the one from before it, the code that the chain holds
+        # at the decision. CMP is written there too, and the loop takes it on the falling edge.
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk)
+            code = int(dut.code.value)
+            self.codes.append(code)
+            self.in_band.append(int(dut.in_band.value))
+            self.speeds.append(int(self.acquire))
+            self.peaks.append(self.plant.output_peak(code))
+            dut.cmp.value = int(self.plant.decision(self.edge, code))
+            self.edge += 1
+
+    async def until(self, edge):
+        """Return on the falling edge after rising edge number edge."""
+        while self.edge <= edge:
+            await FallingEdge(self.dut.clk)
+
+    async def before(self, edge):
+        await self.until(edge - 1)
+
+    def set_speed(self, acquire):
+        self.acquire = acquire
+        self.dut.speed.value = int(acquire)
+
+    def window(self, index, release=None, acquire=None):
+        """First slot of a window, counted from a release with one speed throughout."""
+        release = self.release if release is None else release
+        acquire = self.first_speed if acquire is None else acquire
+        return release + 2 + index * CLOCKS[acquire]
+
+    def errors(self):
+        return [error_db(peak, self.setpoint) for peak in self.peaks]
+
+    def ends(self):
+        return window_ends(self.release, self.speeds)
+
+    def stop(self):
+        self.driver.cancel()
+        self.clock.stop()
+
+
+def input_for(ideal_code, n_a=N_A):
+    """Input peak that puts the nominal chain on the setpoint at a fractional code."""
+    return setpoint(n_a, TRACK) / 10.0 ** ((11.0 + ideal_code) / 20.0)
+
+
+def plant_at(ideal_code, index, n_a=N_A, offset_mv=0.0, gain_error_db=None):
+    return Plant(input_for(ideal_code, n_a), gain_error_db=gain_error_db, path_loss=PATH_LOSS,
+                 offset_mv=offset_mv, noise_mv=NOISE_MV,
+                 phase=2.0 * math.pi * ((0.137 + 0.618034 * index) % 1.0), seed=index + 1)
+
+
+def settled(loop, ideal_code, acquire, start_code=16, release=None):
+    """First slot after one window for each dB from the start code to the ideal one, and one more."""
+    windows = math.ceil(abs(ideal_code - start_code)) + 1
+    return loop.window(windows, release=release, acquire=acquire)
+
+
+async def run_lock(dut, plant, acquire, ideal_code, hold_windows, n_a=N_A, band=BAND):
+    loop = await Loop(dut, plant, n_a, band, acquire).start()
+    start = settled(loop, ideal_code, acquire)
+    stop = start + hold_windows * CLOCKS[acquire]
+    await loop.before(stop)
+    loop.stop()
+    return loop, start, stop
+
+
+# TESTS
+
+@cocotb.test()
+async def acquire_lock(dut):
+    """Lock from code 16 on acquire at levels over the range and three comparator offsets."""
+    checks = Checks("acquire_lock")
+    index = 0
+    for offset in OFFSETS_MV:
+        for level in range(12):
+            ideal = 0.35 + 2.75 * level
+            case = f"{ideal:.2f}:{offset:+.0f}mV"
+            loop, start, stop = await run_lock(dut, plant_at(ideal, index, offset_mv=offset), True, ideal, 10)
+            checks.error(case, loop, start, stop)
+            checks.steps(case, loop)
+            index += 1
+    checks.finish()
+
+
+@cocotb.test()
+async def track_lock(dut):
+    """Lock from code 16 on track, then hold without hunting, also across a 1.3 dB step."""
+    checks = Checks("track_lock")
+    for level in range(6):
+        ideal = 2.3 + 5.3 * level
+        case = f"{ideal:.2f}"
+        loop, start, stop = await run_lock(dut, plant_at(ideal, 100 + level), False, ideal, 4)
+        checks.error(case, loop, start, stop)
+        checks.hold(case, loop, start, stop)
+        checks.steps(case, loop)
+
+    # WIDEST STEP
+    # Step 18 to 19 is widened to 1.3 dB, the largest that the gain rows allow, against the
+    # 1.36 dB track band, and the setpoint is moved across it.
+    wide = [-0.15] * 19 + [0.15] * 13
+    for level in range(10):
+        ideal = 18.05 + 0.1 * level
+        case = f"wide_step:{ideal:.2f}"
+        plant = plant_at(ideal, 110 + level, gain_error_db=wide)
+        loop, start, stop = await run_lock(dut, plant, False, ideal, 4)
+        checks.error(case, loop, start, stop)
+        checks.hold(case, loop, start, stop)
+        checks.steps(case, loop)
+    checks.finish()
+
+
+@cocotb.test()
+async def input_steps(dut):
+    """+2 and -2 dB input steps at both speeds, read from three windows after the step."""
+    checks = Checks("input_steps")
+    index = 200
+    ideal = 18.35
+    for offset in OFFSETS_MV:
+        for step_db in (2.0, -2.0):
+            for slot in (1, 24, 48, 60):
+                case = f"acquire:{step_db:+.0f}dB:slot{slot}:{offset:+.0f}mV"
+                plant = plant_at(ideal, index, offset_mv=offset)
+                index += 1
+                loop = await Loop(dut, plant).start()
+                step = loop.window(6) + slot
+                await loop.before(step)
+                plant.input_peak *= 10.0 ** (step_db / 20.0)
+                start = step + 3 * CLOCKS[True]
+                stop = start + 8 * CLOCKS[True]
+                await loop.before(stop)
+                loop.stop()
+                checks.error(case, loop, start, stop)
+                checks.steps(case, loop)
+
+            for slot in (1, 256, 496):
+                case = f"track:{step_db:+.0f}dB:slot{slot}:{offset:+.0f}mV"
+                plant = plant_at(ideal, index, offset_mv=offset)
+                index += 1
+                loop = await Loop(dut, plant).start()
+                await loop.before(loop.window(3) + 30)
+                loop.set_speed(False)
+                first_track = loop.window(4, acquire=True)
+                held = first_track + CLOCKS[False]
+                step = first_track + 3 * CLOCKS[False] + slot
+                await loop.before(step)
+                plant.input_peak *= 10.0 ** (step_db / 20.0)
+                start = step + 3 * CLOCKS[False]
+                stop = start + 3 * CLOCKS[False]
+                await loop.before(stop)
+                loop.stop()
+                checks.error(case, loop, held, step, "error_before")
+                checks.hold(case, loop, held, step, "hunting_before")
+                checks.error(case, loop, start, stop)
+                checks.hold(case, loop, start, stop)
+                moves = [move for edge, move in changes(loop.codes) if step <= edge < start]
+                overshoot = [move for move in moves if move * step_db > 0]
+                checks.check(case, "overshoot", len(overshoot), not overshoot, "no step away from the setpoint")
+                checks.steps(case, loop)
+    checks.finish()
+
+
+@cocotb.test()
+async def speed_change(dut):
+    """SPEED changed in mid-window: the window in progress keeps its own length and thresholds."""
+    checks = Checks("speed_change")
+
+    # SLEWING
+    for acquire, ideal, window, slot in ((True, 28.4, 3, 30), (False, 23.4, 2, 200)):
+        case = "to_track" if acquire else "to_acquire"
+        loop = await Loop(dut, plant_at(ideal, 300 + int(acquire)), acquire=acquire).start()
+        switch = loop.window(window) + slot
+        await loop.before(switch)
+        loop.set_speed(not acquire)
+        own_end = loop.window(window, acquire=acquire) + CLOCKS[acquire] - 1
+        remaining = ideal - 16 - (window + 1)
+        start = own_end + 1 + (math.ceil(remaining) + 1) * CLOCKS[not acquire]
+        stop = start + 3 * CLOCKS[not acquire]
+        await loop.before(stop)
+        loop.stop()
+        moved = (own_end, 1) in changes(loop.codes)
+        checks.check(case, "own_end", int(moved), moved, "a step on the last slot of the window in progress")
+        checks.steps(case, loop)
+        checks.error(case, loop, start, stop)
+
+    # LOCKED
+    # The level puts code 18 on the setpoint at the comparator, so a locked count sits mid-band and
+    # a run with SPEED left alone serves as the reference for the window in progress.
+    for acquire, window, slot in ((True, 6, 30), (False, 4, 250)):
+        case = "locked_to_track" if acquire else "locked_to_acquire"
+        runs = []
+        for switched in (False, True):
+            plant = plant_at(18.0, 310 + int(acquire))
+            plant.input_peak = setpoint(N_A, TRACK) / ((1.0 - PATH_LOSS) * plant.gain(18))
+            loop = await Loop(dut, plant, acquire=acquire).start()
+            switch = loop.window(window) + slot
+            await loop.before(switch)
+            if switched:
+                loop.set_speed(not acquire)
+            own_end = loop.window(window, acquire=acquire) + CLOCKS[acquire] - 1
+            stop = own_end + 1 + 4 * CLOCKS[not acquire if switched else acquire]
+            await loop.before(stop)
+            loop.stop()
+            runs.append(loop)
+        reference, loop = runs
+        same = reference.codes[:own_end + 2] == loop.codes[:own_end + 2]
+        checks.check(case, "same_step", int(same), same, "the step of a run with SPEED held")
+        checks.error(case, loop, loop.window(3, acquire=acquire), stop)
+        if acquire:
+            checks.hold(case, loop, own_end + 1 + CLOCKS[False], stop)
+        checks.steps(case, loop)
+    checks.finish()
+
+
+@cocotb.test()
+async def reset_mid_run(dut):
+    """RST_N asserted in mid-window clears the code at once and the loop locks again."""
+    checks = Checks("reset_mid_run")
+    for acquire, ideal, window, slot in ((True, 24.6, 12, 30), (False, 18.4, 5, 300)):
+        case = "acquire" if acquire else "track"
+        loop = await Loop(dut, plant_at(ideal, 400 + int(acquire)), acquire=acquire).start()
+        assert_edge = loop.window(window) + slot
+        await loop.before(assert_edge)
+        await Timer(7, unit="ns")
+        dut.rst_n.value = 0
+        await Timer(1, unit="ns")
+        cleared = int(dut.code.value) == 16 and int(dut.in_band.value) == 0
+        checks.check(case, "cleared", int(cleared), cleared, "code 16 and IN_BAND low 1 ns after RST_N falls")
+
+        release = assert_edge + 5
+        await loop.before(release)
+        await Timer(10, unit="ns")
+        dut.rst_n.value = 1
+        first_end = loop.window(0, release=release) + CLOCKS[acquire] - 1
+        start = settled(loop, ideal, acquire, release=release)
+        stop = start + 4 * CLOCKS[acquire]
+        await loop.before(stop)
+        loop.stop()
+
+        held = loop.codes[assert_edge:first_end + 1]
+        wrong = sum(1 for code in held if code != 16) + sum(loop.in_band[assert_edge:first_end + 1])
+        checks.check(case, "held", wrong, wrong == 0, "code 16 and IN_BAND low until the first window ends")
+        first = [edge for edge, _ in changes(loop.codes) if edge >= assert_edge]
+        at = first[0] - first_end if first else None
+        checks.check(case, "first_step", at, at == 0, "the first step on the first window's last slot")
+        ends = window_ends(loop.release, loop.speeds[:assert_edge]) + window_ends(release, loop.speeds)
+        checks.steps(case, loop, ends, reset=assert_edge - 1)
+        checks.error(case, loop, start, stop, "relock")
+    checks.finish()
+
+
+@cocotb.test()
+async def saturation(dut):
+    """A dead carrier pins code 31 and an overload pins code 0, with no wrap and IN_BAND low."""
+    checks = Checks("saturation")
+    for case, ideal, end_code in (("dead", None, 31), ("overload", -20.0, 0)):
+        plant = plant_at(0.0 if ideal is None else ideal, 500 + end_code)
+        if ideal is None:
+            plant.input_peak = 0.0
+        loop = await Loop(dut, plant).start()
+        windows = abs(end_code - 16)
+        reached = loop.window(windows) - 1
+        await loop.before(loop.window(windows + 20) + 10)
+        loop.set_speed(False)
+        stop = loop.window(windows + 21, acquire=True) + 3 * CLOCKS[False]
+        await loop.before(stop)
+        loop.stop()
+        checks.steps(case, loop)
+        arrived = loop.codes[reached + 1] == end_code
+        checks.check(case, "reached", loop.codes[reached + 1], arrived, f"code {end_code} after {windows} windows")
+        off = sum(1 for code in loop.codes[reached + 1:] if code != end_code)
+        checks.check(case, "pinned", off, off == 0, f"code {end_code} held, no wrap")
+        claimed = sum(loop.in_band[loop.window(1):])
+        checks.check(case, "in_band", claimed, claimed == 0, "IN_BAND low")
+    checks.finish()
+
+
+@cocotb.test()
+async def range_ends(dut):
+    """N_A and BAND at the ends of their legal ranges (N_A 15 to 255 at BAND 14, BAND 0 to 63)."""
+    checks = Checks("range_ends")
+    index = 600
+    for n_a, band in ((15, 14), (255, 14), (120, 0), (120, 63)):
+        config = f"n_a{n_a}_band{band}"
+
+        for direction, ideal in (("below", 18.4), ("above", 13.6)):
+            loop = await Loop(dut, plant_at(ideal, index, n_a), n_a, band).start()
+            index += 1
+            start = settled(loop, ideal, True)
+            stop = start + 6 * CLOCKS[True]
+            if direction == "below":
+                await loop.before(stop + 30)
+                loop.set_speed(False)
+                track = stop + CLOCKS[True] + CLOCKS[False]
+                end = track + 3 * CLOCKS[False]
+            else:
+                end = stop
+            await loop.before(end)
+            loop.stop()
+            checks.error(config, loop, start, stop, f"lock_{direction}")
+            if direction == "below":
+                checks.error(config, loop, track, end, "track")
+                checks.hold(config, loop, track, end)
+            checks.steps(f"{config}:{direction}", loop)
+
+        for case, ideal, end_code in (("dead", None, 31), ("overload", -20.0, 0)):
+            plant = plant_at(0.0 if ideal is None else ideal, index, n_a)
+            index += 1
+            if ideal is None:
+                plant.input_peak = 0.0
+            loop = await Loop(dut, plant, n_a, band).start()
+            reached = loop.window(abs(end_code - 16)) - 1
+            stop = reached + 5 * CLOCKS[True]
+            await loop.before(stop)
+            loop.stop()
+            off = sum(1 for code in loop.codes[reached + 1:] if code != end_code)
+            checks.check(config, case, off, off == 0, f"code {end_code} from window {abs(end_code - 16)} on")
+    checks.finish()
