@@ -82,7 +82,8 @@ Findings of the first review
      - N - B underflowed for N_A < BAND, and SPEED could change mid-window.
      - minor
      - The lower edge clamps at 0 and SPEED is taken on a window's first sample.
-     - the loop logic's own bench, not built yet (listed in ``signoff/pending``)
+     - the loop logic's bench (test speed_change). The clamp acts only outside the legal range,
+       where no case runs.
    * - m5
      - Zeros within 20% of the load pole left 0.11 dB of droop change on step 7 to 8.
      - minor
@@ -113,7 +114,8 @@ Cases of the second reading
      - serious
      - BAND = 14 (band 1.36 dB wide) in every bench. The lower limit on BAND follows from a 1.3 dB
        step at the chosen N_A.
-     - the loop bench runs at acquire speed only; the track case needs the model, not built yet
+     - the loop logic's bench on the model plant (test track_lock, with step 18 to 19 widened to
+       1.3 dB). The loop bench runs at acquire speed only.
    * - R2
      - After a +2 dB step at acquire speed, a count that sits up to 1.75 below 64 P can hold a code
        that is still over 1 dB off, so OUT takes 3.25 windows to settle.

@@ -78,13 +78,19 @@ Icarus through d_cosim, at acquire speed. It locks from code 16, and a +2 dB inp
 16 samples before a window ends. The lock error is read over the two windows before the step and
 the settling error from the third window after it. On acquire the band is one count either side
 of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. OUT's
-common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed is checked on an ideal plant only (see the loop logic's notes), where a locked code
-never moves.
+common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed
+is checked in Icarus only, on an ideal plant and on the model's plant.
+
+The loop logic's own bench (`make logic-bench`, about 20 s) runs it through cocotb against the
+model's plant of the chain and comparator. It checks lock, input steps at both speeds, SPEED
+changed in mid-window, reset in mid-run, saturation at codes 0 and 31, and N_A and BAND at the
+ends of their legal ranges. It lists nine misses, seven of them at those ends, with their causes
+in the loop logic's notes.
 
 One row is unmet and listed in `signoff/pending` with its figures: input noise at ss_hot misses
 9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
-of reach for this topology within the supply limit. The behavioural model, the loop logic's own
-bench, reset test and flow, and the datasheet are not built yet.
+of reach for this topology within the supply limit. The behavioural model beyond its plant, the loop
+logic's reset test and flow, and the datasheet are not built yet.
 
 ## Set-up and use
 
@@ -130,9 +136,10 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 | `layout/` | the coarse stage's Magic script, its picture script and the extraction's finger merger |
 | `spice/` | `amistep_chain.spice`, the hand-written top |
 | `rtl/` | `amistep_loop.sv`, the loop logic (Icarus through ngspice's d_cosim in the loop bench) |
-| `bench/` | ngspice decks for every row, the shared fixture, and the measurement scripts |
+| `bench/` | ngspice decks for every row, the shared fixture, the measurement scripts, and the loop logic's cocotb bench |
+| `model/` | the behavioural model, so far `plant.py` with the chain's gain per code and the comparator that samples OUT |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the loop logic's ideal-plant sweep in Icarus, and the planted faults |
+| `tests/` | tests of the measurement code and the plant, the loop logic's ideal-plant sweep in Icarus, listed misses, and the planted faults |
 | `doc/` | design review, design notes and failures met while building, the layout picture, the results writer |
 
 ## Ports

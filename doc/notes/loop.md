@@ -43,3 +43,62 @@ step error of 0.875 dB. The same run without the repeat rule missed one step cas
   target is now rounded, (N_A + 4) >> 3.
 - **Reset released asynchronously.** RST_N rising close to a clock edge could release the flops on
   different cycles. Two flops now release it on the clock.
+
+## Logic bench
+
+`bench/logic_cases.py` runs the loop logic in Icarus through cocotb against the plant of the
+behavioural model (`model/plant.py`). The plant gives OUT at each rising CLK edge for the code held
+before that edge, and the comparator decides high when (1 - path loss) OUT exceeds V_REF plus its
+offset and noise. The bench writes CMP on the rising edge and the logic takes it on the falling
+edge, as from the transistor comparator. `bench/logic.py` builds the RTL, runs the tests, prints
+every check with its figure and prints `failures` and `tests` for the sign-off rows. Misses stay in
+`tests/cases/logic_misses.txt` with their causes, and only a miss outside it is a failure.
+
+The plant takes these values until the model supplies them from block simulations.
+
+| parameter | bench value | source |
+|---|---|---|
+| gain | 11 + code dB | nominal |
+| path loss | 1.8% | comparator coupling loss at tt (Buffer, comparator, bias and decoder, Results) |
+| offset | -6, 0 and +6 mV in acquire_lock and input_steps, 0 elsewhere | about three sigma of the measured offset |
+| noise | 1 mV rms, a fixed seed for each case | assumed, since ngspice gives no transient noise |
+| carrier | 46 MHz (575/256 of the clock) | its phase at the first edge differs from case to case |
+
+The error is OUT against V_REF / cos(pi N_A / 512). A lock from code 16 at a level D dB away must
+be within 1 dB from window ceil(D) + 1 on, which is one step a window with one window to spare, as
+the specification allows for a 2 dB step. Every run also checks that the code moves only on a
+window's last slot (65 or 513 clocks apart, with the SPEED held at the window's first slot) and by
+one step. IN_BAND follows the count, so it stays low when the code is pinned at an end.
+
+| test | cases | criterion | worst | misses |
+|---|---|---|---|---|
+| acquire_lock | 12 levels from code 0.35 to 30.6, three offsets | within 1 dB for 10 windows | 0.90 dB | 2 |
+| track_lock | 6 levels, and 10 setpoints across step 18 to 19 widened to 1.3 dB | within 1 dB and no code change for 4 windows | 0.80 dB | 0 |
+| input_steps | +2 and -2 dB at 4 slots on acquire and 3 on track, three offsets | within 1 dB from three windows after the step. On track the code holds before the step and after settling, and never steps away from the setpoint | 0.65 dB | 0 |
+| speed_change | SPEED changed in mid-window both ways, slewing and locked | the window in progress ends on its own last slot with the step that it takes when SPEED is held, then within 1 dB | 0.40 dB | 0 |
+| reset_mid_run | RST_N asserted in mid-window on acquire and on track | code 16 and IN_BAND low 1 ns after RST_N falls and until the first window ends, the first step on that window's last slot, then within 1 dB | 0.40 dB | 0 |
+| saturation | dead carrier, and an input 20 dB above code 0's | code 31 or 0 after 15 or 16 windows, held with no wrap for 20 acquire and 3 track windows, IN_BAND low | held | 0 |
+| range_ends | N_A 15 and 255 at BAND 14, BAND 0 and 63 at N_A 120 | lock within 1 dB from below and from above, no code change on track, dead carrier to 31, overload to 0 | | 7 |
+
+These figures come from `signoff sim signoff/amistep.toml logic` (`make logic-bench`) on the model
+plant: 7 tests and 339 checks with 9 listed misses and `failures = 0`, in 20 s on one core
+(Icarus 13.0, cocotb 2.1.0, seed 1). The planted fault, an acquire window that ends on slot 65,
+gives `failures = 102` in the same run on a patched copy.
+
+The listed misses are these.
+
+- With +6 mV of offset, at levels of code 16.85 and 27.85, the repeat rule takes the code one past
+  the right one (to 18 and to 29, 1.15 dB high) for one window before it steps back. The offset and
+  the path loss move the comparator's view by 0.33 dB, so the count at the right code is one short
+  of N, and the rule reads that as still low. The code then holds 0.15 dB off.
+- The legal range of N_A and BAND in the README admits settings where the loop cannot hold 1 dB.
+  At N_A = 15 the track band is 0.17 dB wide, and BAND = 0 gives none, so the track code
+  alternates. The design review asks for a band wider than a 1.3 dB step at the chosen N_A
+  (Design review, Cases of the second reading, R1).
+- At N_A = 255 the acquire target round(255 / 8) is 32, half the window, and N + B lies above half
+  the window at both speeds. No carrier counts that high, so the code never steps down and the
+  acquire band holds any peak above about 6 V. BAND = 63 holds counts 8 to 22 on acquire (-1.9 to
+  +3.9 dB), so a code 2.4 dB high is held.
+
+The range therefore needs N + B below W / 2 at both speeds and a band that fits the 1 dB lock. It
+is left as the README gives it until those bounds are chosen.
