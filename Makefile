@@ -10,7 +10,7 @@ OTHER_CORNERS := ss_cold ss_hot ff_cold
 
 TYP_RUNS := build/signoff/amistep.sim.gain/spec/gain/tt build/signoff/amistep.sim.loop/spec/loop/tt
 
-.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core pex model logic datasheet clean
+.PHONY: all setup kit netlist rtl build test typ corners mc signoff crossings results core pex model logic logic-bench datasheet clean
 
 all: build
 
@@ -50,10 +50,11 @@ $(LOOP_VVP): rtl/amistep_loop.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# The reset test runs in Icarus and the flow through OpenROAD-flow-scripts in $FLOW_HOME.
-LOGIC_BENCHES := reset flow
+# The cocotb bench and the reset test run in Icarus, the flow through OpenROAD-flow-scripts in
+# $FLOW_HOME.
+LOGIC_BENCHES := logic reset flow
 
-logic: rtl
+logic: setup rtl
 	for bench in $(LOGIC_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench || exit 1; \
 	done
@@ -138,6 +139,11 @@ MODEL_RUN := build/signoff/amistep.sim.model/spec/model/tt
 model: build
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) model/report.py $(MODEL_RUN) build/model/report.md
+
+# LOOP LOGIC BENCH ALONE
+# cocotb compiles the loop logic into the bench's own run folder, so only the Python packages are needed.
+logic-bench: setup
+	signoff sim $(CONFIG) logic
 
 # NOT BUILT YET
 datasheet:
