@@ -9,7 +9,7 @@ RTL = os.path.join(ROOT, "rtl", "amistep_loop.sv")
 MISSES = os.path.join(ROOT, "tests", "cases", "logic_misses.txt")
 SEED = 1
 
-sys.path[:0] = [os.path.join(ROOT, "bench"), os.path.join(ROOT, "model")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "bench"), os.path.join(ROOT, "model")]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 

@@ -2,10 +2,9 @@ import math
 
 import numpy as np
 
-CLOCK = 20.48e6        # Hz
-CARRIER = 46e6         # Hz, 575/256 of the clock
-V_REF = 0.3            # V, REFP - REFN
-CODES = 32
+from model.chain import CODES, nominal_gain_db
+from model.count import CARRIER, CLOCK, V_REF, amplitude_for_fraction, expected_fraction
+
 NOISE_BLOCK = 4096     # decisions drawn at a time
 
 
@@ -19,18 +18,14 @@ def setpoint(count, window, v_ref=V_REF):
     """Carrier peak V_M whose fraction of high samples is count / window."""
     if not 0 <= count < window / 2:
         raise PlantError(f"a count of {count} in {window} has no carrier peak")
-    return v_ref / math.cos(math.pi * count / window)
+    return float(amplitude_for_fraction(count / window, v_ref))
 
 
 def high_fraction(peak, v_ref=V_REF):
-    """P = 1/2 - arcsin(V_REF / V_M) / pi, the share of a carrier cycle above V_REF."""
+    """P = arccos(V_REF / V_M) / pi, the share of a carrier cycle above V_REF."""
     if peak <= v_ref:
         return 0.0
-    return 0.5 - math.asin(v_ref / peak) / math.pi
-
-
-def nominal_gain_db():
-    return 11.0 + np.arange(CODES, dtype=float)
+    return float(expected_fraction(peak, v_ref))
 
 
 # CHAIN AND COMPARATOR

@@ -57,15 +57,12 @@ def main(argv):
             "Over input levels from code 2 to 29 in quarter codes and five carrier phases, 12 windows "
             "each after lock. Alternation is the share of windows that end in a code change.", ""]
     rows = []
-    for band in (study.BAND, 0, 63):
-        for n_a in sorted(set(study.legal_n_a(band) + (study.N_A,))):
-            if n_a > 255 or n_a < study.legal_n_a(band)[0]:
-                continue
-            for speed, acquire in (("acquire", True), ("track", False)):
-                mean, sigma, worst, alternation = study.lock_spread(plant, acquire, n_a=n_a, band=band)
-                rows.append((f"{n_a}", f"{band}", speed, f"{mean:.3f}", f"{sigma:.3f}", f"{worst:.3f}",
-                             f"{alternation:.4f}"))
-    out += table(["N_A", "BAND", "speed", "mean error (dB)", "sigma (dB)", "worst (dB)", "alternation"],
+    for n_a, band, where in study.SETTINGS:
+        for speed, acquire in (("acquire", True), ("track", False)):
+            mean, sigma, worst, alternation = study.lock_spread(plant, acquire, n_a=n_a, band=band)
+            rows.append((f"{n_a}", f"{band}", where, speed, f"{mean:.3f}", f"{sigma:.3f}", f"{worst:.3f}",
+                         f"{alternation:.4f}"))
+    out += table(["N_A", "BAND", "setting", "speed", "mean error (dB)", "sigma (dB)", "worst (dB)", "alternation"],
                  rows) + [""]
 
     out += ["## Count at the setpoint", "",

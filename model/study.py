@@ -4,6 +4,7 @@ the carrier's frequency."""
 import numpy as np
 
 from model import count, loop
+from model.loop import TRACK_SAMPLES
 
 PHASES = np.linspace(0, 2 * np.pi, 5, endpoint=False)
 N_A = 120
@@ -89,10 +90,22 @@ def lock_spread(plant, acquire, codes=np.arange(2.0, 29.01, 0.25), n_a=N_A, band
     return errors.mean(), errors.std(), errors.max(), changes / windows
 
 
-def legal_n_a(band):
-    """Lowest and highest legal N_A for a BAND. The acquire target (N_A + 4) >> 3 must stay
-    below half the window, so N_A stops at 251."""
-    return max(band + 1, 8 * max(1, band >> 3) + 4), 251
+def counts_per_db(n_a, samples=TRACK_SAMPLES):
+    """How far a window's count moves for 1 dB of amplitude at the track setpoint."""
+    return samples / np.pi / np.tan(np.pi * n_a / samples) / (20 / np.log(10))
+
+
+# settings studied: the rows' own, the ends of the stated range, and some outside it
+SETTINGS = [
+    (120, 14, "the rows' own"),
+    (120, 20, "BAND at its top for N_A 120"),
+    (117, 14, "N_A at its bottom for BAND 14"),
+    (151, 14, "N_A at its top for BAND 14"),
+    (15, 14, "outside: band 4 dB wide"),
+    (120, 0, "outside: no band"),
+    (120, 63, "outside: band 6 dB wide"),
+    (251, 14, "outside: N + B at W / 2 or past it"),
+]
 
 
 def carrier_map(plant, frequencies=np.linspace(45.9e6, 46.1e6, 21), n_a=N_A, band=BAND):

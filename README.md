@@ -84,8 +84,9 @@ is checked in Icarus only, on an ideal plant and on the model's plant.
 The loop logic's own bench (`make logic-bench`, about 20 s) runs it through cocotb against the
 model's plant of the chain and comparator. It checks lock, input steps at both speeds, SPEED
 changed in mid-window, reset in mid-run, saturation at codes 0 and 31, and N_A and BAND at the
-ends of their legal ranges. It lists nine misses, seven of them at those ends, with their causes
-in the loop logic's notes.
+ends of the range that this README first gave (N_A 15 to 255, BAND 0 to 63). It lists nine misses
+with their causes in the loop logic's notes. Seven of them are at those ends, which lie outside
+the bounds stated under the loop logic's pins below.
 
 One row is unmet and listed in `signoff/pending` with its figures: input noise at ss_hot misses
 9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
@@ -115,7 +116,9 @@ amplitude of every loop window.
 | `build/signoff/amistep.sim.BENCH/spec/BENCH/CORNER/` | one bench run: deck, ngspice log, records (`gain.txt`, `loop.txt`) and the post's figures |
 | `build/signoff/amistep.sim.BENCH/spec/` | `table.md` and `values.csv`, the rows that the run judged |
 
-`make core` draws the coarse stage in Magic into `build/layout/`, and `make pex` writes the
+`make model` runs the model bench at tt and the loop studies on the model (acquisition,
+settling, lock spread, alternation and the carrier's frequency) into `build/model/report.md`, in
+about a minute. `make core` draws the coarse stage in Magic into `build/layout/`, and `make pex` writes the
 netlist that the benches simulate into `build/pex/` (signoff's extraction with the parallel
 fingers merged; every build does both). `make
 crossings` runs the short benches at the crossings of process, temperature and passives that the
@@ -176,7 +179,7 @@ The loop logic (`amistep_loop`) runs on CLK and takes CMP on the falling edge:
 | band[5:0] | in | BAND, half-width of the hold band in counts on the track window |
 | cmp | in | from the comparator |
 | code[4:0] | out | gain code, one step a window at most, saturating at 0 and 31 |
-| in_band | out | the last window ended without a step; low from reset until the first window ends |
+| in_band | out | the last window decided no step (its count was in the band and no repeat step was due), whether or not the code could move; low from reset until the first window ends |
 
 A window is 65 clocks on acquire and 513 on track. Its first slot holds the decision made at the
 edge where the last window ended, on the old code, and is not counted. At a window's end the count
@@ -186,11 +189,16 @@ N - B steps it up. In the window after an acquire step, a count still past N in 
 steps again, and IN_BAND is then low although the count may lie inside the band.
 
 The locked output amplitude is V_M = V_REF / cos(pi N / W), which is 405 mV differential peak for
-V_REF = 300 mV and N_A = 120. N must stay above B at both speeds, because with N at or below B a
-dead carrier (a count of 0) reads in band. At W / 2 or above no carrier reaches N and the code
-runs to 31, so N_A must stay below 256 and the acquire target (N_A + 4) >> 3 below 32, and with
-N + B at or above W the code could never step down. The legal range is therefore N_A from the
-larger of BAND + 1 and 8 max(1, BAND >> 3) + 4 up to 251 (15 to 251 for BAND = 14).
-On track, BAND = 14 at N_A = 120 gives a band 1.36 dB wide, wider than the largest legal step
-(1.3 dB), so a code holds. On acquire B = 1 gives 0.77 dB, narrower than a step, so the code can
-alternate between two neighbours that are both within 1 dB of the setpoint.
+V_REF = 300 mV and N_A = 120. The settings must keep these bounds:
+
+- N above B at both speeds, because with N at or below B a dead carrier (a count of 0) reads in
+  band.
+- N + B below W / 2 at both speeds, since no carrier lifts the count to W / 2 and the code could
+  never step down: N_A + BAND below 256, and (N_A + 4) >> 3 + max(1, BAND >> 3) below 32.
+- On track, a band between 1.3 dB (the largest step, so that a code holds) and 2 dB (so that the
+  held code stays within 1 dB) wide. The count moves by s = (W / pi) cot(pi N / W) / 8.69 counts
+  per dB, 20.7 at N_A = 120, so BAND lies between 0.65 s and s: 14 to 20 at N_A = 120.
+
+The rows are held at N_A = 120 and BAND = 14. On acquire B = 1 gives 0.77 dB, narrower than a
+step, so the code can alternate between two neighbours that are both within 1 dB of the
+setpoint. The model's notes give the lock error and the alternation at the ends of these ranges.
