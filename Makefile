@@ -145,10 +145,12 @@ model: build
 logic-bench: setup
 	signoff sim $(CONFIG) logic
 
-# NOT BUILT YET
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending"
-	@exit 1
+# DATASHEET
+# doc/datasheet.md and its plots, from the sign-off runs that make signoff leaves in build/signoff.
+DATASHEET_RUN ?= the sign-off run in build/signoff
+
+datasheet: setup
+	$(PYTHON) doc/datasheet.py "$(DATASHEET_RUN)" build/signoff/amistep build/signoff/amistep_coarse
 
 clean:
 	rm -rf build

@@ -202,3 +202,12 @@ each. Every case below was mended at its cause, and no limit was changed.
        and runs nominal devices, and the README's results table is written by ``doc/results.py``.
      - ``PDK_ROOT=/nokit make typ``, ``tests/test_tables.py`` and ``tests/test_results.py``
 
+   * - RV8
+     - Near 46.08 MHz (9/4 of the clock) a window's samples fall on four phases of the carrier, so
+       the count moves in lumps and barely follows the amplitude. The transistor loop bench with
+       only its carrier moved locked 1.56 dB off at 46.08 MHz and settled 1.58 dB low at 46.1 MHz.
+     - serious
+     - Open. The model maps the errors against the carrier's frequency (6 dB lock and 8 dB settling
+       error at 46.08 MHz, past 1.5 dB from 46.02 MHz), and the datasheet states these figures. The
+       spread of the sampling instant and its transistor row are not built.
+     - ``make model`` (carrier frequency table); listed as clock_ratio in ``signoff/pending``

@@ -37,6 +37,28 @@ LABELS = {
     "stability": "least phase margin of the boost loops (deg)",
     "coarse_steps": "coarse stage alone, largest 8 dB step error (dB)",
     "model_gain": "model against transistors, largest gain difference over the codes (dB)",
+    "logic_failures": "loop logic's bench, failed checks",
+    "logic_tests": "loop logic's bench, tests run",
+    "reset_unknown": "loop logic, outputs unknown after reset",
+    "route_violations": "loop logic routed, detailed-route violations",
+    "antenna_violations": "loop logic routed, antenna violations",
+    "setup_slow": "loop logic, worst setup slack at the slow corner (ns)",
+    "hold_slow": "loop logic, worst hold slack at the slow corner (ns)",
+    "setup_fast": "loop logic, worst setup slack at the fast corner (ns)",
+    "hold_fast": "loop logic, worst hold slack at the fast corner (ns)",
+}
+
+# what a command bench that no netlist bears on ran on
+RAN_ON = {
+    "logic_failures": "RTL against the model's plant",
+    "logic_tests": "RTL against the model's plant",
+    "reset_unknown": "RTL in Icarus",
+    "route_violations": "routed logic",
+    "antenna_violations": "routed logic",
+    "setup_slow": "routed logic",
+    "hold_slow": "routed logic",
+    "setup_fast": "routed logic",
+    "hold_fast": "routed logic",
 }
 
 
@@ -102,6 +124,8 @@ def read_values(path, drawn=()):
                 netlist = "schematic, " + " and ".join(drawn) + " extracted"
             if line["row"].startswith("model"):
                 netlist = "model against " + netlist
+            if netlist == "configured" and line["row"] in RAN_ON:
+                netlist = RAN_ON[line["row"]]
             entries.append((line["row"], match.group(1), match.group(2), value, netlist))
     if not entries:
         raise ResultsError(f"{path}: no values")

@@ -101,7 +101,7 @@ SETTINGS = [
     (120, 20, "BAND at its top for N_A 120"),
     (117, 14, "N_A at its bottom for BAND 14"),
     (151, 14, "N_A at its top for BAND 14"),
-    (15, 14, "outside: band 4 dB wide"),
+    (15, 14, "outside: band 0.14 dB wide"),
     (120, 0, "outside: no band"),
     (120, 63, "outside: band 6 dB wide"),
     (251, 14, "outside: N + B at W / 2 or past it"),

@@ -4,13 +4,7 @@ rsupply vsupply vdd 0.5
 iref vdd iref 10u
 xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator amistep_bias
 
-* INPUT, 100 OHM A SIDE
-vin source_p source_n dc 0 ac 1
-rin_cm_p source_p input_cm 1k
-rin_cm_n source_n input_cm 1k
-vin_cm input_cm 0 0.9
-rin_p source_p inp 100
-rin_n source_n inn 100
+.include input.spice
 
 * STAGE, LOADED BY THE MEDIUM STAGE
 xcoarse vdd 0 inp inn outp outn ib_coarse t1 t2 t3 amistep_coarse

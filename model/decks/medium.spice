@@ -5,12 +5,7 @@ iref vdd iref 10u
 xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator amistep_bias
 
 * DRIVE, THROUGH A COARSE STAGE AT 0 DB FOR THE INPUT'S DC LEVEL
-vin source_p source_n dc 0 ac 1
-rin_cm_p source_p input_cm 1k
-rin_cm_n source_n input_cm 1k
-vin_cm input_cm 0 0.9
-rin_p source_p inp 100
-rin_n source_n inn 100
+.include input.spice
 xcoarse vdd 0 inp inn coarse_p coarse_n ib_coarse 0 0 0 amistep_coarse
 cw_coarse_p coarse_p 0 30f
 cw_coarse_n coarse_n 0 30f

@@ -1,10 +1,4 @@
-* INPUT, 200 OHM DIFFERENTIAL
-vin source_p source_n dc 0 ac 1
-rin_cm_p source_p input_cm 1k
-rin_cm_n source_n input_cm 1k
-vin_cm input_cm 0 0.9
-rin_p source_p inp 100
-rin_n source_n inn 100
+.include input.spice
 
 * CODE 16
 vc0 c0 0 0

@@ -36,11 +36,11 @@ ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and capaci
 go with them. The netlist column says what was simulated. The coarse stage is drawn, and every
 bench, the chain's included, simulates it extracted from its layout (`make pex`). The other six
 blocks are simulated as schematics, with estimated wire loads between the blocks. Mismatch rows give the worst sample, or the mean minus or
-plus three sigma, over 20 fixed-seed samples (10 at tt for the _mc step rows, 30 for the offset).
+plus three sigma, over 20 fixed-seed samples (10 at tt for the _mc step rows, 30 for the offset). The loop logic's rows run once and stand under tt.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this commit's cells (20.3 minutes on 8 cores). A blank cell is a corner where the row is not run.
+Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this commit's cells (17.5 minutes on 8 cores). A blank cell is a corner where the row is not run.
 
 | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -63,6 +63,16 @@ Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this co
 | supply current (mA) | at most 3.2 | schematic, coarse extracted | 2.756 |  |  |  |
 | start-up from a supply ramp (us) | at most 3 | schematic, coarse extracted | 2.469 | 2.901 | 2.673 | 2.130 |
 | least phase margin of the boost loops (deg) | at least 45 | schematic, coarse extracted | 48.19 | 49.15 | 47.51 | 48.68 |
+| model against transistors, largest gain difference over the codes (dB) | at most 0.25 | model against schematic, coarse extracted | 0.002 | 0.003 | 0.005 | 0.002 |
+| loop logic's bench, failed checks | at most 0 | RTL against the model's plant | 0.000 |  |  |  |
+| loop logic's bench, tests run | at least 5 | RTL against the model's plant | 7.000 |  |  |  |
+| loop logic, outputs unknown after reset | at most 0 | RTL in Icarus | 0.000 |  |  |  |
+| loop logic routed, detailed-route violations | at most 0 | routed logic | 0.000 |  |  |  |
+| loop logic routed, antenna violations | at most 0 | routed logic | 0.000 |  |  |  |
+| loop logic, worst setup slack at the slow corner (ns) | at least 0 | routed logic | 12.98 |  |  |  |
+| loop logic, worst hold slack at the slow corner (ns) | at least 0 | routed logic | 0.389 |  |  |  |
+| loop logic, worst setup slack at the fast corner (ns) | at least 0 | routed logic | 20.82 |  |  |  |
+| loop logic, worst hold slack at the fast corner (ns) | at least 0 | routed logic | 0.139 |  |  |  |
 | comparator trip error at REFP/REFN 0.85 and 1.2 V (mV) | -10 to 10 | schematic, coarse extracted | 5.030 | 4.653 | 6.281 | 5.370 |
 | gain at code 0, each mismatch sample (dB) | 9.5 to 12.5 | schematic, coarse extracted |  | 11.39 | 9.686 |  |
 | gain at code 31, each mismatch sample (dB) | 40.5 to 43.5 | schematic, coarse extracted |  | 42.71 | 40.68 |  |
@@ -90,7 +100,7 @@ the bounds stated under the loop logic's pins below.
 
 One row is unmet and listed in `signoff/pending` with its figures: input noise at ss_hot misses
 9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
-of reach for this topology within the supply limit. The datasheet is not built yet.
+of reach for this topology within the supply limit. The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use
 
@@ -116,7 +126,8 @@ amplitude of every loop window.
 | `build/signoff/amistep.sim.BENCH/spec/BENCH/CORNER/` | one bench run: deck, ngspice log, records (`gain.txt`, `loop.txt`) and the post's figures |
 | `build/signoff/amistep.sim.BENCH/spec/` | `table.md` and `values.csv`, the rows that the run judged |
 
-`make model` runs the model bench at tt and the loop studies on the model (acquisition,
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the sign-off runs
+in `build/signoff/` (`make signoff` first). `make model` runs the model bench at tt and the loop studies on the model (acquisition,
 settling, lock spread, alternation and the carrier's frequency) into `build/model/report.md`, in
 about a minute. `make core` draws the coarse stage in Magic into `build/layout/`, and `make pex` writes the
 netlist that the benches simulate into `build/pex/` (signoff's extraction with the parallel
@@ -147,7 +158,7 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 | `model/` | the behavioural model: its block decks, the chain's gain per code, the comparator's decisions and the plant, the loop window by window, and the studies of make model |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model and the plant, the loop logic's ideal-plant sweep and reset test in Icarus, listed misses, and the planted faults |
-| `doc/` | design review, design notes and failures met while building, the layout picture, the results writer |
+| `doc/` | the datasheet and its generator, design review, design notes and failures met while building, the layout picture, the results writer |
 
 ## Ports
 

@@ -79,8 +79,8 @@ Over input levels from code 2 to 29 in quarter codes and five carrier phases, 12
 | 117 | 14 | N_A at its bottom for BAND 14 | track | 0.255 | 0.187 | 0.999 | 0.0103 |
 | 151 | 14 | N_A at its top for BAND 14 | acquire | 0.280 | 0.216 | 0.990 | 0.0330 |
 | 151 | 14 | N_A at its top for BAND 14 | track | 0.335 | 0.261 | 1.019 | 0.0023 |
-| 15 | 14 | outside: band 4 dB wide | acquire | 0.403 | 0.294 | 1.069 | 0.7992 |
-| 15 | 14 | outside: band 4 dB wide | track | 0.342 | 0.265 | 0.802 | 0.6118 |
+| 15 | 14 | outside: band 0.14 dB wide | acquire | 0.403 | 0.294 | 1.069 | 0.7992 |
+| 15 | 14 | outside: band 0.14 dB wide | track | 0.342 | 0.265 | 0.802 | 0.6118 |
 | 120 | 0 | outside: no band | acquire | 0.279 | 0.215 | 0.802 | 0.0677 |
 | 120 | 0 | outside: no band | track | 0.489 | 0.309 | 1.069 | 0.9813 |
 | 120 | 63 | outside: band 6 dB wide | acquire | 0.617 | 0.715 | 4.279 | 0.0015 |

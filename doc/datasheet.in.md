@@ -1,0 +1,95 @@
+# amistep datasheet
+
+amistep is a 32-code IF gain chain for SKY130 with its own amplitude-locking loop. It sits ahead of
+the IF ADC of an automotive FM tuner and holds a carrier near 46 MHz at a programmable amplitude.
+The gain steps by 1 dB from 11 to 42 dB. It runs from 1.62 to 1.98 V and from -40 to 125 C.
+
+Every figure on this sheet names where it comes from. The electrical characteristics and the first
+three plots come from @RUN@: transistors, with the coarse stage simulated as extracted from its
+layout and the other blocks as schematics with estimated wire loads. The lock error plot comes
+from the model, with its parameters from the model bench of the same run at tt.
+
+## Block diagram
+
+```
+            +--------+   +--------+   +--------+   +--------+
+ IN+/IN- -->| coarse |-->| medium |-->|  fine  |-->| buffer |--+--> OUT+/OUT- (ADC, 1 pF each)
+ 200 ohm    | 0..24  |   | 3..9   |   | 8..9   |   |  SF    |  |
+            +---^----+   +---^----+   +---^----+   +--------+  v
+                | t1..t3     | m1..m3     | f1             +------------+ REFP/REFN (V_REF)
+            +---+------------+------------+---+            | comparator |<-- CLK 20.48 MHz
+            |  decode (code[4:0] to selects)  |            +-----+------+
+            +---------------^-----------------+                  | CMP
+                            | code[4:0]          +---------------v--------+
+                            +--------------------|  loop (SystemVerilog)  |<-- SPEED, N_A, BAND
+                                                 +------------------------+
+        bias: IREF (10 uA) -> mirrors -> every block
+```
+
+The loop counts the comparator's high samples over 64 (acquire) or 512 (track) clocks and steps the
+code by one a window until the count sits in a band around N_A. The locked output amplitude is
+V_REF / cos(pi N / W), 405 mV differential peak for V_REF = 300 mV and N_A = 120.
+
+## Pins
+
+| pin | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | in | IF input near 46 MHz from a 200 ohm differential source, AC coupled inside |
+| outp, outn | out | to the ADC's sampling network, 1 pF per side |
+| refp, refn | in | V_REF = REFP - REFN, 300 mV; common mode 0.85 to 1.2 V |
+| clk | in | 20.48 MHz |
+| iref | in | 10 uA bias current, sunk from vdd |
+| rst_n | in | loop reset, active low, released on the clock |
+| speed | in | 1 acquire (64-sample windows), 0 track (512) |
+| n_a[8:0] | in | count that sets the locked amplitude |
+| band[5:0] | in | half width of the hold band on track, in counts |
+| code[4:0] | out | gain code, 11 + code dB |
+| in_band | out | the last window decided no step |
+
+Legal N_A and BAND keep N above B and N + B below W / 2 at both speeds (N and B are N_A and BAND
+on track, (N_A + 4) >> 3 and max(1, BAND >> 3) on acquire), and the track band between 1.3 and
+2 dB wide. At N_A = 120 BAND runs from 14 to 20, and at BAND = 14 N_A runs from 117 to 151.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| clock | | 20.48 | | MHz |
+| carrier | | 46 | | MHz |
+| bias current IREF | | 10 | | uA |
+| V_REF | | 300 | | mV |
+| REFP/REFN common mode | 0.85 | | 1.2 | V |
+
+The closed loop on transistors was run at 46 MHz only. On the model, with its noise and the
+comparator's offset, the worst lock error stays at 1.02 dB or less from 45.90 to 46.01 MHz (on a
+half-code grid of input levels), passes 1.5 dB from 46.02 MHz, and reaches 6 dB near 46.08 MHz,
+9/4 of the clock, where the comparator's samples fall on four phases of the carrier (model
+notes).
+
+## Electrical characteristics
+
+Over the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners that go with
+them. Typical is tt. A mismatch row gives its worst sample, or the mean less or plus three sigma.
+
+@CHARACTERISTICS@
+
+Input noise misses its limit at ss_hot after three recorded attempts (coarse stage notes).
+
+## Plots
+
+![Gain against code at the four corners](@PLOT1@)
+
+![Frequency response at codes 0, 16 and 31](@PLOT2@)
+
+![Closed-loop acquisition on transistors](@PLOT3@)
+
+![Model lock error against input level](@PLOT4@)
+
+![Coarse stage layout](coarse_layout.png)
+
+The plots are drawn by `doc/datasheet.py` from the same run (`make datasheet`). The layout picture
+is drawn by `layout/png.py` from the GDS of `make core`.

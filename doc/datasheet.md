@@ -1,0 +1,133 @@
+<!-- written by doc/datasheet.py from doc/datasheet.in.md and the clean-clone CI run of 2026-12-23 (17.5 minutes on 8 cores); do not edit -->
+
+# amistep datasheet
+
+amistep is a 32-code IF gain chain for SKY130 with its own amplitude-locking loop. It sits ahead of
+the IF ADC of an automotive FM tuner and holds a carrier near 46 MHz at a programmable amplitude.
+The gain steps by 1 dB from 11 to 42 dB. It runs from 1.62 to 1.98 V and from -40 to 125 C.
+
+Every figure on this sheet names where it comes from. The electrical characteristics and the first
+three plots come from the clean-clone CI run of 2026-12-23 (17.5 minutes on 8 cores): transistors, with the coarse stage simulated as extracted from its
+layout and the other blocks as schematics with estimated wire loads. The lock error plot comes
+from the model, with its parameters from the model bench of the same run at tt.
+
+## Block diagram
+
+```
+            +--------+   +--------+   +--------+   +--------+
+ IN+/IN- -->| coarse |-->| medium |-->|  fine  |-->| buffer |--+--> OUT+/OUT- (ADC, 1 pF each)
+ 200 ohm    | 0..24  |   | 3..9   |   | 8..9   |   |  SF    |  |
+            +---^----+   +---^----+   +---^----+   +--------+  v
+                | t1..t3     | m1..m3     | f1             +------------+ REFP/REFN (V_REF)
+            +---+------------+------------+---+            | comparator |<-- CLK 20.48 MHz
+            |  decode (code[4:0] to selects)  |            +-----+------+
+            +---------------^-----------------+                  | CMP
+                            | code[4:0]          +---------------v--------+
+                            +--------------------|  loop (SystemVerilog)  |<-- SPEED, N_A, BAND
+                                                 +------------------------+
+        bias: IREF (10 uA) -> mirrors -> every block
+```
+
+The loop counts the comparator's high samples over 64 (acquire) or 512 (track) clocks and steps the
+code by one a window until the count sits in a band around N_A. The locked output amplitude is
+V_REF / cos(pi N / W), 405 mV differential peak for V_REF = 300 mV and N_A = 120.
+
+## Pins
+
+| pin | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | in | IF input near 46 MHz from a 200 ohm differential source, AC coupled inside |
+| outp, outn | out | to the ADC's sampling network, 1 pF per side |
+| refp, refn | in | V_REF = REFP - REFN, 300 mV; common mode 0.85 to 1.2 V |
+| clk | in | 20.48 MHz |
+| iref | in | 10 uA bias current, sunk from vdd |
+| rst_n | in | loop reset, active low, released on the clock |
+| speed | in | 1 acquire (64-sample windows), 0 track (512) |
+| n_a[8:0] | in | count that sets the locked amplitude |
+| band[5:0] | in | half width of the hold band on track, in counts |
+| code[4:0] | out | gain code, 11 + code dB |
+| in_band | out | the last window decided no step |
+
+Legal N_A and BAND keep N above B and N + B below W / 2 at both speeds (N and B are N_A and BAND
+on track, (N_A + 4) >> 3 and max(1, BAND >> 3) on acquire), and the track band between 1.3 and
+2 dB wide. At N_A = 120 BAND runs from 14 to 20, and at BAND = 14 N_A runs from 117 to 151.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| clock | | 20.48 | | MHz |
+| carrier | | 46 | | MHz |
+| bias current IREF | | 10 | | uA |
+| V_REF | | 300 | | mV |
+| REFP/REFN common mode | 0.85 | | 1.2 | V |
+
+The closed loop on transistors was run at 46 MHz only. On the model, with its noise and the
+comparator's offset, the worst lock error stays at 1.02 dB or less from 45.90 to 46.01 MHz (on a
+half-code grid of input levels), passes 1.5 dB from 46.02 MHz, and reaches 6 dB near 46.08 MHz,
+9/4 of the clock, where the comparator's samples fall on four phases of the carrier (model
+notes).
+
+## Electrical characteristics
+
+Over the four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners that go with
+them. Typical is tt. A mismatch row gives its worst sample, or the mean less or plus three sigma.
+
+| parameter | min | typ | max | unit | limit | netlist |
+|---|---|---|---|---|---|---|
+| smallest step at 46 MHz | 0.921 | 0.962 | 0.999 | dB | at least 0.7 | schematic, coarse extracted |
+| largest step at 46 MHz | 1.010 | 1.066 | 1.121 | dB | at most 1.3 | schematic, coarse extracted |
+| smallest step, each mismatch sample | 0.851 | 0.887 | 0.997 | dB | at least 0.7 | schematic, coarse extracted |
+| largest step, each mismatch sample | 1.010 | 1.111 | 1.120 | dB | at most 1.3 | schematic, coarse extracted |
+| largest step error (dB), stretch | 0.066 | 0.066 | 0.121 | dB | at most 0.2, stretch | schematic, coarse extracted |
+| gain at code 0 | 10.24 | 11.14 | 11.46 | dB | 9.5 to 12.5 | schematic, coarse extracted |
+| gain at code 31 | 41.23 | 42.25 | 42.56 | dB | 40.5 to 43.5 | schematic, coarse extracted |
+| lowest -3 dB bandwidth over the codes | 118 | 173 | 229 | MHz | at least 60 | schematic, coarse extracted |
+| lowest -3 dB bandwidth, stretch | 118 | 173 | 229 | MHz | at least 80, stretch | schematic, coarse extracted |
+| HD3 at code 0, 400 mV diff peak out | -48.82 | -46.87 | -39.96 | dBc | at most -35 | schematic, coarse extracted |
+| HD3 at code 31, 400 mV diff peak out | -56.27 | -54.25 | -44.24 | dBc | at most -35 | schematic, coarse extracted |
+| input noise at 46 MHz, code 31 | 6.816 | 8.307 | 10.77 | nV/rtHz | at most 9 | schematic, coarse extracted |
+| comparator offset sigma | 1.970 | 1.970 | 2.108 | mV | at most 4 | schematic, coarse extracted |
+| closed loop, locked error at tt | 0.223 | 0.223 | 0.223 | dB | at most 1 | schematic, coarse extracted |
+| closed loop, locked error | 0.157 | 0.223 | 0.725 | dB | at most 1 | schematic, coarse extracted |
+| closed loop, error from the third window after +2 dB | 0.225 | 0.267 | 0.946 | dB | at most 1 | schematic, coarse extracted |
+| supply current | 2.756 | 2.756 | 2.756 | mA | at most 3.2 | schematic, coarse extracted |
+| start-up from a supply ramp | 2.130 | 2.469 | 2.901 | us | at most 3 | schematic, coarse extracted |
+| least phase margin of the boost loops | 47.51 | 48.19 | 49.15 | deg | at least 45 | schematic, coarse extracted |
+| model against transistors, largest gain difference over the codes | 0.002 | 0.002 | 0.005 | dB | at most 0.25 | model against schematic, coarse extracted |
+| loop logic's bench, failed checks | 0.000 | 0.000 | 0.000 |  | at most 0 | RTL against the model's plant |
+| loop logic's bench, tests run | 7.000 | 7.000 | 7.000 |  | at least 5 | RTL against the model's plant |
+| loop logic, outputs unknown after reset | 0.000 | 0.000 | 0.000 |  | at most 0 | RTL in Icarus |
+| loop logic routed, detailed-route violations | 0.000 | 0.000 | 0.000 |  | at most 0 | routed logic |
+| loop logic routed, antenna violations | 0.000 | 0.000 | 0.000 |  | at most 0 | routed logic |
+| loop logic, worst setup slack at the slow corner | 12.98 | 12.98 | 12.98 | ns | at least 0 | routed logic |
+| loop logic, worst hold slack at the slow corner | 0.389 | 0.389 | 0.389 | ns | at least 0 | routed logic |
+| loop logic, worst setup slack at the fast corner | 20.82 | 20.82 | 20.82 | ns | at least 0 | routed logic |
+| loop logic, worst hold slack at the fast corner | 0.139 | 0.139 | 0.139 | ns | at least 0 | routed logic |
+| comparator trip error at REFP/REFN 0.85 and 1.2 V | 3.882 | 4.630 | 6.281 | mV | -10 to 10 | schematic, coarse extracted |
+| gain at code 0, each mismatch sample | 9.686 |  | 11.39 | dB | 9.5 to 12.5 | schematic, coarse extracted |
+| gain at code 31, each mismatch sample | 40.68 |  | 42.71 | dB | 40.5 to 43.5 | schematic, coarse extracted |
+| smallest step, mean - 3 sigma over mismatch | 0.751 |  | 1.029 | dB | at least 0.7 | schematic, coarse extracted |
+| largest step, mean + 3 sigma over mismatch | 1.001 |  | 1.222 | dB | at most 1.3 | schematic, coarse extracted |
+| coarse stage alone, largest 8 dB step error | 0.031 | 0.081 | 0.139 | dB | at most 0.3 | extracted |
+
+Input noise misses its limit at ss_hot after three recorded attempts (coarse stage notes).
+
+## Plots
+
+![Gain against code at the four corners](datasheet/gain_code.png)
+
+![Frequency response at codes 0, 16 and 31](datasheet/frequency_response.png)
+
+![Closed-loop acquisition on transistors](datasheet/acquisition.png)
+
+![Model lock error against input level](datasheet/model_lock_error.png)
+
+![Coarse stage layout](coarse_layout.png)
+
+The plots are drawn by `doc/datasheet.py` from the same run (`make datasheet`). The layout picture
+is drawn by `layout/png.py` from the GDS of `make core`.
