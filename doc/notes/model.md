@@ -19,7 +19,10 @@ corner on the same netlists as the other benches, the coarse stage extracted:
 | `model/decks/noise.spice` | rms noise at OUT, `.noise` of the chain at code 16 integrated from 1 MHz to 2 GHz |
 | `model/decks/chain.spice` | the transistor chain's gain at all 32 codes, for the comparison |
 
-The gain of a code is the sum of its stages' gains in dB (`model/chain.py`). Each stage is taken
+The comparator's trip point is read at its input pins, so the loss of its own coupling network to
+the input pair is in it (305.4 mV at tt against V_REF = 300 mV), and the buffer's loss into the
+comparator and the sampling network is in the chain's gain. The gain of a code is the sum of its
+stages' gains in dB (`model/chain.py`). Each stage is taken
 pin to pin with its real load, so the sum holds wherever the stages do not load their drivers
 back, and row model_gain holds it to the chain within 0.25 dB at every corner. The comparator's
 own input-referred noise is not in the model: ngspice's devices are silent in a transient and a
