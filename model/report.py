@@ -37,12 +37,14 @@ def main(argv):
            f"({1000 * plant.noise:.2f} mV) taken from the block simulations in {folder}. "
            f"N_A = {study.N_A} and BAND = {study.BAND} unless a table says otherwise.", ""]
 
-    out += ["## Acquisition from code 16", ""]
+    out += ["## Acquisition from code 16", "",
+            "Windows until the code first comes within 1 dB of the setpoint, the worst error after that, "
+            "and the share of later windows more than 1 dB off, the worst over five carrier phases.", ""]
     rows = study.acquisition(plant)
-    out += table(["ideal code", "windows to lock", "error after lock (dB)"],
-                 [(f"{code:.1f}", f"{windows}", f"{error:.3f}") for code, windows, error in rows])
-    out += ["", f"Slowest: {max(r[1] for r in rows)} windows. Worst error after lock: "
-            f"{max(r[2] for r in rows):.3f} dB.", ""]
+    out += table(["ideal code", "windows to 1 dB", "worst error after (dB)", "windows past 1 dB after"],
+                 [(f"{code:.1f}", f"{first}", f"{worst:.3f}", f"{share:.3f}") for code, first, worst, share in rows])
+    out += ["", f"Slowest: {max(r[1] for r in rows)} windows. Worst error after: "
+            f"{max(r[2] for r in rows):.3f} dB. Most windows past 1 dB after: {max(r[3] for r in rows):.3f}.", ""]
 
     out += ["## Settling after a 2 dB step", "",
             "Worst error from the third window after the step, over input level, carrier phase and "
@@ -55,7 +57,8 @@ def main(argv):
 
     out += ["## Lock error and alternation", "",
             "Over input levels from code 2 to 29 in quarter codes and five carrier phases, 12 windows "
-            "each after lock. Alternation is the share of windows that end in a code change.", ""]
+            "each after lock. Alternation is the share of windows whose code change undoes the one "
+            "before it, so a single correction after the speed changes does not count.", ""]
     rows = []
     for n_a, band, where in study.SETTINGS:
         for speed, acquire in (("acquire", True), ("track", False)):

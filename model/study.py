@@ -34,18 +34,23 @@ def held_error(plant, level, record, n_a, last):
 
 
 def acquisition(plant, codes=np.arange(0.0, 31.01, 0.5), n_a=N_A, band=BAND, windows=40):
-    """From reset (code 16) at acquire speed, for input levels across the codes' range."""
+    """From reset (code 16) at acquire speed, for input levels across the codes' range: windows
+    until the code first comes within 1 dB of the setpoint, the worst error after that, and the
+    share of later windows more than 1 dB off, each the worst over the carrier phases."""
     rows = []
     for target in codes:
         level = level_for_code(plant, target, n_a)
-        worst_windows, worst_error = 0, 0.0
+        first, worst, share = 0, 0.0, 0.0
         for phase in PHASES:
-            record, final = loop.run(with_plant(plant, phase=phase), steady(level), windows, n_a, band)
-            errors = [abs(loop.error_db(plant, level, w.code, n_a, True)) for w in record]
-            settled = next((i for i in range(len(errors)) if max(errors[i:]) <= 1.0), None)
-            worst_windows = max(worst_windows, windows if settled is None else settled)
-            worst_error = max(worst_error, max(errors[-4:]))
-        rows.append((target, worst_windows, worst_error))
+            record, _ = loop.run(with_plant(plant, phase=phase), steady(level), windows, n_a, band)
+            errors = np.array([abs(loop.error_db(plant, level, w.code, n_a, True)) for w in record])
+            within = int(np.argmax(errors <= 1.0)) if np.any(errors <= 1.0) else windows
+            later = errors[within:]
+            first = max(first, within)
+            if later.size:
+                worst = max(worst, later.max())
+                share = max(share, float(np.mean(later > 1.0)))
+        rows.append((target, first, worst, share))
     return rows
 
 
@@ -74,7 +79,9 @@ def settling(plant, step_db, acquire, codes=np.arange(2.0, 29.01, 1.25), offsets
 
 
 def lock_spread(plant, acquire, codes=np.arange(2.0, 29.01, 0.25), n_a=N_A, band=BAND):
-    """Setpoint error of the held code over level and phase, and how often the code alternates."""
+    """Setpoint error of the held code over level and phase, and how often the code alternates:
+    the share of code changes that undo the one before (a correction after the speed changes is
+    not counted)."""
     speed = (lambda edge: True) if acquire else (lambda edge: False)
     errors, changes, windows = [], 0, 0
     for target in codes:
@@ -83,9 +90,11 @@ def lock_spread(plant, acquire, codes=np.arange(2.0, 29.01, 0.25), n_a=N_A, band
             _, code = loop.run(with_plant(plant, phase=phase), steady(level), 30, n_a, band)
             record, _ = loop.run(with_plant(plant, phase=phase + 2.0), steady(level), 12, n_a, band,
                                  speed=speed, code=code)
-            errors += [loop.error_db(plant, level, w.code, n_a, acquire) for w in record]
-            changes += sum(1 for a, b in zip(record, record[1:]) if a.code != b.code)
-            windows += len(record) - 1
+            # the first two windows at the new speed may still correct the code that the lock left
+            errors += [loop.error_db(plant, level, w.code, n_a, acquire) for w in record[2:]]
+            moves = [b.code - a.code for a, b in zip(record, record[1:]) if b.code != a.code]
+            changes += sum(1 for first, second in zip(moves, moves[1:]) if first == -second)
+            windows += len(record) - 2
     errors = np.abs(np.array(errors))
     return errors.mean(), errors.std(), errors.max(), changes / windows
 
@@ -98,9 +107,11 @@ def counts_per_db(n_a, samples=TRACK_SAMPLES):
 # settings studied: the rows' own, the ends of the stated range, and some outside it
 SETTINGS = [
     (120, 14, "the rows' own"),
-    (120, 20, "BAND at its top for N_A 120"),
+    (120, 16, "BAND at its top for N_A 120"),
     (117, 14, "N_A at its bottom for BAND 14"),
-    (151, 14, "N_A at its top for BAND 14"),
+    (133, 14, "N_A at its top for BAND 14"),
+    (120, 20, "outside: band 1.9 dB wide"),
+    (151, 14, "outside: band 2 dB wide"),
     (15, 14, "outside: band 0.14 dB wide"),
     (120, 0, "outside: no band"),
     (120, 63, "outside: band 6 dB wide"),

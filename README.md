@@ -206,9 +206,11 @@ V_REF = 300 mV and N_A = 120. The settings must keep these bounds:
   band.
 - N + B below W / 2 at both speeds, since no carrier lifts the count to W / 2 and the code could
   never step down: N_A + BAND below 256, and (N_A + 4) >> 3 + max(1, BAND >> 3) below 32.
-- On track, a band between 1.3 dB (the largest step, so that a code holds) and 2 dB (so that the
-  held code stays within 1 dB) wide. The count moves by s = (W / pi) cot(pi N / W) / 8.69 counts
-  per dB, 20.7 at N_A = 120, so BAND lies between 0.65 s and s: 14 to 20 at N_A = 120.
+- On track, a band between 1.3 dB (the largest step, so that a code holds) and 1.6 dB wide. The
+  model holds the code within 1 dB up to 1.6 dB with the chain's noise and the comparator's
+  offset, and not at 2 dB. The count moves by s = (W / pi) cot(pi N / W) / 8.69 counts per dB,
+  20.7 at N_A = 120, so BAND lies between 0.65 s and 0.8 s: 14 to 16 at N_A = 120, and N_A from
+  117 to 133 at BAND = 14.
 
 The rows are held at N_A = 120 and BAND = 14. On acquire B = 1 gives 0.77 dB, narrower than a
 step, so the code can alternate between two neighbours that are both within 1 dB of the

@@ -49,7 +49,7 @@ V_REF / cos(pi N / W), 405 mV differential peak for V_REF = 300 mV and N_A = 120
 
 Legal N_A and BAND keep N above B and N + B below W / 2 at both speeds (N and B are N_A and BAND
 on track, (N_A + 4) >> 3 and max(1, BAND >> 3) on acquire), and the track band between 1.3 and
-2 dB wide. At N_A = 120 BAND runs from 14 to 20, and at BAND = 14 N_A runs from 117 to 151.
+1.6 dB wide. At N_A = 120 BAND runs from 14 to 16, and at BAND = 14 N_A runs from 117 to 133.
 
 ## Operating conditions
 

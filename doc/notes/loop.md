@@ -154,6 +154,6 @@ The listed misses are these.
   +3.9 dB), so a code 2.4 dB high is held.
 
 The range therefore needs N + B below W / 2 at both speeds and a band that fits the 1 dB lock. The
-README now states those bounds (N + B below W / 2 at both speeds, a track band from 1.3 to 2 dB
+README now states those bounds (N + B below W / 2 at both speeds, a track band from 1.3 to 1.6 dB
 wide), so the range_ends cases lie outside it and stay as listed misses. The model's notes give
 the lock error and alternation at the new ends.

@@ -52,12 +52,15 @@ takes the difference to 0.45 dB at tt, because the blocks still simulate as draw
 From `make model` (the model bench at tt, then `model/report.py`), N_A = 120 and BAND = 14
 unless a table says otherwise. The full tables land in `build/model/report.md`.
 
-Acquisition from code 16 over input levels from code 0 to 31 in half codes: the slowest level takes: 36 windows. the worst error after lock is: 0.965 dB.
+Acquisition from code 16 over input levels from code 0 to 31 in half codes, the worst over five
+carrier phases: every level brings the code within 1 dB of the setpoint in 16 windows or fewer
+(one a code). After that the code still wanders to a neighbour more than 1 dB off, by 1.069 dB at
+worst and in up to 15 % of the later windows at the worst level, because noise pushes the count
+out of the acquire band (one count a side, 0.77 dB wide) and the chain's steps are a little over
+1 dB at some codes. The transistor loop bench, which has no noise, meets its lock row.
 
 Settling, worst error from the third window after a 2 dB step, over input level, carrier phase
 and the step's place in a window:
-
-Worst error from the third window after the step, over input level, carrier phase and the step's place in a window.
 
 | step | speed | worst error (dB) |
 |---|---|---|
@@ -67,33 +70,34 @@ Worst error from the third window after the step, over input level, carrier phas
 | -2 dB | track | 0.527 |
 
 Lock error and alternation over input levels from code 2 to 29 in quarter codes and five carrier
-phases, 12 windows after lock. The settings are the rows' own, the ends of the range stated in the
-README, and some outside it:
-
-Over input levels from code 2 to 29 in quarter codes and five carrier phases, 12 windows each after lock. Alternation is the share of windows that end in a code change.
+phases, 12 windows after lock, the first two of them left out of the error. Alternation is the
+share of code changes that undo the one before. The settings are the rows' own, the ends of the
+range stated in the README, and some outside it:
 
 | N_A | BAND | setting | speed | mean error (dB) | sigma (dB) | worst (dB) | alternation |
 |---|---|---|---|---|---|---|---|
-| 120 | 14 | the rows' own | acquire | 0.279 | 0.215 | 0.802 | 0.0677 |
-| 120 | 14 | the rows' own | track | 0.257 | 0.190 | 0.802 | 0.0090 |
-| 120 | 20 | BAND at its top for N_A 120 | acquire | 0.270 | 0.206 | 1.069 | 0.0087 |
-| 120 | 20 | BAND at its top for N_A 120 | track | 0.281 | 0.217 | 1.069 | 0.0020 |
-| 117 | 14 | N_A at its bottom for BAND 14 | acquire | 0.279 | 0.215 | 0.802 | 0.0677 |
-| 117 | 14 | N_A at its bottom for BAND 14 | track | 0.255 | 0.187 | 0.999 | 0.0103 |
-| 151 | 14 | N_A at its top for BAND 14 | acquire | 0.280 | 0.216 | 0.990 | 0.0330 |
-| 151 | 14 | N_A at its top for BAND 14 | track | 0.335 | 0.261 | 1.019 | 0.0023 |
-| 15 | 14 | outside: band 0.14 dB wide | acquire | 0.403 | 0.294 | 1.069 | 0.7992 |
-| 15 | 14 | outside: band 0.14 dB wide | track | 0.342 | 0.265 | 0.802 | 0.6118 |
-| 120 | 0 | outside: no band | acquire | 0.279 | 0.215 | 0.802 | 0.0677 |
-| 120 | 0 | outside: no band | track | 0.489 | 0.309 | 1.069 | 0.9813 |
-| 120 | 63 | outside: band 6 dB wide | acquire | 0.617 | 0.715 | 4.279 | 0.0015 |
+| 120 | 14 | the rows' own | acquire | 0.280 | 0.217 | 0.802 | 0.0306 |
+| 120 | 14 | the rows' own | track | 0.249 | 0.179 | 0.724 | 0.0000 |
+| 120 | 16 | BAND at its top for N_A 120 | acquire | 0.268 | 0.203 | 0.802 | 0.0000 |
+| 120 | 16 | BAND at its top for N_A 120 | track | 0.264 | 0.198 | 0.802 | 0.0000 |
+| 117 | 14 | N_A at its bottom for BAND 14 | acquire | 0.280 | 0.217 | 0.802 | 0.0306 |
+| 117 | 14 | N_A at its bottom for BAND 14 | track | 0.249 | 0.179 | 0.742 | 0.0000 |
+| 133 | 14 | N_A at its top for BAND 14 | acquire | 0.300 | 0.235 | 0.802 | 0.0053 |
+| 133 | 14 | N_A at its top for BAND 14 | track | 0.298 | 0.233 | 0.802 | 0.0000 |
+| 120 | 20 | outside: band 1.9 dB wide | acquire | 0.268 | 0.203 | 0.802 | 0.0000 |
+| 120 | 20 | outside: band 1.9 dB wide | track | 0.278 | 0.214 | 1.069 | 0.0000 |
+| 151 | 14 | outside: band 2 dB wide | acquire | 0.274 | 0.210 | 0.802 | 0.0000 |
+| 151 | 14 | outside: band 2 dB wide | track | 0.334 | 0.260 | 1.019 | 0.0000 |
+| 15 | 14 | outside: band 0.14 dB wide | acquire | 0.409 | 0.295 | 1.069 | 0.7688 |
+| 15 | 14 | outside: band 0.14 dB wide | track | 0.341 | 0.265 | 0.802 | 0.5987 |
+| 120 | 0 | outside: no band | acquire | 0.280 | 0.217 | 0.802 | 0.0306 |
+| 120 | 0 | outside: no band | track | 0.491 | 0.309 | 1.069 | 0.9178 |
+| 120 | 63 | outside: band 6 dB wide | acquire | 0.616 | 0.710 | 4.032 | 0.0000 |
 | 120 | 63 | outside: band 6 dB wide | track | 0.627 | 0.738 | 4.279 | 0.0000 |
-| 251 | 14 | outside: N + B past W / 2 | acquire | 3.508 | 2.909 | 14.004 | 0.0774 |
-| 251 | 14 | outside: N + B past W / 2 | track | 4.742 | 3.257 | 14.004 | 0.0005 |
+| 251 | 14 | outside: N + B at W / 2 or past it | acquire | 3.420 | 2.825 | 14.004 | 0.0000 |
+| 251 | 14 | outside: N + B at W / 2 or past it | track | 4.741 | 3.256 | 14.004 | 0.0000 |
 
 A window's count at the setpoint, for the carrier phase at which it departs most from its target:
-
-Mean and standard deviation of a window's count with OUT on the acquire and track setpoints, for the carrier phase at which the count departs most from its target.
 
 | carrier (MHz) | speed | target | mean count | sigma |
 |---|---|---|---|---|
@@ -107,14 +111,12 @@ Mean and standard deviation of a window's count with OUT on the acquire and trac
 Lock and settling error against the carrier's frequency, input levels from code 10 to 20 in half
 codes (so an error moves in steps of about 0.5 dB):
 
-Worst lock error at each speed and worst error from the third window after a +2 dB acquire step, input levels from code 10 to 20.
-
 | carrier (MHz) | lock, acquire (dB) | lock, track (dB) | settling, acquire (dB) |
 |---|---|---|---|
-| 45.90 | 1.019 | 1.019 | 1.013 |
+| 45.90 | 1.019 | 0.510 | 1.013 |
 | 45.91 | 0.510 | 0.510 | 1.013 |
 | 45.92 | 1.019 | 0.510 | 1.013 |
-| 45.93 | 1.019 | 1.019 | 1.013 |
+| 45.93 | 1.019 | 0.510 | 1.013 |
 | 45.94 | 1.019 | 0.510 | 1.013 |
 | 45.95 | 1.019 | 0.510 | 1.013 |
 | 45.96 | 0.510 | 0.510 | 1.013 |
@@ -123,28 +125,29 @@ Worst lock error at each speed and worst error from the third window after a +2 
 | 45.99 | 1.019 | 0.510 | 1.013 |
 | 46.00 | 0.510 | 0.510 | 1.013 |
 | 46.01 | 1.019 | 0.510 | 1.013 |
-| 46.02 | 1.522 | 1.019 | 1.529 |
+| 46.02 | 1.522 | 0.510 | 1.529 |
 | 46.03 | 1.522 | 0.510 | 1.529 |
-| 46.04 | 1.522 | 1.522 | 1.529 |
-| 46.05 | 2.024 | 1.019 | 2.000 |
-| 46.06 | 2.527 | 2.527 | 2.531 |
-| 46.07 | 3.029 | 2.024 | 3.019 |
+| 46.04 | 1.522 | 0.510 | 1.529 |
+| 46.05 | 2.024 | 0.510 | 2.000 |
+| 46.06 | 2.527 | 0.510 | 2.531 |
+| 46.07 | 3.029 | 0.510 | 3.019 |
 | 46.08 | 6.027 | 6.027 | 8.027 |
-| 46.09 | 3.029 | 2.024 | 3.019 |
-| 46.10 | 2.527 | 2.510 | 3.005 |
+| 46.09 | 3.029 | 0.510 | 3.019 |
+| 46.10 | 2.527 | 0.510 | 3.005 |
 
 ## What the model shows
 
 - **Noise and the repeat rule.** With 5 mV rms at OUT a window's count at the setpoint spreads by
   0.3 counts on acquire and 1.3 on track. After an acquire step, a count that noise has pushed
   past N steps again, so the third window after a 2 dB step can sit one code off: 1.01 to 1.06 dB
-  at the four corners against 1 dB. On track 0.9 % of locked windows change the code. Both stay
-  listed in `signoff/pending` (the ideal-plant sweep has no miss, and the transistor loop bench,
-  which is noiseless, meets its rows).
+  at the four corners against 1 dB. This stays listed in `signoff/pending` (the ideal-plant sweep
+  has no miss, and the transistor loop bench, which is noiseless, meets its rows). On track the
+  code never undoes a step at the rows' own setting.
 - **Lucky clock ratio.** Near 46.08 MHz (9/4 of the clock) the samples fall on four phases, the
   count barely follows the amplitude, and the model's lock error reaches 6 dB and its settling
   error 8 dB. From 46.02 MHz up the errors pass 1.5 dB, and from 45.90 to 46.01 MHz they stay at
   1.02 dB or less on this grid.
 - **Legal settings.** With N_A at 252 to 255 the acquire target reaches 32 of 64, which no carrier
-  can give, and the code runs to the top. The README's bounds now keep N + B below half the window
-  at both speeds and the track band between 1.3 and 2 dB.
+  can give, and the code runs to the top. A track band 1.9 or 2 dB wide holds the code up to 1.07
+  dB off once the noise and the comparator's offset are in. The README's bounds keep N + B below half the window at both
+  speeds and the track band between 1.3 and 1.6 dB.
