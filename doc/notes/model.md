@@ -151,3 +151,24 @@ codes (so an error moves in steps of about 0.5 dB):
   can give, and the code runs to the top. A track band 1.9 or 2 dB wide holds the code up to 1.07
   dB off once the noise and the comparator's offset are in. The README's bounds keep N + B below half the window at both
   speeds and the track band between 1.3 and 1.6 dB.
+
+## Loop variants tried on the model
+
+A scratch copy of the model's loop (outside the project) tried four changes to the acquire rules,
+on the ideal plant (exact 1 dB steps, no noise, trip at V_REF) and on the model at tt. Levels from
+code 2 to 29 in quarter codes, five carrier phases, steps of +2 and -2 dB at four places in a
+window. "After" is the worst error once the code has first come within 1 dB, "share" the most
+windows past 1 dB after that at any level, "settling" the worst error from the third window after
+a step.
+
+| acquire rule | ideal: after (dB) | ideal: settling (dB) | model: after (dB) | model: share | model: settling (dB) |
+|---|---|---|---|---|---|
+| as built (repeat rule, one-count band) | 1.000 | 1.000 | 1.320 | 0.152 | 1.076 |
+| no repeat rule | 1.000 | 0.750 | 1.069 | 0.100 | 1.035 |
+| two-count band | 1.000 | 1.000 | 1.320 | 0.857 | 1.076 |
+| two-count band, no repeat rule | 1.000 | 1.250 | 0.999 | 0 | 1.517 |
+| a step only when two windows agree | 1.000 | 1.250 | 1.256 | 0.161 | 1.276 |
+
+None holds both the lock and the settling within 1 dB once the chain's noise is in. A 64-sample
+window resolves about 0.39 dB a count, and 5 mV rms at OUT moves the count by a third of one, so
+the acquire band either lets the code wander or settles slowly. The loop logic is unchanged.
