@@ -89,7 +89,8 @@ Icarus through d_cosim, at acquire speed. It locks from code 16, and a +2 dB inp
 the settling error from the third window after it. On acquire the band is one count either side
 of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. OUT's
 common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed
-is checked in Icarus only, on an ideal plant and on the model's plant.
+is checked on the loop logic in Icarus (against an ideal plant and the model's plant) and on the
+model's loop, not on transistors.
 
 The loop logic's own bench (`make logic-bench`, about 20 s) runs it through cocotb against the
 model's plant of the chain and comparator. It checks lock, input steps at both speeds, SPEED
@@ -115,7 +116,9 @@ make test     # installs the pinned Python packages and runs the project's own t
 
 `PDK_ROOT` defaults to `/opt/pdk`, and make stops with a message if `$PDK_ROOT/sky130A` is missing.
 If xschem gives no netlist, make prints its log. `make typ` runs nominal devices only. With the
-netlists built it took 8 minutes on one core here, 7 of them in the closed loop. At the end it
+netlists built, its closed loop took 11.5 minutes alone at tt on the extracted coarse stage, and a
+gain sweep at one corner under 1.5 minutes (one core each; `make typ` as a whole was not timed
+since the coarse stage was drawn). At the end it
 prints the gain at 46 MHz, the step and the -3 dB bandwidth of every code, then the code and OUT
 amplitude of every loop window.
 
