@@ -40,7 +40,7 @@ plus three sigma, over 20 fixed-seed samples (10 at tt for the _mc step rows, 30
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this commit's cells (17.5 minutes on 8 cores). A blank cell is a corner where the row is not run.
+Written by `doc/results.py` from the clean-clone CI run of 2026-12-23 on this commit's cells (17.4 minutes on 8 cores). A blank cell is a corner where the row is not run.
 
 | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|

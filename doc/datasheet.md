@@ -1,4 +1,4 @@
-<!-- written by doc/datasheet.py from doc/datasheet.in.md and the clean-clone CI run of 2026-12-23 (17.5 minutes on 8 cores); do not edit -->
+<!-- written by doc/datasheet.py from doc/datasheet.in.md and the clean-clone CI run of 2026-12-23 (17.4 minutes on 8 cores); do not edit -->
 
 # amistep datasheet
 
@@ -7,7 +7,7 @@ the IF ADC of an automotive FM tuner and holds a carrier near 46 MHz at a progra
 The gain steps by 1 dB from 11 to 42 dB. It runs from 1.62 to 1.98 V and from -40 to 125 C.
 
 Every figure on this sheet names where it comes from. The electrical characteristics and the first
-three plots come from the clean-clone CI run of 2026-12-23 (17.5 minutes on 8 cores): transistors, with the coarse stage simulated as extracted from its
+three plots come from the clean-clone CI run of 2026-12-23 (17.4 minutes on 8 cores): transistors, with the coarse stage simulated as extracted from its
 layout and the other blocks as schematics with estimated wire loads. The lock error plot comes
 from the model, with its parameters from the model bench of the same run at tt.
 
