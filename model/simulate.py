@@ -79,7 +79,6 @@ def comparator_trip(folder, header, netlist):
     """Trip point of the comparator's own bench deck, run here with this corner's netlist."""
     lines = (ROOT / "bench" / "cmp.spice").read_text().splitlines()[1:]
     body = [line for line in lines if not line.startswith(".param vdd=") and line.strip() != ".end"]
-    body = [line.replace(".include bench/", f".include {ROOT}/bench/") for line in body]
     run_deck("comparator", folder, header, netlist, body)
     try:
         return cmp_trip.trip_amplitude(cmp_trip.read_record(folder / cmp_trip.RECORD))

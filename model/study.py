@@ -3,7 +3,7 @@ the carrier's frequency."""
 
 import numpy as np
 
-from model import count, loop
+from model import loop
 from model.loop import TRACK_SAMPLES
 
 PHASES = np.linspace(0, 2 * np.pi, 5, endpoint=False)
@@ -26,11 +26,6 @@ def with_plant(plant, **changes):
                   carrier=plant.carrier, phase=plant.phase, seed=plant.seed)
     values.update(changes)
     return loop.Plant(**values)
-
-
-def held_error(plant, level, record, n_a, last):
-    """Worst setpoint error of the codes held over the last windows of a record."""
-    return max(abs(loop.error_db(plant, level, w.code, n_a, w.acquire)) for w in record[-last:])
 
 
 def acquisition(plant, codes=np.arange(0.0, 31.01, 0.5), n_a=N_A, band=BAND, windows=40):
@@ -63,7 +58,7 @@ def settling(plant, step_db, acquire, codes=np.arange(2.0, 29.01, 1.25), offsets
     for target in codes:
         level = level_for_code(plant, target, n_a, acquire)
         for phase in PHASES:
-            lock, code = loop.run(with_plant(plant, phase=phase), steady(level), 30, n_a, band)
+            _, code = loop.run(with_plant(plant, phase=phase), steady(level), 30, n_a, band)
             for offset in offsets:
                 step_edge = int(offset / 64 * samples) + 1
                 stepped = lambda k, level=level, e=step_edge: np.where(k >= e, level * 10 ** (step_db / 20), level)
@@ -80,8 +75,8 @@ def settling(plant, step_db, acquire, codes=np.arange(2.0, 29.01, 1.25), offsets
 
 def lock_spread(plant, acquire, codes=np.arange(2.0, 29.01, 0.25), n_a=N_A, band=BAND):
     """Setpoint error of the held code over level and phase, and how often the code alternates:
-    the share of code changes that undo the one before (a correction after the speed changes is
-    not counted)."""
+    the share of windows whose code change undoes the one before it (a single correction after the
+    speed changes is not counted)."""
     speed = (lambda edge: True) if acquire else (lambda edge: False)
     errors, changes, windows = [], 0, 0
     for target in codes:
@@ -130,6 +125,3 @@ def carrier_map(plant, frequencies=np.linspace(45.9e6, 46.1e6, 21), n_a=N_A, ban
         rows.append((frequency, lock_acquire, lock_track, settle))
     return rows
 
-
-def expected_count(amplitude, samples, trip=count.V_REF):
-    return samples * count.expected_fraction(amplitude, trip)

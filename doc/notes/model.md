@@ -71,7 +71,7 @@ and the step's place in a window:
 
 Lock error and alternation over input levels from code 2 to 29 in quarter codes and five carrier
 phases, 12 windows after lock, the first two of them left out of the error. Alternation is the
-share of code changes that undo the one before. The settings are the rows' own, the ends of the
+share of windows whose code change undoes the one before it. The settings are the rows' own, the ends of the
 range stated in the README, and some outside it:
 
 | N_A | BAND | setting | speed | mean error (dB) | sigma (dB) | worst (dB) | alternation |
