@@ -172,3 +172,20 @@ a step.
 None holds both the lock and the settling within 1 dB once the chain's noise is in. A 64-sample
 window resolves about 0.39 dB a count, and 5 mV rms at OUT moves the count by a third of one, so
 the acquire band either lets the code wander or settles slowly. The loop logic is unchanged.
+
+## Failures met
+
+- **Fine stage loaded by a bare buffer.** The first fine deck loaded the buffer with nothing, so
+  the buffer's input capacitance was that of an unloaded follower, and every code of the model
+  read 0.09 dB low against the chain at tt. The fine deck now loads the buffer with the comparator,
+  the ADC's sampling network and the wire estimate, as the chain does, and the difference is
+  0.002 dB.
+- **The handover read as hunting.** The first lock study counted every code change after the
+  speed changed, so the one correction that follows a switch from acquire to track read as 0.9 %
+  track alternation, and the first two windows at the new speed set the worst error. Alternation
+  now counts only a change that undoes the one before, and the error leaves those two windows
+  out.
+- **Acquisition measured to a lasting lock.** Counting windows until the error stayed within 1 dB
+  for good gave 36 windows at most levels, because noise later moves the acquire code to a
+  neighbour for a window. The study now gives the windows to 1 dB and, apart, what the code does
+  after.
