@@ -23,7 +23,7 @@ def steady(level):
 
 def with_plant(plant, **changes):
     values = dict(gain_db=plant.gain_db, trip=plant.trip, noise=plant.noise,
-                  carrier=plant.carrier, phase=plant.phase, seed=plant.seed)
+                  carrier=plant.carrier, phase=plant.phase, seed=plant.seed, spread=plant.spread)
     values.update(changes)
     return loop.Plant(**values)
 
