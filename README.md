@@ -194,6 +194,7 @@ The loop logic (`amistep_loop`) runs on CLK and takes CMP on the falling edge:
 | cmp | in | from the comparator |
 | code[4:0] | out | gain code, one step a window at most, saturating at 0 and 31 |
 | in_band | out | the last window decided no step (its count was in the band and no repeat step was due), whether or not the code could move; low from reset until the first window ends |
+| spread[3:0] | out | tap of the comparator clock's delay, set on the falling edge for the next rising edge, 15 from reset (counted sample n of a window takes tap 15 - ((n >> 2) mod 16)) |
 
 A window is 65 clocks on acquire and 513 on track. Its first slot holds the decision made at the
 edge where the last window ended, on the old code, and is not counted. At a window's end the count
