@@ -36,7 +36,7 @@ vin_cm input_cm 0 0.9
 rin_p source_p inp 100
 rin_n source_n inn 100
 
-xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 amistep_chain
+xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 s0 s1 s2 s3 amistep_chain
 
 * LOOP LOGIC
 * N_A = 120 and BAND = 14 are tied through the constant nets; SPEED is high (acquire).
@@ -49,13 +49,18 @@ ato_digital [clk reset_source high 0 cmp] [d_clk d_rst_n d_one d_zero d_cmp] to_
 aloop [d_clk d_rst_n d_one
 + d_zero d_zero d_one d_one d_one d_one d_zero d_zero d_zero
 + d_zero d_zero d_one d_one d_one d_zero
-+ d_cmp] [d_c4 d_c3 d_c2 d_c1 d_c0 d_in_band] loop_logic
-ato_analog [d_c4 d_c3 d_c2 d_c1 d_c0 d_in_band] [c4_source c3_source c2_source c1_source c0_source in_band] to_analog
++ d_cmp] [d_c4 d_c3 d_c2 d_c1 d_c0 d_in_band d_s3 d_s2 d_s1 d_s0] loop_logic
+ato_analog [d_c4 d_c3 d_c2 d_c1 d_c0 d_in_band d_s3 d_s2 d_s1 d_s0]
++ [c4_source c3_source c2_source c1_source c0_source in_band s3_source s2_source s1_source s0_source] to_analog
 rc0 c0_source c0 50
 rc1 c1_source c1 50
 rc2 c2_source c2 50
 rc3 c3_source c3 50
 rc4 c4_source c4 50
+rs0 s0_source s0 50
+rs1 s1_source s1 50
+rs2 s2_source s2 50
+rs3 s3_source s3 50
 rin_band in_band 0 100k
 
 .control

@@ -23,12 +23,11 @@ def spread_tap(sample):
     return SPREAD_TAPS - 1 - ((np.asarray(sample) >> 2) & (SPREAD_TAPS - 1))
 
 
-def edge_phases(first_edge, edges, carrier=CARRIER, clock=CLOCK, phase=0.0, spread=None):
+def edge_phases(first_edge, edges, carrier=CARRIER, clock=CLOCK, phase=0.0, delays=0.0):
     """Carrier phase at each decision of a window whose first counted edge is first_edge, edge k at
-    k / clock plus the delay of its spread tap (spread holds the 16 tap delays in s, None for none)."""
+    k / clock plus its decision's delay in s (one value, or one for each counted sample)."""
     k = first_edge + np.arange(edges)
-    delay = 0.0 if spread is None else np.asarray(spread)[spread_tap(np.arange(edges))]
-    return 2 * np.pi * carrier * (k / clock + delay) + phase
+    return 2 * np.pi * carrier * (k / clock + delays) + phase
 
 
 def decisions(amplitude, phases, trip=V_REF, noise=0.0, rng=None):

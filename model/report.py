@@ -81,7 +81,8 @@ def main(argv):
             amplitude = loop.setpoint(study.N_A, acquire, plant.trip)
             worst = None
             for phase in np.linspace(0, 2 * np.pi, 64, endpoint=False):
-                phases = count.edge_phases(1, samples, frequency, count.CLOCK, phase, plant.spread)
+                phases = count.edge_phases(1, samples, frequency, count.CLOCK, phase,
+                                           plant.sample_delays(samples))
                 mean, sigma = count.count_statistics(amplitude, phases, plant.trip, plant.noise)
                 if worst is None or abs(mean - target) > abs(worst[0] - target):
                     worst = (mean, sigma)
