@@ -96,6 +96,14 @@ reset against the released reset at the fast corner.
   target is now rounded, (N_A + 4) >> 3.
 - **Reset released asynchronously.** RST_N rising close to a clock edge could release the flops on
   different cycles. Two flops now release it on the clock.
+- **Sampling-instant spread broke the lock at ff_cold.** A ramp delay of 16 taps (about 0.6 ns
+  apart) on the comparator's clock, stepped one tap earlier every four samples, held the loop at
+  46.08 MHz on transistors at tt (0.22 dB locked error against 1.22 dB without it). In a
+  clean-clone CI run it also moved the 46 MHz loop at ff_cold from 0.16 to 1.21 dB off, against the
+  1 dB row. The cause is not found yet. The model shows the spread's ramp, which repeats every 64
+  samples, leaving the count up to 2 counts off on acquire at 46 MHz, and the ff_cold tap step
+  (0.55 ns) is shorter than at tt. The spread is kept out of the chain until the 46 MHz rows hold
+  with it at every corner.
 
 ## Logic bench
 
