@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/amistep.toml
 
-CELLS := amistep_coarse amistep_medium amistep_fine amistep_buffer amistep_comparator amistep_bias amistep_decode
+CELLS := amistep_coarse amistep_medium amistep_fine amistep_buffer amistep_comparator amistep_bias amistep_decode amistep_spread
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOP_VVP := build/rtl/amistep_loop.vvp
 OTHER_CORNERS := ss_cold ss_hot ff_cold
@@ -139,6 +139,7 @@ MODEL_RUN := build/signoff/amistep.sim.model/spec/model/tt
 model: build
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) model/report.py $(MODEL_RUN) build/model/report.md
+	$(PYTHON) model/spread_study.py build/model/spread_study.md
 
 # LOOP LOGIC BENCH ALONE
 # cocotb compiles the loop logic into the bench's own run folder, so only the Python packages are needed.

@@ -32,7 +32,7 @@ rc2 c2_source c2 50
 rc3 c3_source c3 50
 rc4 c4_source c4 50
 
-xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 amistep_chain
+xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 0 0 0 0 amistep_chain
 
 .control
 set num_threads=1

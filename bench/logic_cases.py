@@ -8,6 +8,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic_measure import (ACQUIRE, TRACK, changes, changes_between, error_db, stray_changes, window_ends,
                            worst_error)
+from model.count import CARRIER, spread_tap
 from plant import Plant, setpoint
 
 PERIOD_PS = 48828      # 20.48 MHz to the picosecond; the plant takes its phase from the edge count
@@ -18,6 +19,7 @@ NOISE_MV = 1.0         # comparator noise, assumed until the model gives it
 OFFSETS_MV = (-6.0, 0.0, 6.0)   # about three sigma of the measured comparator offset
 N_A = 120
 BAND = 14
+RATIO_CARRIER = 46.08e6   # 9/4 of the clock
 
 CLOCKS = {True: ACQUIRE + 1, False: TRACK + 1}   # a window with its dropped slot
 
@@ -74,6 +76,7 @@ class Loop:
         self.in_band = []
         self.speeds = []
         self.peaks = []        # OUT peak before each edge
+        self.taps = []         # SPREAD at each edge
         self.edge = 0
         self.release = None
 
@@ -95,16 +98,19 @@ class Loop:
 
     async def _drive(self):
         # A value read on the rising edge is the one from before it, the code that the chain holds
-        # at the decision. CMP is written there too, and the loop takes it on the falling edge.
+        # at the decision and the tap that delays it. CMP is written there too, and the loop takes
+        # it on the falling edge.
         dut = self.dut
         while True:
             await RisingEdge(dut.clk)
             code = int(dut.code.value)
+            tap = int(dut.spread.value)
             self.codes.append(code)
+            self.taps.append(tap)
             self.in_band.append(int(dut.in_band.value))
             self.speeds.append(int(self.acquire))
             self.peaks.append(self.plant.output_peak(code))
-            dut.cmp.value = int(self.plant.decision(self.edge, code))
+            dut.cmp.value = int(self.plant.decision(self.edge, code, tap))
             self.edge += 1
 
     async def until(self, edge):
@@ -141,9 +147,9 @@ def input_for(ideal_code, n_a=N_A):
     return setpoint(n_a, TRACK) / 10.0 ** ((11.0 + ideal_code) / 20.0)
 
 
-def plant_at(ideal_code, index, n_a=N_A, offset_mv=0.0, gain_error_db=None):
+def plant_at(ideal_code, index, n_a=N_A, offset_mv=0.0, gain_error_db=None, carrier=CARRIER):
     return Plant(input_for(ideal_code, n_a), gain_error_db=gain_error_db, path_loss=PATH_LOSS,
-                 offset_mv=offset_mv, noise_mv=NOISE_MV,
+                 offset_mv=offset_mv, noise_mv=NOISE_MV, carrier=carrier,
                  phase=2.0 * math.pi * ((0.137 + 0.618034 * index) % 1.0), seed=index + 1)
 
 
@@ -412,4 +418,79 @@ async def range_ends(dut):
             loop.stop()
             off = sum(1 for code in loop.codes[reached + 1:] if code != end_code)
             checks.check(config, case, off, off == 0, f"code {end_code} from window {abs(end_code - 16)} on")
+    checks.finish()
+
+
+@cocotb.test()
+async def clock_ratio(dut):
+    """A carrier at 9/4 of the clock: lock from code 16 at both speeds, and +2 dB steps on acquire."""
+    checks = Checks("clock_ratio")
+
+    # LOCK
+    index = 700
+    for offset in OFFSETS_MV:
+        for level in range(6):
+            ideal = 0.35 + 6.05 * level
+            case = f"acquire:{ideal:.2f}:{offset:+.0f}mV"
+            plant = plant_at(ideal, index, offset_mv=offset, carrier=RATIO_CARRIER)
+            index += 1
+            loop, start, stop = await run_lock(dut, plant, True, ideal, 10)
+            checks.error(case, loop, start, stop)
+            checks.steps(case, loop)
+    for level in range(3):
+        ideal = 4.3 + 11.0 * level
+        case = f"track:{ideal:.2f}"
+        plant = plant_at(ideal, index, carrier=RATIO_CARRIER)
+        index += 1
+        loop, start, stop = await run_lock(dut, plant, False, ideal, 4)
+        checks.error(case, loop, start, stop)
+        checks.hold(case, loop, start, stop)
+        checks.steps(case, loop)
+
+    # INPUT STEP
+    ideal = 18.35
+    for offset in OFFSETS_MV:
+        for slot in (1, 24, 48, 60):
+            case = f"acquire:+2dB:slot{slot}:{offset:+.0f}mV"
+            plant = plant_at(ideal, index, offset_mv=offset, carrier=RATIO_CARRIER)
+            index += 1
+            loop = await Loop(dut, plant).start()
+            step = loop.window(6) + slot
+            await loop.before(step)
+            plant.input_peak *= 10.0 ** (2.0 / 20.0)
+            start = step + 3 * CLOCKS[True]
+            stop = start + 8 * CLOCKS[True]
+            await loop.before(stop)
+            loop.stop()
+            checks.error(case, loop, start, stop)
+            checks.steps(case, loop)
+    checks.finish()
+
+
+@cocotb.test()
+async def spread_select(dut):
+    """SPREAD gives counted sample n of every window tap 15 - ((n >> 2) mod 16), on acquire and track."""
+    checks = Checks("spread_select")
+    loop = await Loop(dut, plant_at(20.4, 800)).start()
+    await loop.before(loop.window(3) + 30)
+    loop.set_speed(False)
+    stop = loop.window(4, acquire=True) + 3 * CLOCKS[False]
+    await loop.before(stop)
+    loop.stop()
+
+    # A window's first slot drops the decision of the edge before it, so sample n is decided at
+    # the window's first slot plus n.
+    wrong = {True: 0, False: 0}
+    windows = {True: 0, False: 0}
+    start = loop.release + 2
+    for end in loop.ends():
+        acquire = bool(loop.speeds[start])
+        samples = end - start
+        taps = loop.taps[start:end]
+        wrong[acquire] += sum(1 for n, tap in enumerate(taps) if tap != spread_tap(n))
+        windows[acquire] += samples == CLOCKS[acquire] - 1
+        start = end + 1
+    for acquire, case in ((True, "acquire"), (False, "track")):
+        checks.check(case, "windows", windows[acquire], windows[acquire] >= 3, "at least 3 whole windows")
+        checks.check(case, "taps", wrong[acquire], wrong[acquire] == 0, "every counted sample on its tap")
     checks.finish()

@@ -43,7 +43,8 @@ rc2 c2 0 50
 rc3 c3 0 50
 rc4 c4 0 50
 
-xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 amistep_chain
+* The spread is held on its last tap, which charges the most capacitance each cycle.
+xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 vdd vdd vdd vdd amistep_chain
 
 .control
 set num_threads=1

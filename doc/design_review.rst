@@ -205,9 +205,13 @@ each. Every case below was mended at its cause, and no limit was changed.
    * - RV8
      - Near 46.08 MHz (9/4 of the clock) a window's samples fall on four phases of the carrier, so
        the count moves in lumps and barely follows the amplitude. The transistor loop bench with
-       only its carrier moved locked 1.56 dB off at 46.08 MHz and settled 1.58 dB low at 46.1 MHz.
+       only its carrier moved locked 1.22 dB off at 46.08 MHz (this chain, before the fix).
      - serious
-     - Open. The model maps the errors against the carrier's frequency (6 dB lock and 8 dB settling
-       error at 46.08 MHz, past 1.5 dB from 46.02 MHz), and the datasheet states these figures. The
-       spread of the sampling instant and its transistor row are not built.
-     - ``make model`` (carrier frequency table); listed as clock_ratio in ``signoff/pending``
+     - The comparator's clock passes through amistep_spread, a ramp delay of 16 taps 0.61 ns apart,
+       and the loop logic moves the sampling instant one tap earlier every four samples, so a
+       window's decisions land on 64 phases. On transistors at tt the loop at 46.08 MHz locks
+       0.22 dB off and settles within 0.27 dB. The model's map from 45.9 to 46.1 MHz still reaches
+       1.5 dB of settling error at a few frequencies (8 dB without the spread), and stays listed.
+     - rows function_ratio and settling_ratio (bench loop_ratio, tt), the spread bench's rows at
+       every corner, ``make model`` (carrier frequency table and the pattern study); the model's
+       misses are listed as clock_ratio in ``signoff/pending``

@@ -7,11 +7,27 @@ CLOCK = 20.48e6
 CARRIER = 46e6              # 575/256 of the clock
 V_REF = 0.300
 
+# SAMPLING-INSTANT SPREAD
+# The comparator's clock is delayed by one of 16 taps, set from the window's slot. Counted sample
+# n of a window (n = 0 first) takes tap 15 - ((n >> 2) & 15), so the instant moves one tap earlier
+# every four samples and the carrier's phase advances a little less than 1/4 cycle per sample.
+# That keeps a 9/4 clock ratio (46.08 MHz) from landing every sample on four phases.
+SPREAD_TAPS = 16
+SPREAD_STEP = 0.609e-9       # s per tap, 0.007 carrier cycles per sample at 46 MHz
+SPREAD_FIRST = 1.5e-9        # s, tap 0
+NOMINAL_SPREAD = SPREAD_FIRST + SPREAD_STEP * np.arange(SPREAD_TAPS)
 
-def edge_phases(first_edge, edges, carrier=CARRIER, clock=CLOCK, phase=0.0):
-    """Carrier phase at each rising clock edge, edge k at time k / clock."""
+
+def spread_tap(sample):
+    """Tap of the comparator's clock for counted sample n of a window."""
+    return SPREAD_TAPS - 1 - ((np.asarray(sample) >> 2) & (SPREAD_TAPS - 1))
+
+
+def edge_phases(first_edge, edges, carrier=CARRIER, clock=CLOCK, phase=0.0, delays=0.0):
+    """Carrier phase at each decision of a window whose first counted edge is first_edge, edge k at
+    k / clock plus its decision's delay in s (one value, or one for each counted sample)."""
     k = first_edge + np.arange(edges)
-    return 2 * np.pi * carrier * k / clock + phase
+    return 2 * np.pi * carrier * (k / clock + delays) + phase
 
 
 def decisions(amplitude, phases, trip=V_REF, noise=0.0, rng=None):

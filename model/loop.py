@@ -37,16 +37,24 @@ class Plant:
     carrier: float = count.CARRIER
     phase: float = 0.0
     seed: int = 1
+    spread: np.ndarray = None               # delays of the comparator clock's taps (s), None for none
     rng: np.random.Generator = field(init=False)
 
     def __post_init__(self):
         self.rng = np.random.default_rng(self.seed)
 
+    def sample_delays(self, edges):
+        """Comparator clock's delay for each counted sample of a window (s)."""
+        if self.spread is None:
+            return 0.0
+        return np.asarray(self.spread)[count.spread_tap(np.arange(edges))]
+
     def window(self, code, level, first_edge, edges):
         """Decisions at the counted edges of one window; level(edge) is the input's peak in V."""
         k = first_edge + np.arange(edges)
         amplitude = level(k) * 10 ** (self.gain_db[code] / 20)
-        phases = count.edge_phases(first_edge, edges, self.carrier, count.CLOCK, self.phase)
+        phases = count.edge_phases(first_edge, edges, self.carrier, count.CLOCK, self.phase,
+                                   self.sample_delays(edges))
         return count.decisions(amplitude, phases, self.trip, self.noise, self.rng)
 
 

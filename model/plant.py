@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 from model.chain import CODES, nominal_gain_db
-from model.count import CARRIER, CLOCK, V_REF, amplitude_for_fraction, expected_fraction
+from model.count import (CARRIER, CLOCK, NOMINAL_SPREAD, SPREAD_TAPS, V_REF, amplitude_for_fraction,
+                         expected_fraction)
 
 NOISE_BLOCK = 4096     # decisions drawn at a time
 
@@ -33,14 +34,16 @@ def high_fraction(peak, v_ref=V_REF):
 class Plant:
     """The gain chain at OUT and the comparator that samples it, one decision per rising CLK edge.
 
-    Edge k falls at k / clock, and the carrier there has the phase phase + 2 pi carrier k / clock.
-    The comparator takes (1 - path_loss) of OUT+ - OUT- and decides high when that exceeds
-    V_REF + offset + noise. The code that it sees is the one held before the edge, because the
-    loop moves the code on that same edge and the chain answers only after it.
+    Edge k falls at k / clock, and the comparator decides spread[tap] later, where tap is the SPREAD
+    select held at the edge and spread the 16 tap delays in s. The carrier there has the phase
+    phase + 2 pi carrier (k / clock + spread[tap]). The comparator takes (1 - path_loss) of
+    OUT+ - OUT- and decides high when that exceeds V_REF + offset + noise. The code that it sees is
+    the one held before the edge, because the loop moves the code on that same edge and the chain
+    answers only after it.
     """
 
     def __init__(self, input_peak, gain_error_db=None, path_loss=0.0, offset_mv=0.0, noise_mv=0.0,
-                 carrier=CARRIER, phase=0.0, clock=CLOCK, v_ref=V_REF, seed=1):
+                 carrier=CARRIER, phase=0.0, clock=CLOCK, v_ref=V_REF, spread=NOMINAL_SPREAD, seed=1):
         error = np.zeros(CODES) if gain_error_db is None else np.asarray(gain_error_db, dtype=float)
         if error.shape != (CODES,) or not np.all(np.isfinite(error)):
             raise PlantError(f"the gain error needs {CODES} finite values in dB")
@@ -50,6 +53,9 @@ class Plant:
             raise PlantError("noise must not be negative")
         if carrier <= 0.0 or clock <= 0.0:
             raise PlantError("carrier and clock must be positive")
+        delays = np.asarray(spread, dtype=float)
+        if delays.shape != (SPREAD_TAPS,) or not np.all(np.isfinite(delays)) or np.any(delays < 0.0):
+            raise PlantError(f"the spread needs {SPREAD_TAPS} finite delays in s, none negative")
         for name, value in (("input_peak", input_peak), ("offset_mv", offset_mv), ("phase", phase),
                             ("v_ref", v_ref)):
             if not math.isfinite(value):
@@ -60,7 +66,9 @@ class Plant:
         self.path_loss = path_loss
         self.offset = offset_mv * 1e-3
         self.noise = noise_mv * 1e-3       # rms, referred to the comparator's input
+        self.carrier = carrier
         self.cycles_per_edge = carrier / clock
+        self.spread = delays               # s, comparator clock delay of each tap
         self.phase = phase                 # rad, at edge 0
         self.v_ref = v_ref
         self.seed = seed
@@ -73,10 +81,10 @@ class Plant:
     def output_peak(self, code):
         return self.input_peak * self.gain(code)
 
-    def output(self, edge, code):
-        """OUT+ - OUT- at the edge."""
-        angle = 2.0 * math.pi * self.cycles_per_edge * edge + self.phase
-        return self.output_peak(code) * math.sin(angle)
+    def output(self, edge, code, tap):
+        """OUT+ - OUT- at the decision of the edge, made on the tap's delayed clock."""
+        cycles = self.cycles_per_edge * edge + self.carrier * self.spread[self._check_tap(tap)]
+        return self.output_peak(code) * math.sin(2.0 * math.pi * cycles + self.phase)
 
     def noise_at(self, edge):
         """Comparator noise at the edge, the same for a seed whatever order edges are asked in."""
@@ -88,13 +96,18 @@ class Plant:
             self._noise_blocks[block] = generator.normal(0.0, self.noise, NOISE_BLOCK)
         return float(self._noise_blocks[block][index])
 
-    def decision(self, edge, code):
+    def decision(self, edge, code, tap):
         if edge < 0:
             raise PlantError(f"edge {edge} is before the first")
-        compared = (1.0 - self.path_loss) * self.output(edge, code)
+        compared = (1.0 - self.path_loss) * self.output(edge, code, tap)
         return compared > self.v_ref + self.offset + self.noise_at(edge)
 
     def _check(self, code):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
             raise PlantError(f"code {code!r} is not one of 0 to {CODES - 1}")
         return int(code)
+
+    def _check_tap(self, tap):
+        if isinstance(tap, bool) or not isinstance(tap, (int, np.integer)) or not 0 <= tap < SPREAD_TAPS:
+            raise PlantError(f"spread tap {tap!r} is not one of 0 to {SPREAD_TAPS - 1}")
+        return int(tap)

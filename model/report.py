@@ -30,11 +30,13 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"report.py: cannot read the model's parameters in {folder}: {error}", file=sys.stderr)
         return 1
-    plant = loop.Plant(np.array(params["gain_db"]), trip=params["trip_v"], noise=params["noise_v"], seed=1)
+    plant = loop.Plant(np.array(params["gain_db"]), trip=params["trip_v"], noise=params["noise_v"], seed=1,
+                       spread=np.array(params["spread_s"]))
     out = [f"# Loop on the model, corner {params['corner']}", "",
            f"Every figure below comes from the model (model/), with the gains per code, the "
            f"comparator's trip point ({1000 * plant.trip:.1f} mV) and the rms noise at OUT "
-           f"({1000 * plant.noise:.2f} mV) taken from the block simulations in {folder}. "
+           f"({1000 * plant.noise:.2f} mV) and the comparator clock's tap delays (step "
+           f"{1e9 * np.mean(np.diff(plant.spread)):.3f} ns) taken from the block simulations in {folder}. "
            f"N_A = {study.N_A} and BAND = {study.BAND} unless a table says otherwise.", ""]
 
     out += ["## Acquisition from code 16", "",
@@ -79,7 +81,8 @@ def main(argv):
             amplitude = loop.setpoint(study.N_A, acquire, plant.trip)
             worst = None
             for phase in np.linspace(0, 2 * np.pi, 64, endpoint=False):
-                phases = count.edge_phases(1, samples, frequency, count.CLOCK, phase)
+                phases = count.edge_phases(1, samples, frequency, count.CLOCK, phase,
+                                           plant.sample_delays(samples))
                 mean, sigma = count.count_statistics(amplitude, phases, plant.trip, plant.noise)
                 if worst is None or abs(mean - target) > abs(worst[0] - target):
                     worst = (mean, sigma)
@@ -88,10 +91,15 @@ def main(argv):
 
     out += ["## Carrier frequency", "",
             "Worst lock error at each speed and worst error from the third window after a +2 dB "
-            "acquire step, input levels from code 10 to 20.", ""]
-    rows = [(f"{frequency / 1e6:.2f}", f"{acq:.3f}", f"{trk:.3f}", f"{settle:.3f}")
-            for frequency, acq, trk, settle in study.carrier_map(plant)]
-    out += table(["carrier (MHz)", "lock, acquire (dB)", "lock, track (dB)", "settling, acquire (dB)"], rows)
+            "acquire step, input levels from code 10 to 20, with the comparator clock's spread and, "
+            "for comparison, with every decision on the clock edge.", ""]
+    plain = study.with_plant(plant, spread=None)
+    rows = [(f"{frequency / 1e6:.2f}", f"{acq:.3f}", f"{trk:.3f}", f"{settle:.3f}",
+             f"{plain_acq:.3f}", f"{plain_trk:.3f}", f"{plain_settle:.3f}")
+            for (frequency, acq, trk, settle), (_, plain_acq, plain_trk, plain_settle)
+            in zip(study.carrier_map(plant), study.carrier_map(plain))]
+    out += table(["carrier (MHz)", "lock, acquire (dB)", "lock, track (dB)", "settling, acquire (dB)",
+                  "no spread: lock, acquire", "lock, track", "settling, acquire"], rows)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(out) + "\n")
     print("\n".join(out))

@@ -40,6 +40,7 @@ BLOCKS = {                       # deck, settings, extra includes
     "buffer": (1, ["bench/fixture.spice"]),
     "chain": (chain.CODES, ["spice/amistep_chain.spice", "bench/fixture.spice"]),
     "noise": (1, ["spice/amistep_chain.spice", "bench/fixture.spice"]),
+    "spread": (16, []),
 }
 
 
@@ -121,12 +122,15 @@ def main():
     noise = gains["noise"][0]
     print(f"cmp_trip_mv = {1000 * trip:.3f}")
     print(f"noise_out_mv = {1000 * noise:.3f}")
+    spread = gains["spread"]
+    print(f"spread_step_ns = {1e9 * np.mean(np.diff(spread)):.4f}")
+    print(f"spread_first_ns = {1e9 * spread[0]:.4f}")
     (folder / "model_params.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_db": list(model), "trip_v": trip,
-         "noise_v": noise}, indent=1))
+         "noise_v": noise, "spread_s": list(spread)}, indent=1))
 
     # CLOSED LOOP ON THE MODEL
-    plant = loop.Plant(model, trip=trip, noise=noise, seed=1)
+    plant = loop.Plant(model, trip=trip, noise=noise, seed=1, spread=spread)
     for speed, acquire in (("acquire", True), ("track", False)):
         mean, sigma, worst, alternation = study.lock_spread(plant, acquire)
         print(f"lock_err_{speed}_db = {worst:.4f}")
@@ -135,6 +139,17 @@ def main():
     for name, step in (("up", 2.0), ("down", -2.0)):
         for speed, acquire in (("acquire", True), ("track", False)):
             print(f"settle_{name}_{speed}_db = {study.settling(plant, step, acquire):.4f}")
+
+    # CARRIER FREQUENCY
+    rows = study.carrier_map(plant)
+    worst = max(rows, key=lambda row: max(row[1], row[3]))
+    print(f"carrier_lock_db = {max(row[1] for row in rows):.4f}")
+    print(f"carrier_lock_track_db = {max(row[2] for row in rows):.4f}")
+    print(f"carrier_settle_db = {max(row[3] for row in rows):.4f}")
+    print(f"carrier_worst_mhz = {worst[0] / 1e6:.3f}")
+    ratio = [row for row in rows if abs(row[0] - 46.08e6) < 1.0][0]
+    print(f"ratio_lock_db = {ratio[1]:.4f}")
+    print(f"ratio_settle_db = {ratio[3]:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """What the model says of the closed loop: acquisition, settling, lock spread, alternation and
 the carrier's frequency."""
 
+import dataclasses
+
 import numpy as np
 
 from model import loop
@@ -22,10 +24,7 @@ def steady(level):
 
 
 def with_plant(plant, **changes):
-    values = dict(gain_db=plant.gain_db, trip=plant.trip, noise=plant.noise,
-                  carrier=plant.carrier, phase=plant.phase, seed=plant.seed)
-    values.update(changes)
-    return loop.Plant(**values)
+    return dataclasses.replace(plant, **changes)
 
 
 def acquisition(plant, codes=np.arange(0.0, 31.01, 0.5), n_a=N_A, band=BAND, windows=40):

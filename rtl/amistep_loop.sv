@@ -9,7 +9,8 @@ module amistep_loop (
     input  logic [5:0] band,
     input  logic       cmp,
     output logic [4:0] code,
-    output logic       in_band
+    output logic       in_band,
+    output logic [3:0] spread     // comparator clock's delay tap
 );
 
     localparam logic [4:0] CODE_RESET = 5'd16;
@@ -26,8 +27,8 @@ module amistep_loop (
     assign reset_n = reset_sync[1];
 
     // CMP CAPTURE
-    // The comparator decides on the rising edge and its output moves a few hundred ps later,
-    // so it is taken half a period after the decision.
+    // The comparator decides on its delayed clock, up to 10.6 ns after the rising edge, and its
+    // output moves up to 1.2 ns later, so it is taken on the falling edge.
     logic cmp_q;
 
     always_ff @(negedge clk or negedge reset_n) begin
@@ -113,6 +114,15 @@ module amistep_loop (
                 count <= total;
             end
         end
+    end
+
+    // SAMPLING-INSTANT SPREAD
+    // The tap is taken from the slot on the falling edge, because the delay line's ramp is reset
+    // while CLK is low and its select may change only then. The decision at the next rising edge is
+    // counted in slot s and takes tap 15 - ((s - 1) >> 2) modulo 16.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) spread <= 4'hF;
+        else          spread <= ~slot[5:2];
     end
 
 endmodule

@@ -15,6 +15,7 @@ module loop_sweep_tb;
     logic       cmp = 1'b0;
     logic [4:0] code;
     logic       in_band;
+    logic [3:0] spread;
 
     amistep_loop dut (.*);
 

@@ -4,7 +4,7 @@
 module reset_tb;
 
     localparam real HALF_PERIOD = 24.4140625;   // 20.48 MHz
-    localparam int  OUTPUTS     = 6;
+    localparam int  OUTPUTS     = 10;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -14,6 +14,7 @@ module reset_tb;
     logic       cmp = 1'b0;
     logic [4:0] code;
     logic       in_band;
+    logic [3:0] spread;
 
     amistep_loop dut (.*);
 
@@ -34,7 +35,7 @@ module reset_tb;
     logic               checking = 1'b0;
     int                 checks = 0;
 
-    assign outputs = {in_band, code};
+    assign outputs = {spread, in_band, code};
 
     task automatic check();
         if (checking) begin
@@ -83,8 +84,8 @@ module reset_tb;
         checking = 1'b0;
         count = 0;
         for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) count += unknown[bit_index];
-        $display("checked %0d instants, code %0d, in_band %b", checks, code, in_band);
-        if (count != 0) $display("unknown bits (in_band, code[4:0]): %b", unknown);
+        $display("checked %0d instants, code %0d, in_band %b, spread %0d", checks, code, in_band, spread);
+        if (count != 0) $display("unknown bits (spread[3:0], in_band, code[4:0]): %b", unknown);
         $display("unknown_outputs = %0d", count);
         $finish;
     end

@@ -5,13 +5,15 @@ import sys
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import plant  # noqa: E402
+from model.count import NOMINAL_SPREAD, spread_tap  # noqa: E402
 from plant import Plant, PlantError  # noqa: E402
 
 
-def count(chain, code, edges, start=0):
-    return sum(chain.decision(edge, code) for edge in range(start, start + edges))
+def count(chain, code, edges, start=0, tap=15):
+    return sum(chain.decision(edge, code, tap) for edge in range(start, start + edges))
 
 
 # COUNTING STATISTICS
@@ -48,16 +50,40 @@ def test_decisions_follow_the_high_fraction():
 
 def test_output_at_an_edge():
     chain = Plant(0.01, phase=0.3)
-    for edge in (0, 1, 7, 1000):
-        expected = 0.01 * 10 ** (31 / 20) * math.sin(2 * math.pi * 575 / 256 * edge + 0.3)
-        assert chain.output(edge, 20) == pytest.approx(expected, rel=1e-9)
+    for edge, tap in ((0, 15), (1, 0), (7, 9), (1000, 3)):
+        cycles = 575 / 256 * edge + 46e6 * (1.5e-9 + 0.609e-9 * tap)
+        expected = 0.01 * 10 ** (31 / 20) * math.sin(2 * math.pi * cycles + 0.3)
+        assert chain.output(edge, 20, tap) == pytest.approx(expected, rel=1e-9)
 
 
 def test_decision_at_the_peak_and_trough():
     peak = 0.31 / 10 ** (11 / 20)
-    assert Plant(peak, phase=math.pi / 2).decision(0, 0)
-    assert not Plant(peak, phase=-math.pi / 2).decision(0, 0)
-    assert not Plant(peak, phase=math.pi / 2, path_loss=0.05).decision(0, 0)
+    still = np.zeros(16)
+    assert Plant(peak, phase=math.pi / 2, spread=still).decision(0, 0, 7)
+    assert not Plant(peak, phase=-math.pi / 2, spread=still).decision(0, 0, 7)
+    assert not Plant(peak, phase=math.pi / 2, path_loss=0.05, spread=still).decision(0, 0, 7)
+
+
+def test_tap_delays_the_decision():
+    # a quarter carrier cycle of delay on tap 5 takes the decision from the zero crossing to the peak
+    peak = 0.31 / 10 ** (11 / 20)
+    delays = np.zeros(16)
+    delays[5] = 0.25 / 46e6
+    chain = Plant(peak, spread=delays)
+    assert not chain.decision(0, 0, 4)
+    assert chain.decision(0, 0, 5)
+
+
+def test_spread_unlocks_the_clock_ratio():
+    # at 9/4 of the clock a window's 64 samples land on four carrier phases unless the taps move them
+    peak = plant.setpoint(15, 64) / 10 ** (27 / 20)
+    taps = [int(tap) for tap in spread_tap(np.arange(64))]
+    for spread, allowed in ((np.zeros(16), {0, 16}), (NOMINAL_SPREAD, {14, 15, 16})):
+        counts = set()
+        for phase in np.linspace(0.0, 2 * math.pi, 40, endpoint=False):
+            chain = Plant(peak, carrier=46.08e6, phase=phase, spread=spread)
+            counts.add(sum(chain.decision(edge, 16, tap) for edge, tap in enumerate(taps)))
+        assert counts <= allowed
 
 
 def test_code_sets_the_gain():
@@ -113,7 +139,8 @@ def test_bad_code_fails(code):
 
 @pytest.mark.parametrize("settings", [dict(gain_error_db=np.zeros(31)), dict(gain_error_db=[math.nan] * 32),
                                       dict(path_loss=1.0), dict(path_loss=-0.1), dict(noise_mv=-1.0),
-                                      dict(carrier=0.0), dict(offset_mv=math.inf)])
+                                      dict(carrier=0.0), dict(offset_mv=math.inf), dict(spread=np.zeros(15)),
+                                      dict(spread=[math.nan] * 16), dict(spread=-NOMINAL_SPREAD)])
 def test_bad_settings_fail(settings):
     with pytest.raises(PlantError):
         Plant(1e-3, **settings)
@@ -121,4 +148,10 @@ def test_bad_settings_fail(settings):
 
 def test_edge_before_the_first_fails():
     with pytest.raises(PlantError):
-        Plant(1e-3).decision(-1, 0)
+        Plant(1e-3).decision(-1, 0, 15)
+
+
+@pytest.mark.parametrize("tap", [-1, 16, 2.0, True, None])
+def test_bad_tap_fails(tap):
+    with pytest.raises(PlantError):
+        Plant(1e-3).decision(0, 0, tap)

@@ -51,6 +51,11 @@ N 960 100 960 160 {lab=}
 N 1000 100 1000 70 {lab=}
 N 1000 130 1000 260 {lab=ib_comparator}
 N 1000 260 980 260 {lab=ib_comparator}
+N 960 160 1120 160 {lab=pg}
+N 1120 100 1120 160 {lab=}
+N 1160 100 1160 70 {lab=}
+N 1160 130 1160 260 {lab=ib_spread}
+N 1160 260 1140 260 {lab=ib_spread}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -160 240 0 0 {name=p3 lab=iref}
@@ -59,6 +64,7 @@ C {devices/opin.sym} 500 260 0 0 {name=p5 lab=ib_medium}
 C {devices/opin.sym} 660 260 0 0 {name=p6 lab=ib_fine}
 C {devices/opin.sym} 820 260 0 0 {name=p7 lab=ib_buffer}
 C {devices/opin.sym} 980 260 0 0 {name=p8 lab=ib_comparator}
+C {devices/opin.sym} 1140 260 0 0 {name=p9 lab=ib_spread}
 C {sky130_fd_pr/nfet_01v8.sym} -20 300 0 1 {name=M1
 L=4
 W=16
@@ -180,3 +186,18 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 70 1 0 {name=l17 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 100 0 0 {name=M9
+L=4
+W=64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 70 1 0 {name=l18 sig_type=std_logic lab=vdd}

@@ -9,15 +9,15 @@ V {}
 S {}
 E {}
 L 4 -70 -60 70 -60 {}
-L 4 -70 60 70 60 {}
-L 4 -70 -60 -70 60 {}
-L 4 70 -60 70 60 {}
+L 4 -70 80 70 80 {}
+L 4 -70 -60 -70 80 {}
+L 4 70 -60 70 80 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 4 0 -80 0 -60 {}
 T {vdd} 5 -58 0 0 0.2 0.2 {}
-B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-L 4 0 60 0 80 {}
-T {vss} 5 44 0 0 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+L 4 0 80 0 100 {}
+T {vss} 5 64 0 0 0.2 0.2 {}
 B 5 -92.5 -42.5 -87.5 -37.5 {name=iref dir=in}
 L 4 -90 -40 -70 -40 {}
 T {iref} -65 -46 0 0 0.2 0.2 {}
@@ -36,5 +36,8 @@ T {ib_buffer} 65 14 0 1 0.2 0.2 {}
 B 5 87.5 37.5 92.5 42.5 {name=ib_comparator dir=out}
 L 4 70 40 90 40 {}
 T {ib_comparator} 65 34 0 1 0.2 0.2 {}
-T {@symname} -70 85 0 0 0.25 0.25 {}
+B 5 87.5 57.5 92.5 62.5 {name=ib_spread dir=out}
+L 4 70 60 90 60 {}
+T {ib_spread} 65 54 0 1 0.2 0.2 {}
+T {@symname} -70 105 0 0 0.25 0.25 {}
 T {@name} -70 -100 0 0 0.25 0.25 {}

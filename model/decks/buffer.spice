@@ -1,7 +1,7 @@
 .include input.spice
 
 * BUFFER, LOADED BY THE COMPARATOR AND THE ADC'S SAMPLING NETWORK
-xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator amistep_bias
+xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator ib_spread amistep_bias
 xbuffer vdd 0 inp inn outp outn ib_buffer amistep_buffer
 xcomparator vdd 0 outp outn refp refn clk cmp ib_comparator amistep_comparator
 cw_out_p outp 0 60f

@@ -2,7 +2,7 @@
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 0.5
 iref vdd iref 10u
-xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator amistep_bias
+xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator ib_spread amistep_bias
 
 .include input.spice
 

@@ -1,7 +1,7 @@
 .include input.spice
 
 * STAGE, LOADED BY THE BUFFER, WHICH DRIVES THE COMPARATOR AND THE ADC'S SAMPLING NETWORK
-xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator amistep_bias
+xbias vdd 0 iref ib_coarse ib_medium ib_fine ib_buffer ib_comparator ib_spread amistep_bias
 xfine vdd 0 inp inn fine_p fine_n ib_fine f1 amistep_fine
 xbuffer vdd 0 fine_p fine_n outp outn ib_buffer amistep_buffer
 xcomparator vdd 0 outp outn refp refn clk cmp ib_comparator amistep_comparator

@@ -7,7 +7,7 @@ vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 {vdd}
 
-xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 amistep_chain
+xdut vdd 0 inp inn outp outn refp refn clk cmp iref c0 c1 c2 c3 c4 0 0 0 0 amistep_chain
 
 .control
 set num_threads=1

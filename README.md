@@ -11,7 +11,7 @@ amplitude. Its 32 codes step the gain by 1 dB from 11 to 42 dB. It runs from 1.6
  200 ohm    | 0..24  |   | 3..9   |   | 8..9   |   |  SF    |  |
             +---^----+   +---^----+   +---^----+   +--------+  v
                 | t1..t3     | m1..m3     | f1             +------------+ REFP/REFN (V_REF)
-            +---+------------+------------+---+            | comparator |<-- CLK 20.48 MHz
+            +---+------------+------------+---+            | comparator |<-- spread <-- CLK 20.48 MHz
             |  decode (code[4:0] to selects)  |            +-----+------+
             +---------------^-----------------+                  | CMP
                             | code[4:0]          +---------------v--------+
@@ -90,7 +90,10 @@ the settling error from the third window after it. On acquire the band is one co
 of N (0.77 dB wide), narrower than a step, so the code may alternate between two neighbours. OUT's
 common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed
 is checked on the loop logic in Icarus (against an ideal plant and the model's plant) and on the
-model's loop, not on transistors.
+model's loop, not on transistors. The comparator's clock is delayed by one of 16 taps that the
+loop logic moves one step earlier every four samples (doc/notes/spread.md), so that a carrier at
+46.08 MHz, 9/4 of the clock, is still sampled over the whole cycle; the bench loop_ratio runs the
+same closed loop at 46.08 MHz at tt.
 
 The loop logic's own bench (`make logic-bench`, about 20 s) runs it through cocotb against the
 model's plant of the chain and comparator. It checks lock, input steps at both speeds, SPEED
@@ -152,7 +155,7 @@ that failed is listed in `signoff/pending`, which CI prints at the end of every 
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells and their symbols: coarse, medium and fine stages, buffer, comparator, bias, decoder |
+| `xschem/` | leaf cells and their symbols: coarse, medium and fine stages, buffer, comparator, bias, decoder, comparator clock spread |
 | `layout/` | the coarse stage's Magic script, its picture script and the extraction's finger merger |
 | `spice/` | `amistep_chain.spice`, the hand-written top |
 | `rtl/` | `amistep_loop.sv`, the loop logic (Icarus through ngspice's d_cosim in the loop bench) |
@@ -173,10 +176,11 @@ The chain (`amistep_chain`) has these ports, in this order:
 | inp, inn | in | IF input near 46 MHz from a 200 ohm differential source, AC coupled inside |
 | outp, outn | out | to the ADC's sampling network (1 pF per side); DC level 0.45 V (ss, cold) to 0.9 V (ff, cold) |
 | refp, refn | in | V_REF = REFP - REFN (300 mV in the benches); common mode 0.85 to 1.2 V |
-| clk | in | 20.48 MHz; the comparator decides on the rising edge |
-| cmp | out | high when OUT+ - OUT- exceeded V_REF at the last rising edge, held for the cycle |
+| clk | in | 20.48 MHz; the comparator decides on the rising edge delayed by the spread's tap (1.5 to 12.8 ns) |
+| cmp | out | high when OUT+ - OUT- exceeded V_REF at the last decision, held for the cycle |
 | iref | in | 10 uA bias current, sunk from vdd |
 | c0 to c4 | in | gain code, c0 the least significant bit; gain is 11 + code dB |
+| s0 to s3 | in | spread tap from the loop logic's spread[3:0], s0 the least significant bit; change only while CLK is low |
 
 The REFP/REFN common mode biases the comparator's input pair. Outside 0.85 to 1.2 V the pair can
 leave saturation at a corner, and with REFN at vss it is off, so CMP stays low and the loop runs the
@@ -194,6 +198,7 @@ The loop logic (`amistep_loop`) runs on CLK and takes CMP on the falling edge:
 | cmp | in | from the comparator |
 | code[4:0] | out | gain code, one step a window at most, saturating at 0 and 31 |
 | in_band | out | the last window decided no step (its count was in the band and no repeat step was due), whether or not the code could move; low from reset until the first window ends |
+| spread[3:0] | out | tap of the comparator clock's delay, set on the falling edge for the next rising edge, 15 from reset (counted sample n of a window takes tap 15 - ((n >> 2) mod 16)) |
 
 A window is 65 clocks on acquire and 513 on track. Its first slot holds the decision made at the
 edge where the last window ended, on the old code, and is not counted. At a window's end the count

@@ -63,11 +63,14 @@ on track, (N_A + 4) >> 3 and max(1, BAND >> 3) on acquire), and the track band b
 | V_REF | | 300 | | mV |
 | REFP/REFN common mode | 0.85 | | 1.2 | V |
 
-The closed loop on transistors was run at 46 MHz only. On the model, with its noise and the
-comparator's offset, the worst lock error stays at 1.02 dB or less from 45.90 to 46.01 MHz (on a
-half-code grid of input levels), passes 1.5 dB from 46.02 MHz, and reaches 6 dB near 46.08 MHz,
-9/4 of the clock, where the comparator's samples fall on four phases of the carrier (model
-notes).
+The comparator's clock is delayed by one of 16 taps (about 0.6 ns apart), which the loop logic
+moves one tap earlier every four samples, so that a carrier near 9/4 of the clock (46.08 MHz) is
+still sampled over its whole cycle. On transistors the closed loop was run at 46 MHz at every
+corner and at 46.08 MHz at tt (0.22 dB locked error, 0.27 dB settling error, scratch run at tt on
+this design before CI). On the model at tt, with its noise and the spread, the lock error stays
+within 1.02 dB from 45.9 to 46.1 MHz, and the settling error after a 2 dB acquire step reaches
+1.53 dB at 45.97 MHz. Without the spread the model's errors reach 6 and 8 dB near 46.08 MHz
+(model and spread notes).
 
 ## Electrical characteristics
 

@@ -13,6 +13,18 @@ code just outside 1 dB without this rule.
 Reset is asserted asynchronously and released on the second rising clock edge after RST_N rises.
 The code then starts at 16, and IN_BAND is low until the first window ends.
 
+The comparator's clock is delayed by one of 16 taps of the spread block (1.5 ns and 0.609 ns a
+tap), chosen by SPREAD. Counted sample n of a window (n = 0 first) takes tap 15 - ((n >> 2) mod 16),
+so the instant moves one tap earlier every four samples and a carrier at 9/4 of the clock
+(46.08 MHz) no longer lands on four phases. SPREAD is registered from the slot on the falling edge,
+because the delay line's ramp is reset while CLK is low and its select may change only then. The
+decision at the next rising edge is counted in the slot after that edge, so the sample counted in
+slot s takes ~(s - 1)[5:2], the model's tap for n = s - 1.
+
+| register | clock | reset | next value |
+|---|---|---|---|
+| spread[3:0] | falling CLK | 15, with cmp_q | ~slot[5:2] |
+
 ## Ideal-plant sweep
 
 `tests/test_loop_sweep.py` runs the logic in Icarus against exact 1 dB steps, a 46 MHz carrier
@@ -20,6 +32,7 @@ The code then starts at 16, and IN_BAND is low until the first window ends.
 Lock error is the worst distance of the held code from the setpoint, and after a +2 dB acquire step
 it is read from three windows after the step. Track speed may not change the code at all once locked.
 Misses stay in `tests/cases/loop_sweep_misses.txt`, and the test fails on any miss outside it.
+The sweep's comparator decides at the rising edge itself and ignores SPREAD.
 
 | group | cases | misses, first cut | worst (dB), first cut | misses | worst (dB) |
 |---|---|---|---|---|---|
@@ -38,7 +51,7 @@ step error of 0.875 dB. The same run without the repeat rule missed one step cas
 `tests/reset_tb.sv` runs the logic in Icarus with every input at a known value (acquire, N_A = 120,
 BAND = 14, and CMP from a fixed-seed LFSR that is high 7 times in 16). RST_N is held low for 8
 clocks and released between edges. Two acquire windows and one track window follow, and then reset
-is asserted again in mid-run and released once more. Every output bit is sampled four times a clock
+is asserted again in mid-run and released once more. Every output bit (SPREAD included) is sampled four times a clock
 from 1 ns after RST_N first falls, and each bit that was X or Z at any sample counts once in
 `unknown_outputs`. If Icarus fails to compile or simulate, `tests/reset.sh` exits non-zero and
 signoff reads no figure.
@@ -46,6 +59,7 @@ signoff reads no figure.
 | logic | run | samples | unknown_outputs |
 |---|---|---|---|
 | `rtl/amistep_loop.sv` | `signoff sim signoff/amistep.toml reset` | 3680 | 0 |
+| scratch copy, reset of SPREAD removed | the testbench in Icarus alone | 3680 | 4 (spread[3:0]) |
 | scratch copy, reset of IN_BAND removed | `signoff sim signoff/amistep.toml reset` (row missed) | 3680 | 1 (in_band) |
 | scratch copy, reset of CODE removed | the testbench in Icarus alone | 3680 | 5 (code[4:0]) |
 
@@ -59,10 +73,16 @@ ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V. These are the kit's slowest 
 sky130_fd_sc_hd views that bracket our 1.62 to 1.98 V supply, since the kit has no 125 C view.
 
 The SDC clocks the logic at 20.48 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty, and
-derates cells and nets by 5% early and late. CMP is given an input delay of 0.2 to 1.5 ns from the
-rising edge, which covers the comparator's 0.40 to 1.13 ns at the four corners. The half-period
-paths from CMP into cmp_q and from cmp_q into the count and the code are therefore timed. The
-settings, RST_N and the outputs take 20% of the period.
+derates cells and nets by 5% early and late. CMP is given an input delay of 0.2 to 12.5 ns from the
+rising edge. That covers the comparator's clock delay (1.5 to 10.64 ns over the taps) and its own
+0.40 to 1.13 ns at the four corners. The half-period paths from CMP into cmp_q and from cmp_q into
+the count and the code are therefore timed. The settings, RST_N, CODE and IN_BAND take 20% of the
+period.
+
+SPREAD is launched on the falling edge and used from the next rising edge. Its output delay of 30%
+of the period leaves the delay line the last 14.6 ns of the low phase to settle, and the logic the
+first 9.8 ns. Its minimum output delay of -12.2 ns holds it until the latest tap (10.64 ns) has
+fired after the rising edge.
 
 The stock final report gives only the worst slack over both corners. The flow therefore sources
 `flow/corner_slack.tcl` after its final report (POST_FINAL_REPORT_TCL), which writes each corner's
@@ -71,20 +91,22 @@ session after the SPEF is read. The route violations are the route metrics' DRC 
 against the DRC report, and the antenna figure is the net count of the check after detailed routing.
 The script fails when the flow stops or a report is missing or not understood.
 
-| row | figure | limit | result |
-|---|---|---|---|
-| route_violations | detailed-route violations | 0 | 0 |
-| antenna_violations | antenna violations | 0 | 0 |
-| setup_slow | worst setup slack, slow (ns) | at least 0 | 12.984 |
-| hold_slow | worst hold slack, slow (ns) | at least 0 | 0.389 |
-| setup_fast | worst setup slack, fast (ns) | at least 0 | 20.819 |
-| hold_fast | worst hold slack, fast (ns) | at least 0 | 0.139 |
+| row | figure | limit | without SPREAD | with SPREAD |
+|---|---|---|---|---|
+| route_violations | detailed-route violations | 0 | 0 | 0 |
+| antenna_violations | antenna violations | 0 | 0 | 0 |
+| setup_slow | worst setup slack, slow (ns) | at least 0 | 12.984 | 7.161 |
+| hold_slow | worst hold slack, slow (ns) | at least 0 | 0.389 | 0.491 |
+| setup_fast | worst setup slack, fast (ns) | at least 0 | 20.819 | 8.746 |
+| hold_fast | worst hold slack, fast (ns) | at least 0 | 0.139 | 0.121 |
 
-The figures come from `signoff sim signoff/amistep.toml flow`, which took 2.1 minutes on two cores.
-The routed logic has 475 cells (32 flip-flops and 31 buffers added by repair) in 3652 um2 at 42% utilisation.
-The worst setup path runs from cmp_q on the falling edge through the count adder and the decision
-into code[4] on the next rising edge. The worst hold check is the removal of the slot counter's
-reset against the released reset at the fast corner.
+The figures without SPREAD come from `python3 flow/run.py` on the logic before it was added, and
+those with SPREAD from `signoff sim signoff/amistep.toml flow`. Each took 2.1 minutes or less on two
+cores. The routed logic now has 510 cells (36 flip-flops) in 3889 um2 at 44% utilisation, against
+475 cells (32 flip-flops) in 3652 um2 before. The worst setup path is now SPREAD, from its falling
+edge flip-flop to the port, and the path from cmp_q through the count adder into the code follows
+with 13.80 ns. The worst hold check is still a removal check of a reset against the released
+reset at the fast corner (code[4]).
 
 ## Design failures and fixes
 
@@ -96,6 +118,9 @@ reset against the released reset at the fast corner.
   target is now rounded, (N_A + 4) >> 3.
 - **Reset released asynchronously.** RST_N rising close to a clock edge could release the flops on
   different cycles. Two flops now release it on the clock.
+- **CMP input delay after the spread.** The comparator fires on the delayed clock, so CMP moves up
+  to 11.77 ns after the rising edge, and the SDC's 1.5 ns no longer covered it. The input delay is
+  now 12.5 ns.
 - **Sampling-instant spread broke the lock at ff_cold.** A ramp delay of 16 taps (about 0.6 ns
   apart) on the comparator's clock, stepped one tap earlier every four samples, held the loop at
   46.08 MHz on transistors at tt (0.22 dB locked error against 1.22 dB without it). In a
@@ -108,9 +133,10 @@ reset against the released reset at the fast corner.
 ## Logic bench
 
 `bench/logic_cases.py` runs the loop logic in Icarus through cocotb against the plant of the
-behavioural model (`model/plant.py`). The plant gives OUT at each rising CLK edge for the code held
-before that edge, and the comparator decides high when (1 - path loss) OUT exceeds V_REF plus its
-offset and noise. The bench writes CMP on the rising edge and the logic takes it on the falling
+behavioural model (`model/plant.py`). The plant gives OUT for the code held before each rising CLK
+edge, at the edge plus the delay of the tap that SPREAD holds there, and the comparator decides high
+when (1 - path loss) OUT exceeds V_REF plus its offset and noise. The noise is drawn per edge and
+does not depend on the tap. The bench writes CMP on the rising edge and the logic takes it on the falling
 edge, as from the transistor comparator. `bench/logic.py` builds the RTL, runs the tests, prints
 every check with its figure and prints `failures` and `tests` for the sign-off rows. Misses stay in
 `tests/cases/logic_misses.txt` with their causes, and only a miss outside it is a failure.
@@ -121,9 +147,10 @@ The plant takes these values until the model supplies them from block simulation
 |---|---|---|
 | gain | 11 + code dB | nominal |
 | path loss | 1.8% | comparator coupling loss at tt (Buffer, comparator, bias and decoder, Results) |
-| offset | -6, 0 and +6 mV in acquire_lock and input_steps, 0 elsewhere | about three sigma of the measured offset |
+| offset | -6, 0 and +6 mV in acquire_lock, input_steps and the acquire cases of clock_ratio, 0 elsewhere | about three sigma of the measured offset |
 | noise | 1 mV rms, a fixed seed for each case | assumed, since ngspice gives no transient noise |
-| carrier | 46 MHz (575/256 of the clock) | its phase at the first edge differs from case to case |
+| carrier | 46 MHz (575/256 of the clock), and 46.08 MHz (9/4) in clock_ratio | its phase at the first edge differs from case to case |
+| tap delays | 1.5 ns + 0.609 ns a tap | the model's nominal spread |
 
 The error is OUT against V_REF / cos(pi N_A / 512). A lock from code 16 at a level D dB away must
 be within 1 dB from window ceil(D) + 1 on, which is one step a window with one window to spare, as
@@ -133,25 +160,35 @@ one step. IN_BAND follows the count, so it stays low when the code is pinned at 
 
 | test | cases | criterion | worst | misses |
 |---|---|---|---|---|
-| acquire_lock | 12 levels from code 0.35 to 30.6, three offsets | within 1 dB for 10 windows | 0.90 dB | 2 |
+| acquire_lock | 12 levels from code 0.35 to 30.6, three offsets | within 1 dB for 10 windows | 0.90 dB | 4 |
 | track_lock | 6 levels, and 10 setpoints across step 18 to 19 widened to 1.3 dB | within 1 dB and no code change for 4 windows | 0.80 dB | 0 |
 | input_steps | +2 and -2 dB at 4 slots on acquire and 3 on track, three offsets | within 1 dB from three windows after the step. On track the code holds before the step and after settling, and never steps away from the setpoint | 0.65 dB | 0 |
 | speed_change | SPEED changed in mid-window both ways, slewing and locked | the window in progress ends on its own last slot with the step that it takes when SPEED is held, then within 1 dB | 0.40 dB | 0 |
 | reset_mid_run | RST_N asserted in mid-window on acquire and on track | code 16 and IN_BAND low 1 ns after RST_N falls and until the first window ends, the first step on that window's last slot, then within 1 dB | 0.40 dB | 0 |
 | saturation | dead carrier, and an input 20 dB above code 0's | code 31 or 0 after 15 or 16 windows, held with no wrap for 20 acquire and 3 track windows, IN_BAND low | held | 0 |
 | range_ends | N_A 15 and 255 at BAND 14, BAND 0 and 63 at N_A 120 | lock within 1 dB from below and from above, no code change on track, dead carrier to 31, overload to 0 | | 7 |
+| clock_ratio | at 46.08 MHz: 6 levels from code 0.35 to 30.6 on acquire with three offsets, 3 levels on track, and +2 dB on acquire at 4 slots with three offsets | as acquire_lock, track_lock and input_steps | 0.70 dB | 0 |
+| spread_select | 4 acquire and 3 track windows | SPREAD at each counted sample's edge is the model's tap for that sample | 0 samples off | 0 |
 
-These figures come from `signoff sim signoff/amistep.toml logic` (`make logic-bench`) on the model
-plant: 7 tests and 339 checks with 9 listed misses and `failures = 0`, in 20 s on one core
+These figures come from `signoff sim signoff/amistep.toml logic` on the model plant with the
+tap delays: 9 tests and 412 checks with 11 listed misses and `failures = 0`, in 26 s on one core
 (Icarus 13.0, cocotb 2.1.0, seed 1). The planted fault, an acquire window that ends on slot 65,
-gives `failures = 102` in the same run on a patched copy.
+gives `failures = 146` from `python3 bench/logic.py` on a patched copy. Two scratch copies show
+that the new cases bite. With every tap delay at zero, 15 of the 33 clock_ratio error checks miss
+(worst 15.65 dB), and with SPREAD registered on the rising edge spread_select finds 60 acquire and
+381 track samples on the wrong tap.
 
 The listed misses are these.
 
-- With +6 mV of offset, at levels of code 16.85 and 27.85, the repeat rule takes the code one past
-  the right one (to 18 and to 29, 1.15 dB high) for one window before it steps back. The offset and
-  the path loss move the comparator's view by 0.33 dB, so the count at the right code is one short
-  of N, and the rule reads that as still low. The code then holds 0.15 dB off.
+- In four acquire_lock cases the repeat rule takes the code one past the right one for one window
+  before it steps back: code 16.85 at +6 mV (to 18, +1.15 dB), 3.10 at 0 mV (to 2, -1.1 dB), 25.10
+  at -6 mV (to 24, -1.1 dB) and 27.85 at 0 mV (to 29, +1.15 dB). After the step into the right
+  code its count is one off N (14 or 16 against 15), and the rule reads that as still past N. The
+  code then holds within 0.15 dB. Without the tap delays the misses were 16.85 and 27.85 at +6 mV,
+  where the offset and the path loss move the comparator's view by 0.33 dB. The taps change the
+  phases that each window samples, so they move which levels overshoot and not how far. In a scratch
+  run of the model's edge phases at 200 carrier phases without noise, the count at the acquire
+  setpoint spans 14 to 16 at 46 MHz with the taps and without them.
 - The legal range of N_A and BAND in the README admits settings where the loop cannot hold 1 dB.
   At N_A = 15 the track band is 0.17 dB wide, and BAND = 0 gives none, so the track code
   alternates. The design review asks for a band wider than a 1.3 dB step at the chosen N_A

@@ -135,6 +135,30 @@ codes (so an error moves in steps of about 0.5 dB):
 | 46.09 | 3.029 | 0.510 | 3.019 |
 | 46.10 | 2.527 | 0.510 | 3.005 |
 
+## With the comparator clock's spread
+
+The model now carries the spread's 16 tap delays, taken by the model bench from the block's own
+deck (`model/decks/spread.spice`) at each corner, and each counted sample takes its tap as the
+loop logic sets it. The tables above were made before the spread and stand as the record of that
+design. The model bench at tt with the spread (a run on this commit's cells outside CI, noise
+4.97 mV rms at OUT) gives:
+
+| figure | with the spread | without it |
+|---|---|---|
+| lock error, acquire (dB) | 0.802 | 0.802 |
+| lock error, track (dB) | 0.724 | 0.724 |
+| settling after +2 dB, acquire (dB) | 1.029 | 1.029 |
+| settling after +2 dB, track (dB) | 1.010 | 0.783 |
+| settling after -2 dB, acquire (dB) | 1.226 | 1.013 |
+| settling after -2 dB, track (dB) | 0.759 | 0.527 |
+| worst lock error, acquire, 45.9 to 46.1 MHz (dB) | 1.019 | 6.027 |
+| worst settling error, acquire, 45.9 to 46.1 MHz (dB) | 1.529 (45.97 MHz) | 8.027 (46.08 MHz) |
+| lock and settling error at 46.08 MHz (dB) | 0.510 and 1.013 | 6.027 and 8.027 |
+
+The spread costs some accuracy at 46 MHz, where the clock alone already spreads the samples
+evenly. Its ramp repeats every 64 samples, so on a 512-sample window the count can sit up to 10
+counts (0.5 dB) off, against 2 without it. The patterns tried are in the spread's notes.
+
 ## What the model shows
 
 - **Noise and the repeat rule.** With 5 mV rms at OUT a window's count at the setpoint spreads by
