@@ -19,11 +19,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # COMPARATOR
-# The comparator fires on CLK delayed by its spread tap (1.5 to 10.64 ns), and CMP moves 0.4 ns
-# (ff_cold) to 1.13 ns (ss_hot) after that, so 1.9 to 11.77 ns after the rising edge. cmp_q takes it
-# on the falling edge. The delays are taken from the rising edge with margin at both ends, so the
-# half-period path into cmp_q is timed.
-set_input_delay -clock clk -max 12.5 [get_ports cmp]
+# The comparator fires on CLK delayed by its spread tap (0.5 to 14.5 ns, the spread block's rows),
+# and CMP moves 0.4 ns (ff_cold) to 1.13 ns (ss_hot) after that, so 0.9 to 15.63 ns after the rising
+# edge. cmp_q takes it on the falling edge. The delays are taken from the rising edge with margin at
+# both ends, so the half-period path into cmp_q is timed.
+set_input_delay -clock clk -max 16.0 [get_ports cmp]
 set_input_delay -clock clk -min 0.2 [get_ports cmp]
 
 # SETTINGS AND RESET
@@ -40,6 +40,6 @@ set_output_delay -clock clk -min 0 $code_outputs
 # SPREAD is launched on the falling edge and sets the comparator clock's delay from the next rising
 # edge, so its path has half a period. The maximum delay of 30% of the period leaves the delay line
 # the last 14.6 ns of the low phase to settle, and the logic the first 9.8 ns. The minimum delay holds
-# SPREAD until the latest tap has fired (10.64 ns) with 1.6 ns of margin.
+# SPREAD until the latest tap has fired (14.5 ns) with 2 ns of margin.
 set_output_delay -clock clk -max [expr {0.3 * $period}] [get_ports {spread[*]}]
-set_output_delay -clock clk -min [expr {-0.25 * $period}] [get_ports {spread[*]}]
+set_output_delay -clock clk -min -16.5 [get_ports {spread[*]}]

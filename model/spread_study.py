@@ -6,6 +6,7 @@ Usage: spread_study.py REPORT
 
 import dataclasses
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,78 +15,81 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import count, loop, study  # noqa: E402
 
-FREQUENCIES = np.linspace(45.9e6, 46.1e6, 21)
+FREQUENCIES = np.linspace(45.8e6, 46.2e6, 41)
+INNER = (FREQUENCIES > 45.8999e6) & (FREQUENCIES < 46.1001e6)
 PERIOD = 1 / count.CARRIER
+SAMPLE = np.arange(loop.ACQUIRE_SAMPLES)
+WORKERS = 4
 
 
 @dataclasses.dataclass
 class PatternPlant(loop.Plant):
-    pattern: object = None                  # counted sample index -> comparator clock delay (s)
+    taps: np.ndarray = None                 # tap of each counted sample of a 64-sample cycle
+    step: float = 0.0                       # s per tap
 
     def sample_delays(self, edges):
-        return self.pattern(np.arange(edges))
+        return self.taps[np.arange(edges) % len(self.taps)] * self.step
 
 
-def ramp(taps, step):
-    """Down ramp of taps over a 64-sample cycle, each tap held for 64 / taps samples."""
-    hold = 64 // taps
-    return lambda n: (taps - 1 - (n // hold) % taps) * step
-
-
-def bit_reversed(step):
-    """16 taps every four samples in bit-reversed order."""
-    order = np.array([int(f"{tap:04b}"[::-1], 2) for tap in range(16)])
-    return lambda n: order[(n // 4) % 16] * step
-
-
-def pseudo_random(step):
-    """16 taps from a 7-bit maximal-length LFSR, a new tap every sample."""
+def lfsr_taps():
+    """A new tap every sample from a 7-bit maximal-length LFSR, cut to one 64-sample cycle."""
     state, taps = 1, []
-    for _ in range(127):
+    for _ in range(64):
         taps.append(state & 15)
         state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 127
-    taps = np.array(taps)
-    return lambda n: taps[n % 127] * step
+    return np.array(taps)
 
 
-def slope(cycles_per_sample):
-    """Tap step of a 16-tap ramp whose instant moves back that many carrier cycles a sample."""
-    return 4 * cycles_per_sample * PERIOD
+BIT_REVERSED = np.array([int(f"{tap:04b}"[::-1], 2) for tap in range(16)])
 
-
+# name, tap of counted sample n, step
 PATTERNS = [
-    ("none, every decision on the clock edge", lambda n: 0.0 * n),
-    ("pseudo-random, 16 taps over one carrier period", pseudo_random(PERIOD / 16)),
-    ("bit-reversed, 16 taps over a quarter period, every 4 samples", bit_reversed(PERIOD / 64)),
-    ("down ramp, 8 taps every 8 samples", ramp(8, 2 * slope(0.007))),
-    ("down ramp, 16 taps every 4 samples (the design)", ramp(16, slope(0.007))),
-    ("down ramp, 32 taps every 2 samples", ramp(32, slope(0.007) / 2)),
-    ("down ramp, 64 taps every sample", ramp(64, slope(0.007) / 4)),
-] + [(f"down ramp, 16 taps, step {1e9 * slope(beta):.3f} ns", ramp(16, slope(beta)))
-     for beta in (0.004, 0.005, 0.006, 0.0065, 0.0075, 0.008, 0.009, 0.010, 0.012)]
+    ("none, every decision on the clock edge", 0 * SAMPLE, 0.0),
+    ("pseudo-random, a new tap every sample, 16 taps over one carrier period", lfsr_taps(), PERIOD / 16),
+    ("bit-reversed, 16 taps over a quarter period, every 4 samples", BIT_REVERSED[SAMPLE // 4], PERIOD / 64),
+    ("up ramp, 16 taps every 4 samples, 0.61 ns", SAMPLE // 4, 0.61e-9),
+    ("saw, 16 taps down every sample, four times a window, 0.61 ns", 15 - SAMPLE % 16, 0.61e-9),
+    ("triangle, 16 taps up and down every 2 samples, 0.61 ns",
+     np.where(SAMPLE < 32, SAMPLE // 2, 31 - SAMPLE // 2), 0.61e-9),
+] + [(f"down ramp, 16 taps every 4 samples, {1e9 * step:.2f} ns" + (" (the design)" if step == 0.61e-9 else ""),
+      15 - SAMPLE // 4, step)
+     for step in (0.45e-9, 0.55e-9, 0.59e-9, 0.61e-9, 0.63e-9, 0.68e-9, 0.72e-9, 0.76e-9, 0.80e-9, 0.84e-9, 0.90e-9, 1.0e-9,
+                  1.2e-9)]
+
+
+def worst_by_frequency(pattern):
+    _, taps, step = pattern
+    plant = PatternPlant(11.0 + np.arange(32, dtype=float), taps=taps, step=step)
+    return np.array([max(acquire, track, settle)
+                     for _, acquire, track, settle in study.carrier_map(plant, FREQUENCIES)])
 
 
 def main(argv):
     if len(argv) != 2:
         print(__doc__.splitlines()[3], file=sys.stderr)
         return 2
+    with ProcessPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(worst_by_frequency, PATTERNS))
+    at_46 = int(np.argmin(np.abs(FREQUENCIES - 46.0e6)))
+    at_ratio = int(np.argmin(np.abs(FREQUENCIES - 46.08e6)))
     rows = []
-    for name, pattern in PATTERNS:
-        plant = PatternPlant(11.0 + np.arange(32, dtype=float), pattern=pattern)
-        carrier = study.carrier_map(plant, FREQUENCIES)
-        worst = [max(acquire, settle) for _, acquire, _, settle in carrier]
-        rows.append((name, f"{max(r[1] for r in carrier):.2f}", f"{max(r[2] for r in carrier):.2f}",
-                     f"{max(r[3] for r in carrier):.2f}", f"{sum(w > 1.001 for w in worst)}"))
-        print(" | ".join(rows[-1]), flush=True)
+    for (name, _, _), worst in zip(PATTERNS, results):
+        rows.append((name, f"{worst.max():.2f}", f"{np.sum(worst > 1.001)}", f"{worst[INNER].max():.2f}",
+                     f"{np.sum(worst[INNER] > 1.001)}", f"{worst[at_46]:.2f}", f"{worst[at_ratio]:.2f}"))
     out = ["# Comparator clock delay patterns on the model", "",
            "Every figure comes from the model (model/spread_study.py) on a plant of exact 1 dB steps "
-           "with no noise, trip point 300 mV, N_A = 120 and BAND = 14. Each is the worst from 45.9 to "
-           "46.1 MHz in 10 kHz steps, input levels from code 10 to 20 in half codes.", "",
-           "| pattern | lock, acquire (dB) | lock, track (dB) | settling, acquire (dB) | "
-           "frequencies past 1 dB (of 21) |", "|---|---|---|---|---|"]
+           "with no noise, trip point 300 mV, N_A = 120 and BAND = 14. Each is the worst of the lock "
+           "error at both speeds and the error from the third window after a +2 dB acquire step, over "
+           "input levels from code 10 to 20 in half codes and five carrier phases. The carrier runs "
+           "from 45.8 to 46.2 MHz in 10 kHz steps (41 frequencies, 21 of them from 45.9 to 46.1 MHz). "
+           "With levels on half codes a held code is 0.5, 1.5 or 2.5 dB off, so 1.5 is one code past "
+           "the nearest.", "",
+           "| pattern | worst, 45.8 to 46.2 MHz (dB) | past 1 dB (of 41) | worst, 45.9 to 46.1 MHz (dB) | "
+           "past 1 dB (of 21) | 46.00 MHz (dB) | 46.08 MHz (dB) |", "|---|---|---|---|---|---|---|"]
     out += ["| " + " | ".join(row) + " |" for row in rows]
     Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
     Path(argv[1]).write_text("\n".join(out) + "\n")
+    print("\n".join(out))
     return 0
 
 

@@ -27,7 +27,7 @@ module amistep_loop (
     assign reset_n = reset_sync[1];
 
     // CMP CAPTURE
-    // The comparator decides on its delayed clock, up to 10.6 ns after the rising edge, and its
+    // The comparator decides on its delayed clock, up to 14.5 ns after the rising edge, and its
     // output moves up to 1.2 ns later, so it is taken on the falling edge.
     logic cmp_q;
 
