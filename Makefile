@@ -78,6 +78,7 @@ corners: build
 	  signoff sim $(CONFIG) gain --corner $$corner || exit 1; \
 	  signoff sim $(CONFIG) loop --corner $$corner || exit 1; \
 	done
+	signoff sim $(CONFIG) loop_ratio --corner ss_cold,ss_hot,ff_cold --samples 0
 
 mc: build
 	signoff sim $(CONFIG) gain --corner tt,ss_cold,ss_hot

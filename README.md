@@ -142,8 +142,9 @@ crossings` runs the short benches at the crossings of process, temperature and p
 locked corners leave out, into `build/crossings/`. `make logic` runs the loop logic's reset test
 in Icarus and takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd (about 2.5
 minutes on two cores), into `build/signoff/amistep.sim.reset/` and `build/signoff/amistep.sim.flow/`.
-`make corners` and `make mc` repeat the gain sweep and the closed loop at the other corners and
-under fixed-seed mismatch. `make signoff` runs the whole sign-off, as CI does, into
+`make corners` repeats the gain sweep and the closed loop at the other corners, the loop at
+46.08 MHz too, and `make mc` repeats the gain sweep and the comparator's offset under fixed-seed
+mismatch (no closed loop yet). `make signoff` runs the whole sign-off, as CI does, into
 `build/signoff/amistep/` and `build/signoff/amistep_coarse/`, and `make results` then rewrites
 the table above from them.
 

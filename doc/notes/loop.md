@@ -73,15 +73,15 @@ ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V. These are the kit's slowest 
 sky130_fd_sc_hd views that bracket our 1.62 to 1.98 V supply, since the kit has no 125 C view.
 
 The SDC clocks the logic at 20.48 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty, and
-derates cells and nets by 5% early and late. CMP is given an input delay of 0.2 to 12.5 ns from the
-rising edge. That covers the comparator's clock delay (1.5 to 10.64 ns over the taps) and its own
-0.40 to 1.13 ns at the four corners. The half-period paths from CMP into cmp_q and from cmp_q into
+derates cells and nets by 5% early and late. CMP is given an input delay of 0.2 to 16 ns from the
+rising edge. That covers the comparator's clock delay (0.5 to 14.5 ns over the taps, the bounds of
+the spread block's rows) and its own 0.40 to 1.13 ns at the four corners. The half-period paths from CMP into cmp_q and from cmp_q into
 the count and the code are therefore timed. The settings, RST_N, CODE and IN_BAND take 20% of the
 period.
 
 SPREAD is launched on the falling edge and used from the next rising edge. Its output delay of 30%
 of the period leaves the delay line the last 14.6 ns of the low phase to settle, and the logic the
-first 9.8 ns. Its minimum output delay of -12.2 ns holds it until the latest tap (10.64 ns) has
+first 9.8 ns. Its minimum output delay of -16.5 ns holds it until the latest tap (14.5 ns) has
 fired after the rising edge.
 
 The stock final report gives only the worst slack over both corners. The flow therefore sources
@@ -95,13 +95,13 @@ The script fails when the flow stops or a report is missing or not understood.
 |---|---|---|---|---|
 | route_violations | detailed-route violations | 0 | 0 | 0 |
 | antenna_violations | antenna violations | 0 | 0 | 0 |
-| setup_slow | worst setup slack, slow (ns) | at least 0 | 12.984 | 7.161 |
-| hold_slow | worst hold slack, slow (ns) | at least 0 | 0.389 | 0.491 |
-| setup_fast | worst setup slack, fast (ns) | at least 0 | 20.819 | 8.746 |
-| hold_fast | worst hold slack, fast (ns) | at least 0 | 0.139 | 0.121 |
+| setup_slow | worst setup slack, slow (ns) | at least 0 | 12.984 | 7.137 |
+| hold_slow | worst hold slack, slow (ns) | at least 0 | 0.389 | 0.489 |
+| setup_fast | worst setup slack, fast (ns) | at least 0 | 20.819 | 8.254 |
+| hold_fast | worst hold slack, fast (ns) | at least 0 | 0.139 | 0.120 |
 
 The figures without SPREAD come from `python3 flow/run.py` on the logic before it was added, and
-those with SPREAD from `signoff sim signoff/amistep.toml flow`. Each took 2.1 minutes or less on two
+those with SPREAD from `signoff sim signoff/amistep.toml flow` with the CMP input delay of 16 ns. Each took 2.1 minutes or less on two
 cores. The routed logic now has 510 cells (36 flip-flops) in 3889 um2 at 44% utilisation, against
 475 cells (32 flip-flops) in 3652 um2 before. The worst setup path is now SPREAD, from its falling
 edge flip-flop to the port, and the path from cmp_q through the count adder into the code follows
@@ -119,8 +119,8 @@ reset at the fast corner (code[4]).
 - **Reset released asynchronously.** RST_N rising close to a clock edge could release the flops on
   different cycles. Two flops now release it on the clock.
 - **CMP input delay after the spread.** The comparator fires on the delayed clock, so CMP moves up
-  to 11.77 ns after the rising edge, and the SDC's 1.5 ns no longer covered it. The input delay is
-  now 12.5 ns.
+  to 11.77 ns after the rising edge, and the SDC's 1.5 ns no longer covered it. The input delay was
+  raised to 12.5 ns, and to 16 ns when the spread's rows allowed its last tap up to 14.5 ns.
 - **Sampling-instant spread broke the lock at ff_cold.** A ramp delay of 16 taps (about 0.6 ns
   apart) on the comparator's clock, stepped one tap earlier every four samples, held the loop at
   46.08 MHz on transistors at tt (0.22 dB locked error against 1.22 dB without it). In a

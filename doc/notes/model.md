@@ -18,6 +18,7 @@ corner on the same netlists as the other benches, the coarse stage extracted:
 | `bench/cmp.spice` | the comparator's trip point at V_REF = 300 mV (the comparator bench's own deck) |
 | `model/decks/noise.spice` | rms noise at OUT, `.noise` of the chain at code 16 integrated from 1 MHz to 2 GHz |
 | `model/decks/chain.spice` | the transistor chain's gain at all 32 codes, for the comparison |
+| `model/decks/spread.spice` | the comparator clock's 16 tap delays, read once the spread block's step has locked to the clock |
 
 The comparator's trip point is read at its input pins, so the loss of its own coupling network to
 the input pair is in it (305.4 mV at tt against V_REF = 300 mV), and the buffer's loss into the
