@@ -1,23 +1,28 @@
-amistep spread: comparator clock delay at each of the 16 selects
-* The block's own bench. CLK runs at 20.48 MHz and the select counts 0 to 15, one value a cycle,
-* each set 1 ns after CLK falls as the loop logic sets it. Three start-up cycles at select 0
-* come first, and one more cycle at select 0 after 15 shows whether a value leaves any memory.
+amistep spread: servo lock from clock start, then the comparator clock delay at each of the 16 selects
+* The block's own bench. CLK runs at 20.48 MHz from the first edge on. For the first lock_cycles
+* cycles the select alternates 0 and 15, one value a cycle, so that each pair of cycles gives the
+* average step while the servo locks. Then the select counts 0 to 15, one value a cycle, and one
+* more cycle at select 0 shows whether a value leaves any memory. Every select is set 1 ns after
+* CLK falls, as the loop logic sets it. The servo's hold node starts where the operating point puts
+* it, with CLK low, as at power-up.
 
 .param fclk = 20.48e6
 .param clock_delay = 5n
 .param vref = 0.3
 .param vref_cm = 1.0
 .param vin_cm = 0.75
-.param startup = 3
+.param lock_cycles = 50
 .param tclk = {1 / fclk}
-* The select for cycle k is set 1 ns after cycle k - 1 falls; count 0 holds from the start.
-.param tselect = {clock_delay + (startup - 0.5) * tclk + 0.1n + 1n}
-.param t_stop = {clock_delay + (startup + 17) * tclk}
+* The select for cycle k is set 1 ns after cycle k - 1 falls; the count's select 0 holds from there.
+.param tselect = {clock_delay + (lock_cycles - 0.5) * tclk + 0.1n + 1n}
+* The select source leaves the alternation for the count once the alternation has fallen to 0.
+.param tcount = {tselect + 0.5n}
+.param t_stop = {clock_delay + (lock_cycles + 17) * tclk}
 .csparam supply = {vdd}
 .csparam period = {tclk}
 .csparam first_edge = {clock_delay}
 .csparam stop_time = {t_stop}
-.csparam startup_cycles = {startup}
+.csparam lock = {lock_cycles}
 
 * SUPPLY AND BIAS
 * The block's own supply current runs through vmeasure.
@@ -38,11 +43,17 @@ vclock clock_source 0 pulse(0 {vdd} {clock_delay} 200p 200p {0.5 / fclk - 200p} 
 rclock clock_source clk 50
 
 * SELECT
-* A binary count: bit b rises 2^b cycles after the count starts and toggles every 2^b cycles.
-vs0 s0_source 0 pulse(0 {vdd} {tselect + 1 * tclk} 200p 200p {1 * tclk - 200p} {2 * tclk})
-vs1 s1_source 0 pulse(0 {vdd} {tselect + 2 * tclk} 200p 200p {2 * tclk - 200p} {4 * tclk})
-vs2 s2_source 0 pulse(0 {vdd} {tselect + 4 * tclk} 200p 200p {4 * tclk - 200p} {8 * tclk})
-vs3 s3_source 0 pulse(0 {vdd} {tselect + 8 * tclk} 200p 200p {8 * tclk - 200p} {16 * tclk})
+* During the lock phase every bit follows alt, which is 15 in odd cycles and 0 in even ones.
+valt alt 0 pulse(0 {vdd} {clock_delay + 0.5 * tclk + 0.1n + 1n} 200p 200p {1 * tclk - 200p} {2 * tclk})
+* Then a binary count: bit b rises 2^b cycles after the count starts and toggles every 2^b cycles.
+vc0 count0 0 pulse(0 {vdd} {tselect + 1 * tclk} 200p 200p {1 * tclk - 200p} {2 * tclk})
+vc1 count1 0 pulse(0 {vdd} {tselect + 2 * tclk} 200p 200p {2 * tclk - 200p} {4 * tclk})
+vc2 count2 0 pulse(0 {vdd} {tselect + 4 * tclk} 200p 200p {4 * tclk - 200p} {8 * tclk})
+vc3 count3 0 pulse(0 {vdd} {tselect + 8 * tclk} 200p 200p {8 * tclk - 200p} {16 * tclk})
+bs0 s0_source 0 v = time < {tcount} ? v(alt) : v(count0)
+bs1 s1_source 0 v = time < {tcount} ? v(alt) : v(count1)
+bs2 s2_source 0 v = time < {tcount} ? v(alt) : v(count2)
+bs3 s3_source 0 v = time < {tcount} ? v(alt) : v(count3)
 rs0 s0_source s0 50
 rs1 s1_source s1 50
 rs2 s2_source s2 50
@@ -66,19 +77,20 @@ set wr_singlescale
 set wr_vecnames
 echo "period $&period" > spread_params.txt
 echo "first_edge $&first_edge" >> spread_params.txt
-echo "startup $&startup_cycles" >> spread_params.txt
+echo "lock_cycles $&lock" >> spread_params.txt
 echo "supply $&supply" >> spread_params.txt
-save v(clk) v(clkd) v(s0) v(s1) v(s2) v(s3) vmeasure#branch
+save v(clk) v(clkd) v(s0) v(s1) v(s2) v(s3) v(xdut.vc) vmeasure#branch
 tran 10p $&stop_time 0 10p
-linearize v(clk) v(clkd) v(s0) v(s1) v(s2) v(s3) vmeasure#branch
+linearize v(clk) v(clkd) v(s0) v(s1) v(s2) v(s3) v(xdut.vc) vmeasure#branch
 let clk = v(clk)
 let clkd = v(clkd)
 let s0 = v(s0)
 let s1 = v(s1)
 let s2 = v(s2)
 let s3 = v(s3)
+let servo = v(xdut.vc)
 let idd = vmeasure#branch
-wrdata spread.txt clk clkd s0 s1 s2 s3 idd
+wrdata spread.txt clk clkd s0 s1 s2 s3 servo idd
 .endc
 
 .end

@@ -14,6 +14,7 @@ xcomparator vdd 0 refp refn refp refn clk_comparator cmp ib_comparator amistep_c
 
 * SELECT
 * Edge n takes select n mod 16, set 1 ns after the clock falls ahead of it, as the loop logic does.
+* The servo locks within 2 us of the first edge, so the taps are measured from edge 48 (2.3 us) on.
 vs0 s0_source 0 pulse(0 {vdd} {clock_delay + 0.5 / fclk + 1n} 200p 200p {1 / fclk - 200p} {2 / fclk})
 vs1 s1_source 0 pulse(0 {vdd} {clock_delay + 1.5 / fclk + 1n} 200p 200p {2 / fclk - 200p} {4 / fclk})
 vs2 s2_source 0 pulse(0 {vdd} {clock_delay + 3.5 / fclk + 1n} 200p 200p {4 / fclk - 200p} {8 / fclk})
@@ -25,7 +26,7 @@ rs3 s3_source s3 50
 
 .csparam period = {1 / fclk}
 .csparam start = {clock_delay}
-.csparam stop = {clock_delay + 33 / fclk}
+.csparam stop = {clock_delay + 65 / fclk}
 
 .control
 set num_threads=1
@@ -34,7 +35,7 @@ let half = supply / 2
 echo "setting delay_s" > spread.txt
 let setting = 0
 while setting < 16
-  let from = start + (16 + setting) * period - 2n
+  let from = start + (48 + setting) * period - 2n
   meas tran delay trig v(clk) val=$&half rise=1 td=$&from targ v(clk_comparator) val=$&half rise=1 td=$&from
   echo "$&setting $&delay" >> spread.txt
   let setting = setting + 1
