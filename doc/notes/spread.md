@@ -1,37 +1,113 @@
 # Comparator clock spread
 
 The comparator's clock passes through amistep_spread, which delays CLK's rising edge by one of 16
-taps. A 40 uA copy of the bias current charges a ramp node from CLK rising, and a detector fires
-when the ramp crosses its threshold, so the delay is C V / I. The node carries a fixed capacitor
-and a bank of 15 equal MIM units, switched in binary groups by s0 to s3. While CLK is low the ramp
-is held at vss, and the loop logic changes the select only then, so a select change never
-glitches CLKD. CLKD falls within 0.4 ns of CLK falling.
+taps, 0.8 ns apart. A current charges a ramp node from CLK rising, and a detector fires when the
+ramp crosses its threshold, so the delay is C V / I. The node carries a bank of 15 equal MIM units,
+switched in binary groups by s0 to s3. While CLK is low the ramp is held at vss, and the loop logic
+changes the select only then, so a select change never glitches CLKD. CLKD falls with CLK.
 
 The loop logic sets the tap from the window's slot on the falling edge, so that the sampling
-instant moves one tap (0.61 ns) earlier every four counted samples. The carrier's phase then
-advances about 0.007 cycle a sample less than the clock alone gives. At 46.08 MHz (9/4 of the
-clock) a window's decisions land on 64 phases in place of four.
+instant moves one tap earlier every four counted samples. The loop's model shows that the pattern
+helps only at a set step, so the step is now locked to the clock: it must be 0.8 ns within 3% at
+every corner.
+
+## Design
+
+The drawn schematic is `xschem/amistep_spread.sch`; its comments give each device's reason.
+
+**Replica and servo.** A replica ramp, built from the same source (4 units of 4/2 pfet), reset
+switch, 3.44 um MIM units with their own 1/0.15 switches, and detector as the main ramp, holds 14
+units always on. It is released and reset with the main ramp. A charge pump drives the hold node vc
+up (2.5 uA) while the replica runs and has not fired, and down (2.5 uA) once it has fired, both only
+inside the ramps' window (rst low). The loop therefore settles where the replica fires half way
+through CLK's high phase, 12.2 ns after its release. vc sets the ramp current, so one unit takes
+12.2 ns / (14 + the node's parasitics in units) = 0.8 ns: the threshold, the current and the MIM
+corner drop out. The main ramp's tap k is then k units of the same current and capacitor.
+
+**Current control.** pg is a pfet diode (4/2) that carries a fixed 2.5 uA from ibias (M2) plus the
+current of the servo transconductor M3 (nfet 8/1, 12 kohm res_high_po source), whose gate is vc. The
+fixed part keeps the ramps running at vc = 0, so the servo never starts from a dead ramp. M3 is wide
+because pg sits at 0.2 V at ss, 1.62 V, -40 C (a pfet |Vt| of 1.15 V there). The clamp M26 keeps vc
+below where M3 leaves saturation, which bounds how far vc can start above its lock point.
+
+**Sampled source gates.** Each ramp source has its own gate node (pgm, pgr) that an nfet switch
+connects to pg only while CLK is low (h). While the ramps run, the gates float on their own gate
+capacitance, so a ramp's swing reaches neither the other ramp nor pg, and each source's current
+follows the same law of its ramp voltage for every tap and the replica. With one shared pg node the
+main ramp's swing moved the replica's current by several %, so the lock depended on the tap.
+
+**Detector.** An nfet (2/0.15) with a 5 uA pfet load trips as the ramp passes its Vgs, 0.6 to
+0.75 V, well inside the sources' saturation at 1.62 V; an inverter (0.42/0.15 pair) sharpens it.
+A CMOS inverter detector, as before, sits in subthreshold at ss, 1.62 V, -40 C, where its trip
+voltage moved with the ramp's slope; it also took a large crossbar current. The load has its own
+diode (M31/M32) with a 50 fF hold cap, apart from the pump's diode.
+
+**Pump.** The up current (M35) and the copy that sets the down current (M36, through the
+always-on M37 into the diode M38, mirrored by M39) come from one pfet diode, so up and down agree
+within 1% over the corners. Each current is steered either into vc or into vdump, a diode (M45, a
+copy of M3) that sits near vc, so the sources' drains hardly move when the pump switches. A plain
+switched pump put up to 4 fC per cycle on the hold node from the sources' drain capacitance and
+shifted the lock by 10 to 20%, differently at each corner.
+
+**Clock edges.** rst (five stages from CLK) releases and resets the replica and frames the pump's
+window; rstm, a twin chain, does the same for the main ramp alone. All five stages are short
+channel, so the window is CLK's high time within tens of ps at every corner. h falls at stage three,
+before the release, and rises three slow stages after rst, once the ramps are reset, so the floating
+gates return to their own charge before they are reconnected.
+
+**Loop gain.** vc is one 0.74 pF MIM (19 x 19 um). With 2.5 uA a side, the measured correction is
+0.18 of the error a cycle at ss_hot, 0.21 at ss_cold, 0.27 at tt and 0.35 to 0.44 at ff_cold near
+lock (from vc sampled each cycle in the final run below). The servo settles without ringing: its
+overshoot is 0.2 mV or less. The sampled gates add a lag of part of a cycle, which the correction figures above include.
+
+**Supply.** 63 uA at tt: the two ramp sources run whenever their ramps are below the top, the
+reset switches take their current while CLK is low, and pg, the pump, the dump and the detector
+loads take about 20 uA by their design currents (not measured apart).
+
+**Floorplan thought.** The 15 bank units and the 14 replica units in one interleaved array with
+dummies round it, the main and replica sources as one common-centroid group of 8 units beside pg's
+diode, and the hold capacitor (19 x 19 um) under the pump.
 
 ## Results
 
-From `signoff sim signoff/amistep.toml spread --samples 0` at the four corners (schematic, loaded
-by the comparator):
+From `signoff sim signoff/amistep.toml spread --corner tt,ss_cold,ss_hot,ff_cold --samples 0` at
+the four corners on this branch's drawn schematic (schematic, loaded by the comparator). The bench
+starts the clock from the operating point, alternates the select 0 and 15 for 50 cycles while the
+servo locks, then counts 0 to 15. Lock is the time from the first clock edge until the average step
+stays within 2% of the count's value; vc is the hold node at lock.
 
-| corner | tap 0 (ns) | tap 15 (ns) | average step (ns) | least / largest step over average | CLK falling to CLKD falling (ns) | supply (uA) |
-|---|---|---|---|---|---|---|
-| tt | 1.64 | 10.85 | 0.614 | 0.996 / 1.007 | 0.29 | 43.8 |
-| ss_cold | 2.04 | 12.79 | 0.717 | 0.965 / 1.071 | 0.40 | 40.9 |
-| ss_hot | 1.92 | 12.54 | 0.708 | 0.994 / 1.015 | 0.38 | 43.3 |
-| ff_cold | 1.45 | 9.75 | 0.553 | 0.999 / 1.003 | 0.23 | 45.2 |
+| corner | average step (ns) | least / largest step over average | tap 0 (ns) | tap 15 (ns) | CLK falling to CLKD falling (ns) | lock (us) | vc (V) | supply (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.795 | 0.967 / 1.097 | 1.37 | 13.30 | 0.22 | 0.54 | 0.647 | 62.8 |
+| ss_cold | 0.796 | 0.961 / 1.070 | 1.46 | 13.40 | 0.30 | 0.83 | 0.769 | 74.8 |
+| ss_hot | 0.790 | 0.967 / 1.096 | 1.56 | 13.40 | 0.28 | 1.42 | 0.635 | 66.7 |
+| ff_cold | 0.795 | 0.968 / 1.088 | 1.30 | 13.23 | 0.17 | 0.34 | 0.644 | 58.1 |
 
-The step follows C V / I with the fixed bias current, so it moves with the supply and the
-capacitor corner, 0.55 to 0.72 ns. The latest decision (tap 15, 12.8 ns, plus the comparator's
-1.2 ns) comes well before the falling edge that captures CMP.
+No glitch on CLKD at any corner; CLKD's 10 to 90% edges are 0.18 ns or less, and a select met twice
+repeats within 2 ps. The servo moves by less than 0.5 mV over the count. At ss_cold and ss_hot the
+operating point leaves vc low (0.54 and 0.06 V), so CLKD misses its pulse at select 15 in the first
+2 and 6 cycles while the servo pulls the current up; after lock no pulse is missed.
 
-On transistors at tt with the coarse stage extracted, the closed loop at 46.08 MHz locked 0.22 dB
-off and settled within 0.27 dB (bench loop_ratio). The same bench before the spread was built
-locked 1.22 dB off. The loop at 46 MHz gave 0.22 and 0.27 dB, the figures it gave without the
-spread.
+The lock time was also checked from the two ends of vc's range on the prototype netlist that the
+schematic was drawn from (same devices and figures): vc forced to 0 at ss_hot and ff_cold locks in
+1.51 and 1.03 us, and vc forced to the supply at tt and ss_cold in 1.42 and 1.32 us.
+
+Two crossings outside the locked corners, from `signoff sim bench/crossings_chain.toml spread
+--corner ff_hot_low_1v62,ss_cold_low --samples 0 --out build/crossings/spread` (schematic):
+
+| crossing | average step (ns) | least / largest | tap 0 (ns) | tap 15 (ns) | fall (ns) | lock (us) | supply (uA) |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low_1v62 | 0.778 | 0.964 / 1.116 | 1.54 | 13.21 | 0.22 | 1.32 | 51.5 |
+| ss_cold_low | 0.7755, unmet (0.776) | 0.974 / 1.068 | 1.71 | 13.34 | 0.30 | 0.54 | 59.6 |
+
+The low MIM corner moves the step by -2.5%: the ramp node's junction and gate capacitance does not
+follow the MIM corner, so it weighs more in the replica's 14 units when the MIM is low. The step
+sits 0.6% under 0.8 ns at the locked corners; centring it (for example by a down mirror of 41:40,
+or a smaller replica parasitic) would bring both crossings inside. This is not done yet.
+
+Not run yet: mismatch samples (the replica against the main source and the pump's mirrors set the
+spread over samples), the chain's loop benches with the new block, and the model's decks at corners
+other than tt.
 
 ## Patterns tried
 
@@ -51,3 +127,24 @@ spread.
 - **Spread left on the old RTL.** A first run of the 46.08 MHz bench used a loop netlist compiled
   before the spread output existed, because a copied build folder kept the newer time stamp. The
   logic is now rebuilt from source before such a run.
+- **Shared source gate.** With both ramps' sources on the diode node pg, the main ramp's swing
+  (and its sources going into triode at the top) kicked pg by 30 to 60 mV; the replica's current
+  then depended on the main tap, and the lock differed by 7 to 8% between the 0/15 alternation and the
+  count. Fixed by sampling pg onto each ramp's own gate while CLK is low.
+- **Switched pump.** Up and down sources switched in series put their drain capacitance's charge on
+  the hold node at each turn-on; up and down charge differed by 12% at ss_cold and 21% at ff_cold. Fixed by
+  steering both currents between vc and the dump node vdump.
+- **Up and down from different mirrors.** The up current came through a pfet diode fed at 0.28 V
+  and the down current straight from ibias; at ss_cold they differed by 5%. Fixed by deriving the
+  down current from a copy of the up current through a matching switch drop.
+- **Transfer switch that never closed.** A first servo kept a pump node and a hold node apart
+  during the ramps and joined them while CLK was low, through a transmission gate. At ss, 1.62 V,
+  -40 C, with vc near 0.8 V, neither half conducts (Vtn + |Vtp| exceeds the supply), so the loop
+  overshot and crept. The sampled source gates made the split needless: the pump now drives vc
+  directly.
+- **Slow reset edge in the window.** rst from one long-channel inverter rose 0.6 ns later after
+  CLK falling than it fell after CLK rising at ss_cold, which stretched the pump's window by 1.5%.
+  Fixed with five short-channel stages, and h delayed in its own chain.
+- **Slope-dependent detector.** The first CMOS detector's trip voltage moved from 1.14 to 0.88 V
+  with the ramp's slope at ss_cold, so the step grew by 4% there and the largest step reached 1.08
+  of the average. The biased nfet detector trips near its Vgs at every corner.
