@@ -105,9 +105,13 @@ follow the MIM corner, so it weighs more in the replica's 14 units when the MIM 
 sits 0.6% under 0.8 ns at the locked corners; centring it (for example by a down mirror of 41:40,
 or a smaller replica parasitic) would bring both crossings inside. This is not done yet.
 
+The model's own deck (`model/decks/spread.spice`, taps measured from edge 48, 2.3 us after the
+clock starts) gave a 0.795 ns average step and a 1.32 ns tap 0 at tt in `signoff sim
+signoff/amistep.toml model --corner tt --samples 0` (schematic; model_gain met at 0.002 dB).
+
 Not run yet: mismatch samples (the replica against the main source and the pump's mirrors set the
-spread over samples), the chain's loop benches with the new block, and the model's decks at corners
-other than tt.
+spread over samples), the chain's loop benches with the new block, and the model bench at corners other
+than tt.
 
 ## Patterns tried
 
