@@ -215,3 +215,49 @@ each. Every case below was mended at its cause, and no limit was changed.
      - rows function_ratio and settling_ratio (bench loop_ratio, tt), the spread bench's rows at
        every corner, ``make model`` (carrier frequency table and the pattern study); the model's
        misses are listed as clock_ratio in ``signoff/pending``
+
+Review of the model's landing
+-----------------------------
+
+The landing that built the model, the loop's benches and flow and the datasheet was reviewed by
+reading its netlists, benches, pending list and notes, by a clean-clone CI run, and by short runs
+at one corner each. The ids continue the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV9
+     - The loop's 1 dB was shown only without noise: one level and one +2 dB step on transistors,
+       and a cocotb plant with nominal gains and 1 mV of noise. On the model with the chain's 4.6
+       to 5.2 mV rms at OUT the third window after a 2 dB acquire step is 1.01 to 1.06 dB off.
+     - serious
+     - Not made yet. Seeded noise and a -2 dB step in the transistor loop bench, the cocotb plant
+       from the model bench, a closed loop in ``make mc``, and an acquire rule that holds 1 dB with
+       the noise.
+     - ``loop_track_sweep`` in ``signoff/pending``, with the model's figures
+   * - RV10
+     - Common-mode margins from broken loops disagree with the stab bench (48.1 against 58.1
+       degrees at tt for the coarse stage at 24 dB), and the V/R loop that sets I1 has no bench.
+     - serious
+     - Not made yet. Broken-loop margins on the extracted coarse stage in both modes, and a row for
+       the V/R loop at the four corners.
+     - the stab bench (row stability) as it stands
+   * - RV11
+     - Claims beyond their runs: the crossing notes, ``make mc`` in the README, the clock_ratio
+       reason and the noise trend.
+     - minor
+     - The README now says what ``make mc`` runs, and the clock_ratio reason says what was built,
+       withdrawn and rebuilt. The crossing notes and the noise reason are not mended yet.
+     - README, ``signoff/pending``
+   * - RV12
+     - The input noise budget scaled only the coarse stage, while the medium and fine stages and
+       the buffer hold 1.66 mA at tt.
+     - serious
+     - Not made yet. A fourth attempt that moves current from the later stages into the coarse pair.
+     - row input_noise, listed in ``signoff/pending``

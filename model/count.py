@@ -14,7 +14,7 @@ V_REF = 0.300
 # That keeps a 9/4 clock ratio (46.08 MHz) from landing every sample on four phases.
 SPREAD_TAPS = 16
 SPREAD_STEP = 0.609e-9       # s per tap, locked to the clock; 0.007 carrier cycles per sample at 46 MHz
-SPREAD_FIRST = 1.5e-9        # s, tap 0
+SPREAD_FIRST = 1.15e-9       # s, tap 0
 NOMINAL_SPREAD = SPREAD_FIRST + SPREAD_STEP * np.arange(SPREAD_TAPS)
 
 
