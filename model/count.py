@@ -13,8 +13,8 @@ V_REF = 0.300
 # every four samples and the carrier's phase advances a little less than 1/4 cycle per sample.
 # That keeps a 9/4 clock ratio (46.08 MHz) from landing every sample on four phases.
 SPREAD_TAPS = 16
-SPREAD_STEP = 0.609e-9       # s per tap, locked to the clock; 0.007 carrier cycles per sample at 46 MHz
-SPREAD_FIRST = 1.15e-9       # s, tap 0
+SPREAD_STEP = 0.601e-9       # s per tap, locked to the clock (spread bench, tt); 0.007 carrier cycles a sample
+SPREAD_FIRST = 1.153e-9      # s, tap 0 (spread bench, tt)
 NOMINAL_SPREAD = SPREAD_FIRST + SPREAD_STEP * np.arange(SPREAD_TAPS)
 
 

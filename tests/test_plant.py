@@ -51,7 +51,7 @@ def test_decisions_follow_the_high_fraction():
 def test_output_at_an_edge():
     chain = Plant(0.01, phase=0.3)
     for edge, tap in ((0, 15), (1, 0), (7, 9), (1000, 3)):
-        cycles = 575 / 256 * edge + 46e6 * (1.15e-9 + 0.609e-9 * tap)
+        cycles = 575 / 256 * edge + 46e6 * (1.153e-9 + 0.601e-9 * tap)
         expected = 0.01 * 10 ** (31 / 20) * math.sin(2 * math.pi * cycles + 0.3)
         assert chain.output(edge, 20, tap) == pytest.approx(expected, rel=1e-9)
 

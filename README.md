@@ -177,7 +177,7 @@ The chain (`amistep_chain`) has these ports, in this order:
 | inp, inn | in | IF input near 46 MHz from a 200 ohm differential source, AC coupled inside |
 | outp, outn | out | to the ADC's sampling network (1 pF per side); DC level 0.45 V (ss, cold) to 0.9 V (ff, cold) |
 | refp, refn | in | V_REF = REFP - REFN (300 mV in the benches); common mode 0.85 to 1.2 V |
-| clk | in | 20.48 MHz; the comparator decides on the rising edge delayed by the spread's tap (1.5 to 12.8 ns) |
+| clk | in | 20.48 MHz; the comparator decides on the rising edge delayed by the spread's tap (1.06 to 10.63 ns over the corners) |
 | cmp | out | high when OUT+ - OUT- exceeded V_REF at the last decision, held for the cycle |
 | iref | in | 10 uA bias current, sunk from vdd |
 | c0 to c4 | in | gain code, c0 the least significant bit; gain is 11 + code dB |

@@ -13,8 +13,8 @@ code just outside 1 dB without this rule.
 Reset is asserted asynchronously and released on the second rising clock edge after RST_N rises.
 The code then starts at 16, and IN_BAND is low until the first window ends.
 
-The comparator's clock is delayed by one of 16 taps of the spread block (1.5 ns and 0.609 ns a
-tap), chosen by SPREAD. Counted sample n of a window (n = 0 first) takes tap 15 - ((n >> 2) mod 16),
+The comparator's clock is delayed by one of 16 taps of the spread block (about 1.15 ns and
+0.61 ns a tap, the step locked to the clock), chosen by SPREAD. Counted sample n of a window (n = 0 first) takes tap 15 - ((n >> 2) mod 16),
 so the instant moves one tap earlier every four samples and a carrier at 9/4 of the clock
 (46.08 MHz) no longer lands on four phases. SPREAD is registered from the slot on the falling edge,
 because the delay line's ramp is reset while CLK is low and its select may change only then. The
@@ -150,7 +150,7 @@ The plant takes these values until the model supplies them from block simulation
 | offset | -6, 0 and +6 mV in acquire_lock, input_steps and the acquire cases of clock_ratio, 0 elsewhere | about three sigma of the measured offset |
 | noise | 1 mV rms, a fixed seed for each case | assumed, since ngspice gives no transient noise |
 | carrier | 46 MHz (575/256 of the clock), and 46.08 MHz (9/4) in clock_ratio | its phase at the first edge differs from case to case |
-| tap delays | 1.5 ns + 0.609 ns a tap | the model's nominal spread |
+| tap delays | 1.153 ns + 0.601 ns a tap | the spread block's figures at tt (spread notes) |
 
 The error is OUT against V_REF / cos(pi N_A / 512). A lock from code 16 at a level D dB away must
 be within 1 dB from window ceil(D) + 1 on, which is one step a window with one window to spare, as

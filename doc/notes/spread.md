@@ -1,27 +1,27 @@
 # Comparator clock spread
 
 The comparator's clock passes through amistep_spread, which delays CLK's rising edge by one of 16
-taps, 0.8 ns apart. A current charges a ramp node from CLK rising, and a detector fires when the
+taps, 0.61 ns apart. A current charges a ramp node from CLK rising, and a detector fires when the
 ramp crosses its threshold, so the delay is C V / I. The node carries a bank of 15 equal MIM units,
 switched in binary groups by s0 to s3. While CLK is low the ramp is held at vss, and the loop logic
 changes the select only then, so a select change never glitches CLKD. CLKD falls with CLK.
 
 The loop logic sets the tap from the window's slot on the falling edge, so that the sampling
 instant moves one tap earlier every four counted samples. The loop's model shows that the pattern
-helps only at a set step, so the step is now locked to the clock: it must be 0.8 ns within 3% at
-every corner.
+helps only at a set step, so the step is now locked to the clock and must stay within 0.59 to
+0.63 ns at every corner.
 
 ## Design
 
 The drawn schematic is `xschem/amistep_spread.sch`; its comments give each device's reason.
 
 **Replica and servo.** A replica ramp, built from the same source (4 units of 4/2 pfet), reset
-switch, 3.44 um MIM units with their own 1/0.15 switches, and detector as the main ramp, holds 14
+switch, 3.44 um MIM units with their own 1/0.15 switches, and detector as the main ramp, holds 19
 units always on. It is released and reset with the main ramp. A charge pump drives the hold node vc
 up (2.5 uA) while the replica runs and has not fired, and down (2.5 uA) once it has fired, both only
 inside the ramps' window (rst low). The loop therefore settles where the replica fires half way
 through CLK's high phase, 12.2 ns after its release. vc sets the ramp current, so one unit takes
-12.2 ns / (14 + the node's parasitics in units) = 0.8 ns: the threshold, the current and the MIM
+12.2 ns / (19 + the node's parasitics in units) = 0.61 ns: the threshold, the current and the MIM
 corner drop out. The main ramp's tap k is then k units of the same current and capacitor.
 
 **Current control.** pg is a pfet diode (4/2) that carries a fixed 2.5 uA from ibias (M2) plus the
@@ -60,71 +60,71 @@ gates return to their own charge before they are reconnected.
 lock (from vc sampled each cycle in the final run below). The servo settles without ringing: its
 overshoot is 0.2 mV or less. The sampled gates add a lag of part of a cycle, which the correction figures above include.
 
-**Supply.** 63 uA at tt: the two ramp sources run whenever their ramps are below the top, the
+**Supply.** 76 uA at tt: the two ramp sources run whenever their ramps are below the top, the
 reset switches take their current while CLK is low, and pg, the pump, the dump and the detector
 loads take about 20 uA by their design currents (not measured apart).
 
-**Floorplan thought.** The 15 bank units and the 14 replica units in one interleaved array with
+**Floorplan thought.** The 15 bank units and the 19 replica units in one interleaved array with
 dummies round it, the main and replica sources as one common-centroid group of 8 units beside pg's
 diode, and the hold capacitor (19 x 19 um) under the pump.
 
 ## Results
 
-From `signoff sim signoff/amistep.toml spread --corner tt,ss_cold,ss_hot,ff_cold --samples 0` at
-the four corners on this branch's drawn schematic (schematic, loaded by the comparator). The bench
-starts the clock from the operating point, alternates the select 0 and 15 for 50 cycles while the
-servo locks, then counts 0 to 15. Lock is the time from the first clock edge until the average step
-stays within 2% of the count's value; vc is the hold node at lock.
+From `signoff sim signoff/amistep.toml spread --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on
+this commit's cells (schematic, loaded by the comparator). The bench starts the clock from the
+operating point, alternates the select 0 and 15 for 50 cycles while the servo locks, then counts 0
+to 15. Lock is the time from the first clock edge until the average step stays within 2% of the
+count's value, and vc is the hold node at lock.
 
 | corner | average step (ns) | least / largest step over average | tap 0 (ns) | tap 15 (ns) | CLK falling to CLKD falling (ns) | lock (us) | vc (V) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.795 | 0.967 / 1.097 | 1.37 | 13.30 | 0.22 | 0.54 | 0.647 | 62.8 |
-| ss_cold | 0.796 | 0.961 / 1.070 | 1.46 | 13.40 | 0.30 | 0.83 | 0.769 | 74.8 |
-| ss_hot | 0.790 | 0.967 / 1.096 | 1.56 | 13.40 | 0.28 | 1.42 | 0.635 | 66.7 |
-| ff_cold | 0.795 | 0.968 / 1.088 | 1.30 | 13.23 | 0.17 | 0.34 | 0.644 | 58.1 |
+| tt | 0.601 | 0.956 / 1.102 | 1.15 | 10.16 | 0.22 | 0.63 | 0.697 | 76.1 |
+| ss_cold | 0.622 | 0.962 / 1.069 | 1.29 | 10.63 | 0.30 | 0.93 | 0.827 | 89.3 |
+| ss_hot | 0.600 | 0.954 / 1.098 | 1.33 | 10.32 | 0.28 | 1.51 | 0.698 | 81.0 |
+| ff_cold | 0.600 | 0.958 / 1.097 | 1.06 | 10.06 | 0.17 | 0.34 | 0.687 | 69.8 |
 
-No glitch on CLKD at any corner; CLKD's 10 to 90% edges are 0.18 ns or less, and a select met twice
-repeats within 2 ps. The servo moves by less than 0.5 mV over the count. At ss_cold and ss_hot the
-operating point leaves vc low (0.54 and 0.06 V), so CLKD misses its pulse at select 15 in the first
-2 and 6 cycles while the servo pulls the current up; after lock no pulse is missed.
+The step moves by 3.7% over the corners, against 30% (0.553 to 0.717 ns) with the fixed current
+before the servo. ss_cold sits highest, and the servo's residue there was not traced. No glitch
+appears on CLKD at any corner. At ss_cold and ss_hot the operating point leaves vc low, so CLKD
+misses its pulse at select 15 in the first 2 and 6 cycles while the servo pulls the current up.
+After lock no pulse is missed.
 
-The lock time was also checked from the two ends of vc's range on the prototype netlist that the
-schematic was drawn from (same devices and figures): vc forced to 0 at ss_hot and ff_cold locks in
-1.51 and 1.03 us, and vc forced to the supply at tt and ss_cold in 1.42 and 1.32 us.
-
-Two crossings outside the locked corners, from `signoff sim bench/crossings_chain.toml spread
---corner ff_hot_low_1v62,ss_cold_low --samples 0 --out build/crossings/spread` (schematic):
-
-| crossing | average step (ns) | least / largest | tap 0 (ns) | tap 15 (ns) | fall (ns) | lock (us) | supply (uA) |
-|---|---|---|---|---|---|---|---|
-| ff_hot_low_1v62 | 0.778 | 0.964 / 1.116 | 1.54 | 13.21 | 0.22 | 1.32 | 51.5 |
-| ss_cold_low | 0.7755, unmet (0.776) | 0.974 / 1.068 | 1.71 | 13.34 | 0.30 | 0.54 | 59.6 |
-
-The low MIM corner moves the step by -2.5%: the ramp node's junction and gate capacitance does not
-follow the MIM corner, so it weighs more in the replica's 14 units when the MIM is low. The step
-sits 0.6% under 0.8 ns at the locked corners; centring it (for example by a down mirror of 41:40,
-or a smaller replica parasitic) would bring both crossings inside. This is not done yet.
-
-The model's own deck (`model/decks/spread.spice`, taps measured from edge 48, 2.3 us after the
-clock starts) gave a 0.795 ns average step and a 1.32 ns tap 0 at tt in `signoff sim
-signoff/amistep.toml model --corner tt --samples 0` (schematic; model_gain met at 0.002 dB).
+The block was first drawn with 14 replica units for a 0.8 ns step, which gave 0.790 to 0.796 ns at
+the four corners in the same bench. At the crossings ff_hot_low_1v62 and ss_cold_low that version
+gave 0.778 and 0.7755 ns (`signoff sim bench/crossings_chain.toml spread`), because the ramp node's
+junction and gate capacitance does not follow the MIM corner. The crossings were not run again with
+19 units. 18 units gave 0.629 to 0.644 ns.
 
 Not run yet: mismatch samples (the replica against the main source and the pump's mirrors set the
-spread over samples), the chain's loop benches with the new block, and the model bench at corners other
-than tt.
+spread over samples).
 
-## Patterns tried
+## Patterns and steps tried
 
 `make model` writes `build/model/spread_study.md`, which holds every pattern on a plant of exact
-1 dB steps without noise, from 45.9 to 46.1 MHz:
+1 dB steps without noise, from 45.8 to 46.2 MHz in 10 kHz steps (`model/spread_study.py`):
 
-- A pseudo-random tap over one carrier period turns the count into a binomial draw, about 3.4
-  counts rms on a 64-sample window (1.3 dB), and misses at every frequency.
-- Bit-reversed taps over a quarter period mend 46.08 MHz but break the even spread that the
-  clock gives at 46 MHz (14 of 21 frequencies past 1 dB).
-- A down ramp of 16 taps held four samples each holds every frequency within 1 dB at 0.61 ns a
-  step. With 8, 32 or 64 taps, or other steps from 0.35 to 1.04 ns, a few frequencies reach
-  1.5 dB, against 9 frequencies and up to 8 dB without the spread.
+- A pseudo-random tap every sample over one carrier period makes the count a random draw and
+  misses at every frequency (5.5 dB worst).
+- Bit-reversed taps over a quarter period mend 46.08 MHz but break the even spread that the clock
+  gives at 46 MHz (14 of 21 frequencies from 45.9 to 46.1 MHz past 1 dB).
+- Up ramps, saws and triangles of the same 16 taps miss at 4 to 21 of those 21 frequencies.
+- A down ramp of 16 taps held four samples each is best. A steady ramp shifts the clock ratio that
+  the samples see, so it moves the blind ratio rather than removing it (to about 46.22 MHz at
+  0.61 ns). At 0.61 ns no frequency from 45.9 to 46.1 MHz passes 1 dB on this grid, and from 45.8
+  to 46.2 MHz 6 of 41 do (2 dB worst, near 46.2 MHz). At 0.55 to 0.59 ns and 0.63 to 0.76 ns one to
+  three frequencies from 45.9 to 46.1 MHz reach 1.5 dB.
+
+On a 5 kHz grid (a scratch run of the same study) 0.61 ns also leaves 3 of 41 frequencies from 45.9
+to 46.1 MHz at 1.5 dB, so no step holds the whole band. Every such miss is one code past the
+nearest, where a count error of one or two counts meets the acquire repeat rule.
+
+At 46 MHz the down ramp also costs accuracy, because the clock alone already spreads a window's 64
+samples evenly. A step of 0.68 ns shifts the ratio that the samples see by half a quarter cycle a
+window, which puts a 46 MHz window's samples back on 64 even phases (the model gives 0.5 dB at
+46 MHz there against 1.0 at 0.61 ns). In the cocotb bench the nominal taps at 0.68 ns gave no
+failure, at 0.665 ns five and at the tt figures of this block (0.601 ns) seven, now listed misses.
+That is how sharply the loop's acquire rule reads the count, so the step was left at 0.61 ns and
+the acquire rule is the next lever.
 
 ## Failures met
 
