@@ -1,10 +1,6 @@
 amistep spread: servo lock from clock start, then the comparator clock delay at each of the 16 selects
-* The block's own bench. CLK runs at 20.48 MHz from the first edge on. For the first lock_cycles
-* cycles the select alternates 0 and 15, one value a cycle, so that each pair of cycles gives the
-* average step while the servo locks. Then the select counts 0 to 15, one value a cycle, and one
-* more cycle at select 0 shows whether a value leaves any memory. Every select is set 1 ns after
-* CLK falls, as the loop logic sets it. The servo's hold node starts where the operating point puts
-* it, with CLK low, as at power-up.
+* The servo's hold node starts where the operating point puts it, as at power-up. While it locks
+* the select alternates 0 and 15, so that each pair of cycles gives the average step.
 
 .param fclk = 20.48e6
 .param clock_delay = 5n

@@ -207,14 +207,17 @@ each. Every case below was mended at its cause, and no limit was changed.
        the count moves in lumps and barely follows the amplitude. The transistor loop bench with
        only its carrier moved locked 1.22 dB off at 46.08 MHz (this chain, before the fix).
      - serious
-     - The comparator's clock passes through amistep_spread, a ramp delay of 16 taps 0.61 ns apart,
-       and the loop logic moves the sampling instant one tap earlier every four samples, so a
-       window's decisions land on 64 phases. On transistors at tt the loop at 46.08 MHz locks
-       0.22 dB off and settles within 0.27 dB. The model's map from 45.9 to 46.1 MHz still reaches
-       1.5 dB of settling error at a few frequencies (8 dB without the spread), and stays listed.
-     - rows function_ratio and settling_ratio (bench loop_ratio, tt), the spread bench's rows at
-       every corner, ``make model`` (carrier frequency table and the pattern study); the model's
-       misses are listed as clock_ratio in ``signoff/pending``
+     - The comparator's clock passes through amistep_spread, a ramp delay of 16 taps about 0.61 ns
+       apart, and the loop logic moves the sampling instant one tap earlier every four samples, so a
+       window's decisions land on 64 phases. The first block was withdrawn (its step moved with the
+       corner, RV13) and rebuilt with a locked step. On transistors the loop at 46.08 MHz locks
+       0.16 to 0.85 dB off and settles within 0.08 to 0.29 dB at the four corners. On the model's
+       exact-step plant the map from 45.9 to 46.1 MHz holds 1 dB at every frequency of a 10 kHz
+       grid, but a finer grid and the model with the chain's noise still find single-code
+       excursions of about 1.5 dB (8 dB without the spread), so the map stays listed.
+     - rows function_ratio and settling_ratio (bench loop_ratio, tt; the other corners in
+       ``make corners``), the spread bench's rows at every corner, ``make model`` (carrier table and
+       the pattern study); the model's misses are listed as clock_ratio in ``signoff/pending``
 
 Review of the model's landing
 -----------------------------
@@ -261,3 +264,15 @@ at one corner each. The ids continue the table above.
      - serious
      - Not made yet. A fourth attempt that moves current from the later stages into the coarse pair.
      - row input_noise, listed in ``signoff/pending``
+   * - RV13
+     - The withdrawn spread's step was C V / I with a fixed current, 0.553 ns at ff_cold to 0.717 ns
+       at ss_cold, while the model holds the carrier map only near 0.61 ns. A steady ramp also moves
+       the blind clock ratio rather than removing it, so 45.8 to 46.2 MHz needs mapping.
+     - serious
+     - A replica ramp of 19 units and a charge pump lock the ramp current so that the replica fires
+       half way through CLK's high phase. The step is 0.600 to 0.622 ns at the four corners, and the
+       46 MHz loop at ff_cold locks 0.16 dB off again. The pattern study maps 45.8 to 46.2 MHz: the
+       blind ratio moves to about 46.22 MHz and 6 of 41 frequencies pass 1 dB there. The FM carrier
+       is not run yet.
+     - spread bench, rows spread_step, spread_lock, spread_last and spread_fall at every corner;
+       rows function and settling at every corner; ``make model`` (spread study)

@@ -1,5 +1,3 @@
-"""Tests of bench/spread_measure.py on made-up records of the spread bench."""
-
 import os
 import subprocess
 import sys

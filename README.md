@@ -91,9 +91,11 @@ of N (0.77 dB wide), narrower than a step, so the code may alternate between two
 common mode step at each code change is printed by the loop bench as `cm_step_mv`. Track speed
 is checked on the loop logic in Icarus (against an ideal plant and the model's plant) and on the
 model's loop, not on transistors. The comparator's clock is delayed by one of 16 taps that the
-loop logic moves one step earlier every four samples (doc/notes/spread.md), so that a carrier at
-46.08 MHz, 9/4 of the clock, is still sampled over the whole cycle; the bench loop_ratio runs the
-same closed loop at 46.08 MHz at tt.
+loop logic moves one step earlier every four samples, so that a carrier at 46.08 MHz, 9/4 of the
+clock, is still sampled over the whole cycle. The step (about 0.61 ns) is locked to the clock by a
+replica ramp and a charge pump inside the spread block (`doc/notes/spread.md`). The bench
+loop_ratio runs the same closed loop at 46.08 MHz at tt in CI, and `make corners` runs it at the
+other corners.
 
 The loop logic's own bench (`make logic-bench`, about 20 s) runs it through cocotb against the
 model's plant of the chain and comparator. It checks lock, input steps at both speeds, SPEED
@@ -102,9 +104,12 @@ ends of the range that this README first gave (N_A 15 to 255, BAND 0 to 63). It 
 with their causes in the loop logic's notes. Seven of them are at those ends, which lie outside
 the bounds stated under the loop logic's pins below.
 
-One row is unmet and listed in `signoff/pending` with its figures: input noise at ss_hot misses
-9 nV/rtHz after three recorded attempts, and the analysis in the coarse stage's notes shows it out
-of reach for this topology within the supply limit. The datasheet is `doc/datasheet.md`.
+One row of the specification is unmet and listed in `signoff/pending` with its figures: input noise
+at ss_hot misses 9 nV/rtHz after three recorded attempts on the coarse stage (coarse stage notes).
+A fourth attempt, which moves current from the later stages into the coarse pair, has not been
+made. The same list holds the project's own open items: the model's loop misses 1 dB with the
+chain's noise (loop_track_sweep), and its carrier map still finds single-code misses near 46 MHz
+(clock_ratio). The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use
 

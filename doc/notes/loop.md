@@ -121,14 +121,17 @@ reset at the fast corner (code[4]).
 - **CMP input delay after the spread.** The comparator fires on the delayed clock, so CMP moves up
   to 11.77 ns after the rising edge, and the SDC's 1.5 ns no longer covered it. The input delay was
   raised to 12.5 ns, and to 16 ns when the spread's rows allowed its last tap up to 14.5 ns.
-- **Sampling-instant spread broke the lock at ff_cold.** A ramp delay of 16 taps (about 0.6 ns
-  apart) on the comparator's clock, stepped one tap earlier every four samples, held the loop at
-  46.08 MHz on transistors at tt (0.22 dB locked error against 1.22 dB without it). In a
-  clean-clone CI run it also moved the 46 MHz loop at ff_cold from 0.16 to 1.21 dB off, against the
-  1 dB row. The cause is not found yet. The model shows the spread's ramp, which repeats every 64
-  samples, leaving the count up to 2 counts off on acquire at 46 MHz, and the ff_cold tap step
-  (0.55 ns) is shorter than at tt. The spread is kept out of the chain until the 46 MHz rows hold
-  with it at every corner.
+- **Sampling-instant spread broke the lock at ff_cold.** A ramp delay of 16 taps on the comparator's
+  clock, stepped one tap earlier every four samples, held the loop at 46.08 MHz on transistors at tt
+  (0.22 dB locked error against 1.22 dB without it). In a clean-clone CI run it also moved the
+  46 MHz loop at ff_cold from 0.16 to 1.21 dB off, against the 1 dB row. The ramp's step was C V / I
+  with a fixed current, so it moved with the corner (0.553 ns at ff_cold, 0.614 at tt), and the
+  model shows that the step decides how evenly a 46 MHz window is sampled: at 0.55 ns the map at
+  46 MHz reaches 1.5 dB. The step is now locked to the clock by a replica ramp and a charge pump
+  (spread notes), 0.600 to 0.622 ns at the four corners. With it the 46 MHz loop gives 0.157 to
+  0.724 dB locked and 0.081 to 0.289 dB settling error at the four corners, and the 46.08 MHz loop
+  0.156 to 0.849 dB and 0.078 to 0.292 dB (`signoff sim signoff/amistep.toml loop` and
+  `loop_ratio --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, coarse stage extracted).
 
 ## Logic bench
 

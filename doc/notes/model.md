@@ -138,40 +138,45 @@ codes (so an error moves in steps of about 0.5 dB):
 
 ## With the comparator clock's spread
 
-The model now carries the spread's 16 tap delays, taken by the model bench from the block's own
-deck (`model/decks/spread.spice`) at each corner, and each counted sample takes its tap as the
-loop logic sets it. The tables above were made before the spread and stand as the record of that
-design. The model bench at tt with the spread (a run on this commit's cells outside CI, noise
-4.97 mV rms at OUT) gives:
+The model carries the spread's 16 tap delays, taken by the model bench from the block's own deck
+(`model/decks/spread.spice`, read once the step has locked) at each corner, and each counted sample
+takes its tap as the loop logic sets it. The tables above were made before the spread and stand as
+the record of that design. The model bench at the four corners in the clean-clone CI run of
+4a577b8 gives:
 
-| figure | with the spread | without it |
-|---|---|---|
-| lock error, acquire (dB) | 0.802 | 0.802 |
-| lock error, track (dB) | 0.724 | 0.724 |
-| settling after +2 dB, acquire (dB) | 1.029 | 1.029 |
-| settling after +2 dB, track (dB) | 1.010 | 0.783 |
-| settling after -2 dB, acquire (dB) | 1.226 | 1.013 |
-| settling after -2 dB, track (dB) | 0.759 | 0.527 |
-| worst lock error, acquire, 45.9 to 46.1 MHz (dB) | 1.019 | 6.027 |
-| worst settling error, acquire, 45.9 to 46.1 MHz (dB) | 1.529 (45.97 MHz) | 8.027 (46.08 MHz) |
-| lock and settling error at 46.08 MHz (dB) | 0.510 and 1.013 | 6.027 and 8.027 |
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tap step from the block (ns) | 0.600 | 0.622 | 0.599 | 0.600 |
+| noise at OUT (mV rms) | 4.97 | 4.89 | 5.17 | 4.57 |
+| lock error, acquire (dB) | 1.069 | 0.843 | 0.757 | 1.099 |
+| lock error, track (dB) | 0.534 | 0.562 | 0.757 | 0.550 |
+| settling after +2 dB, acquire (dB) | 1.030 | 1.058 | 1.270 | 1.199 |
+| settling after -2 dB, acquire (dB) | 1.328 | 0.849 | 1.265 | 1.117 |
+| settling after +2 dB, track (dB) | 1.010 | 1.251 | 1.300 | 1.017 |
+| settling after -2 dB, track (dB) | 0.759 | 0.751 | 0.563 | 0.765 |
+| worst lock error, acquire, 45.9 to 46.1 MHz (dB) | 1.019 | 1.561 | 1.506 | 1.036 |
+| worst lock error, track, 45.9 to 46.1 MHz (dB) | 0.510 | 0.531 | 0.505 | 0.518 |
+| worst settling error, acquire, 45.9 to 46.1 MHz (dB) | 1.497 | 1.506 | 1.028 | 1.017 |
+| lock and settling error at 46.08 MHz (dB) | 0.510, 1.013 | 0.531, 1.063 | 0.505, 0.508 | 0.518, 1.013 |
 
-The spread costs some accuracy at 46 MHz, where the clock alone already spreads the samples
-evenly. Its ramp repeats every 64 samples, so on a 512-sample window the count can sit up to 10
-counts (0.5 dB) off, against 2 without it. The patterns tried are in the spread's notes.
+Without the spread the same map reached 6 dB of lock error and 8 dB of settling error near
+46.08 MHz. With it the errors near 46.08 MHz are those of any other carrier, but the spread costs
+some accuracy at 46 MHz, where the clock alone already spreads a window's samples evenly (the -2 dB
+acquire settling at tt was 1.013 dB before it). Every miss in the table is one code past the nearest
+for a window or two, which the acquire repeat rule makes of a count error of one or two counts. The
+patterns and steps tried are in the spread's notes.
 
 ## What the model shows
 
 - **Noise and the repeat rule.** With 5 mV rms at OUT a window's count at the setpoint spreads by
   0.3 counts on acquire and 1.3 on track. After an acquire step, a count that noise has pushed
   past N steps again, so the third window after a 2 dB step can sit one code off: 1.01 to 1.06 dB
-  at the four corners against 1 dB. This stays listed in `signoff/pending` (the ideal-plant sweep
+  at the four corners before the spread, and 1.03 to 1.33 dB with it, against 1 dB. This stays listed in `signoff/pending` (the ideal-plant sweep
   has no miss, and the transistor loop bench, which is noiseless, meets its rows). On track the
   code never undoes a step at the rows' own setting.
-- **Lucky clock ratio.** Near 46.08 MHz (9/4 of the clock) the samples fall on four phases, the
-  count barely follows the amplitude, and the model's lock error reaches 6 dB and its settling
-  error 8 dB. From 46.02 MHz up the errors pass 1.5 dB, and from 45.90 to 46.01 MHz they stay at
-  1.02 dB or less on this grid.
+- **Lucky clock ratio.** Without the spread, near 46.08 MHz (9/4 of the clock) the samples fall on
+  four phases, the count barely follows the amplitude, and the model's lock error reaches 6 dB and
+  its settling error 8 dB. The spread brings 46.08 MHz to 0.53 dB locked (table above).
 - **Legal settings.** With N_A at 252 to 255 the acquire target reaches 32 of 64, which no carrier
   can give, and the code runs to the top. A track band 1.9 or 2 dB wide holds the code up to 1.07
   dB off once the noise and the comparator's offset are in. The README's bounds keep N + B below half the window at both

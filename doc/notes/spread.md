@@ -128,6 +128,14 @@ the acquire rule is the next lever.
 
 ## Failures met
 
+- **Step that moved with the corner.** The first block charged its ramp from a fixed 40 uA, so its
+  step was C V / I and ran from 0.553 ns at ff_cold to 0.717 ns at ss_cold. At ff_cold the closed
+  loop at 46 MHz then locked 1.21 dB off in CI, and the block was taken out of the chain. The step is
+  now locked to CLK's high time by the replica and its servo.
+- **Step chosen away from the map.** The servo was first built for 0.8 ns, where the model's worst
+  over 45.8 to 46.2 MHz is lowest. In the cocotb bench at 46 MHz that step made the track code hunt
+  in four cases that 0.61 ns holds, and from 45.9 to 46.1 MHz 0.61 ns misses fewer frequencies, so
+  the replica went from 14 to 19 units.
 - **Spread left on the old RTL.** A first run of the 46.08 MHz bench used a loop netlist compiled
   before the spread output existed, because a copied build folder kept the newer time stamp. The
   logic is now rebuilt from source before such a run.
