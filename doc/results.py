@@ -46,6 +46,15 @@ LABELS = {
     "hold_slow": "loop logic, worst hold slack at the slow corner (ns)",
     "setup_fast": "loop logic, worst setup slack at the fast corner (ns)",
     "hold_fast": "loop logic, worst hold slack at the fast corner (ns)",
+    "function_ratio": "closed loop at 46.08 MHz, locked error (dB)",
+    "settling_ratio": "closed loop at 46.08 MHz, error from the third window after +2 dB (dB)",
+    "spread_step": "comparator clock spread, average tap step (ns)",
+    "spread_linearity": "comparator clock spread, least step over the average",
+    "spread_linearity_max": "comparator clock spread, largest step over the average",
+    "spread_last": "comparator clock spread, delay at tap 15 (ns)",
+    "spread_fall": "comparator clock spread, CLK falling to CLKD falling (ns)",
+    "spread_lock": "comparator clock spread, servo lock time (us)",
+    "spread_supply": "comparator clock spread, supply current (uA)",
 }
 
 # what a command bench that no netlist bears on ran on

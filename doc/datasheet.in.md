@@ -63,14 +63,17 @@ on track, (N_A + 4) >> 3 and max(1, BAND >> 3) on acquire), and the track band b
 | V_REF | | 300 | | mV |
 | REFP/REFN common mode | 0.85 | | 1.2 | V |
 
-The comparator's clock is delayed by one of 16 taps (about 0.6 ns apart), which the loop logic
-moves one tap earlier every four samples, so that a carrier near 9/4 of the clock (46.08 MHz) is
-still sampled over its whole cycle. On transistors the closed loop was run at 46 MHz at every
-corner and at 46.08 MHz at tt (0.22 dB locked error, 0.27 dB settling error, scratch run at tt on
-this design before CI). On the model at tt, with its noise and the spread, the lock error stays
-within 1.02 dB from 45.9 to 46.1 MHz, and the settling error after a 2 dB acquire step reaches
-1.53 dB at 45.97 MHz. Without the spread the model's errors reach 6 and 8 dB near 46.08 MHz
-(model and spread notes).
+The comparator's clock is delayed by one of 16 taps, 0.600 to 0.622 ns apart at the four corners
+with the step locked to the clock, which the loop logic moves one tap earlier every four samples,
+so that a carrier near 9/4 of the clock (46.08 MHz) is still sampled over its whole cycle. On
+transistors the closed loop at 46.08 MHz locks 0.16 to 0.85 dB off and settles within 0.29 dB at the
+four corners (`signoff sim signoff/amistep.toml loop_ratio --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0`, schematic with the coarse stage extracted, on this design before its CI run). On the
+model, with the chain's noise, 46.08 MHz locks within 0.53 dB, but from 45.9 to 46.1 MHz the
+acquire lock error reaches 1.02 to 1.56 dB and the settling error after +2 dB 1.02 to 1.51 dB at
+the four corners, worst between 45.90 and 46.01 MHz, so the loop does not hold 1 dB at every carrier
+in that band on acquire. Track speed holds within 0.53 dB over the band (model bench, CI run).
+Without the spread the model's errors reach 6 and 8 dB near 46.08 MHz (model and spread notes).
 
 ## Electrical characteristics
 
