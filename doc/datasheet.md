@@ -1,4 +1,4 @@
-<!-- written by doc/datasheet.py from doc/datasheet.in.md and the clean-clone CI run of 2026-12-23 (17.4 minutes on 8 cores); do not edit -->
+<!-- written by doc/datasheet.py from doc/datasheet.in.md and clean-clone CI run of 2026-12-23 on commit 4a577b8; do not edit -->
 
 # amistep datasheet
 
@@ -7,7 +7,7 @@ the IF ADC of an automotive FM tuner and holds a carrier near 46 MHz at a progra
 The gain steps by 1 dB from 11 to 42 dB. It runs from 1.62 to 1.98 V and from -40 to 125 C.
 
 Every figure on this sheet names where it comes from. The electrical characteristics and the first
-three plots come from the clean-clone CI run of 2026-12-23 (17.4 minutes on 8 cores): transistors, with the coarse stage simulated as extracted from its
+three plots come from clean-clone CI run of 2026-12-23 on commit 4a577b8: transistors, with the coarse stage simulated as extracted from its
 layout and the other blocks as schematics with estimated wire loads. The lock error plot comes
 from the model, with its parameters from the model bench of the same run at tt.
 
@@ -65,11 +65,17 @@ on track, (N_A + 4) >> 3 and max(1, BAND >> 3) on acquire), and the track band b
 | V_REF | | 300 | | mV |
 | REFP/REFN common mode | 0.85 | | 1.2 | V |
 
-The closed loop on transistors was run at 46 MHz only. On the model, with its noise and the
-comparator's offset, the worst lock error stays at 1.02 dB or less from 45.90 to 46.01 MHz (on a
-half-code grid of input levels), passes 1.5 dB from 46.02 MHz, and reaches 6 dB near 46.08 MHz,
-9/4 of the clock, where the comparator's samples fall on four phases of the carrier (model
-notes).
+The comparator's clock is delayed by one of 16 taps, 0.600 to 0.622 ns apart at the four corners
+with the step locked to the clock, which the loop logic moves one tap earlier every four samples,
+so that a carrier near 9/4 of the clock (46.08 MHz) is still sampled over its whole cycle. On
+transistors the closed loop at 46.08 MHz locks 0.16 to 0.85 dB off and settles within 0.29 dB at the
+four corners (`signoff sim signoff/amistep.toml loop_ratio --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0`, schematic with the coarse stage extracted, on this design before its CI run). On the
+model, with the chain's noise, 46.08 MHz locks within 0.53 dB, but from 45.9 to 46.1 MHz the
+acquire lock error reaches 1.02 to 1.56 dB and the settling error after +2 dB 1.02 to 1.51 dB at
+the four corners, worst between 45.90 and 46.01 MHz, so the loop does not hold 1 dB at every carrier
+in that band on acquire. Track speed holds within 0.53 dB over the band (model bench, CI run).
+Without the spread the model's errors reach 6 and 8 dB near 46.08 MHz (model and spread notes).
 
 ## Electrical characteristics
 
@@ -79,40 +85,49 @@ them. Typical is tt. A mismatch row gives its worst sample, or the mean less or 
 
 | parameter | min | typ | max | unit | limit | netlist |
 |---|---|---|---|---|---|---|
-| smallest step at 46 MHz | 0.921 | 0.962 | 0.999 | dB | at least 0.7 | schematic, coarse extracted |
+| smallest step at 46 MHz | 0.921 | 0.963 | 0.999 | dB | at least 0.7 | schematic, coarse extracted |
 | largest step at 46 MHz | 1.010 | 1.066 | 1.121 | dB | at most 1.3 | schematic, coarse extracted |
-| smallest step, each mismatch sample | 0.851 | 0.887 | 0.997 | dB | at least 0.7 | schematic, coarse extracted |
-| largest step, each mismatch sample | 1.010 | 1.111 | 1.120 | dB | at most 1.3 | schematic, coarse extracted |
+| smallest step, each mismatch sample | 0.879 | 0.934 | 0.980 | dB | at least 0.7 | schematic, coarse extracted |
+| largest step, each mismatch sample | 1.016 | 1.067 | 1.154 | dB | at most 1.3 | schematic, coarse extracted |
 | largest step error (dB), stretch | 0.066 | 0.066 | 0.121 | dB | at most 0.2, stretch | schematic, coarse extracted |
 | gain at code 0 | 10.24 | 11.14 | 11.46 | dB | 9.5 to 12.5 | schematic, coarse extracted |
 | gain at code 31 | 41.23 | 42.25 | 42.56 | dB | 40.5 to 43.5 | schematic, coarse extracted |
 | lowest -3 dB bandwidth over the codes | 118 | 173 | 229 | MHz | at least 60 | schematic, coarse extracted |
 | lowest -3 dB bandwidth, stretch | 118 | 173 | 229 | MHz | at least 80, stretch | schematic, coarse extracted |
-| HD3 at code 0, 400 mV diff peak out | -48.82 | -46.87 | -39.96 | dBc | at most -35 | schematic, coarse extracted |
-| HD3 at code 31, 400 mV diff peak out | -56.27 | -54.25 | -44.24 | dBc | at most -35 | schematic, coarse extracted |
+| HD3 at code 0, 400 mV diff peak out | -48.78 | -46.89 | -39.95 | dBc | at most -35 | schematic, coarse extracted |
+| HD3 at code 31, 400 mV diff peak out | -56.40 | -54.29 | -44.24 | dBc | at most -35 | schematic, coarse extracted |
 | input noise at 46 MHz, code 31 | 6.816 | 8.307 | 10.77 | nV/rtHz | at most 9 | schematic, coarse extracted |
 | comparator offset sigma | 1.970 | 1.970 | 2.108 | mV | at most 4 | schematic, coarse extracted |
 | closed loop, locked error at tt | 0.223 | 0.223 | 0.223 | dB | at most 1 | schematic, coarse extracted |
-| closed loop, locked error | 0.157 | 0.223 | 0.725 | dB | at most 1 | schematic, coarse extracted |
-| closed loop, error from the third window after +2 dB | 0.225 | 0.267 | 0.946 | dB | at most 1 | schematic, coarse extracted |
-| supply current | 2.756 | 2.756 | 2.756 | mA | at most 3.2 | schematic, coarse extracted |
-| start-up from a supply ramp | 2.130 | 2.469 | 2.901 | us | at most 3 | schematic, coarse extracted |
+| closed loop, locked error | 0.157 | 0.223 | 0.724 | dB | at most 1 | schematic, coarse extracted |
+| closed loop, error from the third window after +2 dB | 0.081 | 0.266 | 0.289 | dB | at most 1 | schematic, coarse extracted |
+| supply current | 2.847 | 2.847 | 2.847 | mA | at most 3.2 | schematic, coarse extracted |
+| start-up from a supply ramp | 2.209 | 2.542 | 2.988 | us | at most 3 | schematic, coarse extracted |
 | least phase margin of the boost loops | 47.51 | 48.19 | 49.15 | deg | at least 45 | schematic, coarse extracted |
 | model against transistors, largest gain difference over the codes | 0.002 | 0.002 | 0.005 | dB | at most 0.25 | model against schematic, coarse extracted |
 | loop logic's bench, failed checks | 0.000 | 0.000 | 0.000 |  | at most 0 | RTL against the model's plant |
-| loop logic's bench, tests run | 7.000 | 7.000 | 7.000 |  | at least 5 | RTL against the model's plant |
+| loop logic's bench, tests run | 9.000 | 9.000 | 9.000 |  | at least 5 | RTL against the model's plant |
 | loop logic, outputs unknown after reset | 0.000 | 0.000 | 0.000 |  | at most 0 | RTL in Icarus |
 | loop logic routed, detailed-route violations | 0.000 | 0.000 | 0.000 |  | at most 0 | routed logic |
 | loop logic routed, antenna violations | 0.000 | 0.000 | 0.000 |  | at most 0 | routed logic |
-| loop logic, worst setup slack at the slow corner | 12.98 | 12.98 | 12.98 | ns | at least 0 | routed logic |
-| loop logic, worst hold slack at the slow corner | 0.389 | 0.389 | 0.389 | ns | at least 0 | routed logic |
-| loop logic, worst setup slack at the fast corner | 20.82 | 20.82 | 20.82 | ns | at least 0 | routed logic |
-| loop logic, worst hold slack at the fast corner | 0.139 | 0.139 | 0.139 | ns | at least 0 | routed logic |
+| loop logic, worst setup slack at the slow corner | 7.137 | 7.137 | 7.137 | ns | at least 0 | routed logic |
+| loop logic, worst hold slack at the slow corner | 0.489 | 0.489 | 0.489 | ns | at least 0 | routed logic |
+| loop logic, worst setup slack at the fast corner | 8.254 | 8.254 | 8.254 | ns | at least 0 | routed logic |
+| loop logic, worst hold slack at the fast corner | 0.120 | 0.120 | 0.120 | ns | at least 0 | routed logic |
+| closed loop at 46.08 MHz, locked error | 0.849 | 0.849 | 0.849 | dB | at most 1 | schematic, coarse extracted |
+| closed loop at 46.08 MHz, error from the third window after +2 dB | 0.272 | 0.272 | 0.272 | dB | at most 1 | schematic, coarse extracted |
 | comparator trip error at REFP/REFN 0.85 and 1.2 V | 3.882 | 4.630 | 6.281 | mV | -10 to 10 | schematic, coarse extracted |
-| gain at code 0, each mismatch sample | 9.686 |  | 11.39 | dB | 9.5 to 12.5 | schematic, coarse extracted |
-| gain at code 31, each mismatch sample | 40.68 |  | 42.71 | dB | 40.5 to 43.5 | schematic, coarse extracted |
-| smallest step, mean - 3 sigma over mismatch | 0.751 |  | 1.029 | dB | at least 0.7 | schematic, coarse extracted |
-| largest step, mean + 3 sigma over mismatch | 1.001 |  | 1.222 | dB | at most 1.3 | schematic, coarse extracted |
+| gain at code 0, each mismatch sample | 9.846 |  | 11.35 | dB | 9.5 to 12.5 | schematic, coarse extracted |
+| gain at code 31, each mismatch sample | 40.71 |  | 42.60 | dB | 40.5 to 43.5 | schematic, coarse extracted |
+| smallest step, mean - 3 sigma over mismatch | 0.777 |  | 1.019 | dB | at least 0.7 | schematic, coarse extracted |
+| largest step, mean + 3 sigma over mismatch | 0.992 |  | 1.275 | dB | at most 1.3 | schematic, coarse extracted |
+| comparator clock spread, average tap step | 0.600 | 0.601 | 0.622 | ns | 0.59 to 0.63 | schematic, coarse extracted |
+| comparator clock spread, least step over the average | 0.954 | 0.956 | 0.962 | ratio | at least 0.8 | schematic, coarse extracted |
+| comparator clock spread, largest step over the average | 1.069 | 1.102 | 1.102 | ratio | at most 1.2 | schematic, coarse extracted |
+| comparator clock spread, delay at tap 15 | 10.06 | 10.16 | 10.63 | ns | at most 14.5 | schematic, coarse extracted |
+| comparator clock spread, CLK falling to CLKD falling | 0.173 | 0.218 | 0.302 | ns | at most 1.5 | schematic, coarse extracted |
+| comparator clock spread, servo lock time | 0.342 | 0.635 | 1.514 | us | at most 2 | schematic, coarse extracted |
+| comparator clock spread, supply current | 76.07 | 76.07 | 76.07 | uA | at most 80 | schematic, coarse extracted |
 | coarse stage alone, largest 8 dB step error | 0.031 | 0.081 | 0.139 | dB | at most 0.3 | extracted |
 
 Input noise misses its limit at ss_hot after three recorded attempts (coarse stage notes).
