@@ -133,8 +133,9 @@ make test     # installs the pinned Python packages and runs the project's own t
 
 `PDK_ROOT` defaults to `/opt/pdk`, and make stops with a message if `$PDK_ROOT/sky130A` is missing.
 If xschem gives no netlist, make prints its log. `make typ` runs nominal devices only. With the
-netlists built, its closed loop took 11.5 minutes alone at tt on the extracted coarse stage, and a
-gain sweep at one corner under 1.5 minutes (one core each; `make typ` as a whole was not timed
+netlists built, its closed loop took 22 minutes at tt in the last CI run (with the spread block, 8
+runs sharing 8 cores) and 11.5 minutes alone before the spread, and a gain sweep at one corner under
+1.5 minutes (one core each; `make typ` as a whole was not timed
 since the coarse stage was drawn). At the end it
 prints the gain at 46 MHz, the step and the -3 dB bandwidth of every code, then the code and OUT
 amplitude of every loop window.
