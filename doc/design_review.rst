@@ -212,8 +212,8 @@ each. Every case below was mended at its cause, and no limit was changed.
        window's decisions land on 64 phases. The first block was withdrawn (its step moved with the
        corner, RV13) and rebuilt with a locked step. On transistors the loop at 46.08 MHz locks
        0.16 to 0.85 dB off and settles within 0.08 to 0.29 dB at the four corners. On the model's
-       exact-step plant the map from 45.9 to 46.1 MHz holds 1 dB at every frequency of a 10 kHz
-       grid, but a finer grid and the model with the chain's noise still find single-code
+       exact-step plant at 0.61 ns the map from 45.9 to 46.1 MHz holds 1 dB at every frequency of a
+       10 kHz grid (one to three frequencies miss at 0.59 and 0.63 ns), but a finer grid and the model with the chain's noise still find single-code
        excursions of about 1.5 dB (8 dB without the spread), so the map stays listed.
      - rows function_ratio and settling_ratio (bench loop_ratio, tt; the other corners in
        ``make corners``), the spread bench's rows at every corner, ``make model`` (carrier table and

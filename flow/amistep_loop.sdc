@@ -19,9 +19,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # COMPARATOR
-# The comparator fires on CLK delayed by its spread tap (0.5 to 14.5 ns, the spread block's rows),
-# and CMP moves 0.4 ns (ff_cold) to 1.13 ns (ss_hot) after that, so 0.9 to 15.63 ns after the rising
-# edge. cmp_q takes it on the falling edge. The delays are taken from the rising edge with margin at
+# The comparator fires on CLK delayed by its spread tap (1.06 ns at tap 0 at ff_cold, and at most
+# 14.5 ns at tap 15 by the spread_last row), and CMP moves 0.4 ns (ff_cold) to 1.13 ns (ss_hot)
+# after that, so 1.46 to 15.63 ns after the rising edge. cmp_q takes it on the falling edge. The delays are taken from the rising edge with margin at
 # both ends, so the half-period path into cmp_q is timed.
 set_input_delay -clock clk -max 16.0 [get_ports cmp]
 set_input_delay -clock clk -min 0.2 [get_ports cmp]

@@ -109,7 +109,7 @@ other corners.
 The loop logic's own bench (`make logic-bench`, about 20 s) runs it through cocotb against the
 model's plant of the chain and comparator. It checks lock, input steps at both speeds, SPEED
 changed in mid-window, reset in mid-run, saturation at codes 0 and 31, and N_A and BAND at the
-ends of the range that this README first gave (N_A 15 to 255, BAND 0 to 63). It lists nine misses
+ends of the range that this README first gave (N_A 15 to 255, BAND 0 to 63). It lists 18 misses (15 missed in the last CI run)
 with their causes in the loop logic's notes. Seven of them are at those ends, which lie outside
 the bounds stated under the loop logic's pins below.
 

@@ -74,8 +74,8 @@ sky130_fd_sc_hd views that bracket our 1.62 to 1.98 V supply, since the kit has 
 
 The SDC clocks the logic at 20.48 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty, and
 derates cells and nets by 5% early and late. CMP is given an input delay of 0.2 to 16 ns from the
-rising edge. That covers the comparator's clock delay (0.5 to 14.5 ns over the taps, the bounds of
-the spread block's rows) and its own 0.40 to 1.13 ns at the four corners. The half-period paths from CMP into cmp_q and from cmp_q into
+rising edge. That covers the comparator's clock delay (1.06 ns at tap 0 at ff_cold, and at most
+14.5 ns at tap 15 by the spread_last row) and its own 0.40 to 1.13 ns at the four corners. The half-period paths from CMP into cmp_q and from cmp_q into
 the count and the code are therefore timed. The settings, RST_N, CODE and IN_BAND take 20% of the
 period.
 
@@ -163,9 +163,9 @@ one step. IN_BAND follows the count, so it stays low when the code is pinned at 
 
 | test | cases | criterion | worst | misses |
 |---|---|---|---|---|
-| acquire_lock | 12 levels from code 0.35 to 30.6, three offsets | within 1 dB for 10 windows | 0.90 dB | 4 |
-| track_lock | 6 levels, and 10 setpoints across step 18 to 19 widened to 1.3 dB | within 1 dB and no code change for 4 windows | 0.80 dB | 0 |
-| input_steps | +2 and -2 dB at 4 slots on acquire and 3 on track, three offsets | within 1 dB from three windows after the step. On track the code holds before the step and after settling, and never steps away from the setpoint | 0.65 dB | 0 |
+| acquire_lock | 12 levels from code 0.35 to 30.6, three offsets | within 1 dB for 10 windows | 1.4 dB | 4 |
+| track_lock | 6 levels, and 10 setpoints across step 18 to 19 widened to 1.3 dB | within 1 dB and no code change for 4 windows | 0.80 dB | 2 |
+| input_steps | +2 and -2 dB at 4 slots on acquire and 3 on track, three offsets | within 1 dB from three windows after the step. On track the code holds before the step and after settling, and never steps away from the setpoint | 0.65 dB | 2 |
 | speed_change | SPEED changed in mid-window both ways, slewing and locked | the window in progress ends on its own last slot with the step that it takes when SPEED is held, then within 1 dB | 0.40 dB | 0 |
 | reset_mid_run | RST_N asserted in mid-window on acquire and on track | code 16 and IN_BAND low 1 ns after RST_N falls and until the first window ends, the first step on that window's last slot, then within 1 dB | 0.40 dB | 0 |
 | saturation | dead carrier, and an input 20 dB above code 0's | code 31 or 0 after 15 or 16 windows, held with no wrap for 20 acquire and 3 track windows, IN_BAND low | held | 0 |
@@ -173,9 +173,11 @@ one step. IN_BAND follows the count, so it stays low when the code is pinned at 
 | clock_ratio | at 46.08 MHz: 6 levels from code 0.35 to 30.6 on acquire with three offsets, 3 levels on track, and +2 dB on acquire at 4 slots with three offsets | as acquire_lock, track_lock and input_steps | 0.70 dB | 0 |
 | spread_select | 4 acquire and 3 track windows | SPREAD at each counted sample's edge is the model's tap for that sample | 0 samples off | 0 |
 
-These figures come from `signoff sim signoff/amistep.toml logic` on the model plant with the
-tap delays: 9 tests and 412 checks with 11 listed misses and `failures = 0`, in 26 s on one core
-(Icarus 13.0, cocotb 2.1.0, seed 1). The planted fault, an acquire window that ends on slot 65,
+The misses and the failures figure come from the logic bench in the clean-clone CI run of 4a577b8,
+with the spread's tt taps: 9 tests and 412 checks, 15 of the 18 listed misses missed again and
+`failures = 0`, in 26 s on one core (Icarus 13.0, cocotb 2.1.0, seed 1). The worst column was not
+read again from that run, except 1.4 dB on acquire_lock. Three listed acquire_lock misses
+(16.85 at +6 mV, 3.10 and 25.10) pass with these taps and stay listed. The planted fault, an acquire window that ends on slot 65,
 gives `failures = 146` from `python3 bench/logic.py` on a patched copy. Two scratch copies show
 that the new cases bite. With every tap delay at zero, 15 of the 33 clock_ratio error checks miss
 (worst 15.65 dB), and with SPREAD registered on the rising edge spread_select finds 60 acquire and
@@ -183,6 +185,10 @@ that the new cases bite. With every tap delay at zero, 15 of the 33 clock_ratio 
 
 The listed misses are these.
 
+- The seven misses that the spread's tt taps brought are listed with their causes in
+  `tests/cases/logic_misses.txt`: three acquire_lock excursions of 1.15 to 1.4 dB, and four track
+  cases where the 64-sample tap pattern, repeated eight times on a 512-sample window, moves the
+  count across the track band.
 - In four acquire_lock cases the repeat rule takes the code one past the right one for one window
   before it steps back: code 16.85 at +6 mV (to 18, +1.15 dB), 3.10 at 0 mV (to 2, -1.1 dB), 25.10
   at -6 mV (to 24, -1.1 dB) and 27.85 at 0 mV (to 29, +1.15 dB). After the step into the right
