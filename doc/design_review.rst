@@ -307,3 +307,22 @@ at one corner each. The ids continue the table above.
      - spread bench rows at every corner; project rows model_fm_acquire and model_fm_track (tt); the
        model bench's carrier map and bands at every corner; rows function_ratio and settling_ratio
        (46.08 MHz on transistors, tt)
+
+Findings filed as issues
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IS19
+     - Acquire settling's miss was told as one code past the nearest; between the study's grid
+       points the count can stay in band. The datasheet omitted HD3's crossing miss.
+     - minor
+     - Both stated as they stand in README and datasheet.
+     - ``signoff/pending`` rows

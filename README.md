@@ -127,13 +127,15 @@ README first gave (N_A 15 to 255, BAND 0 to 63). It lists 31 misses with their c
 under the loop logic's pins below; the others are single windows in which a code one step off the
 nearest is held or taken, which the model's notes explain.
 
-Every row of the specification is met at the four corners, the closed loop with the chain's noise
-and both steps included, and so are the project's rows on transistors. On the model, the settling
-after a 2 dB step at acquire speed misses by 0.011 dB at ss_hot and ff_cold and the lock under an
-FM carrier at acquire speed by 0.038 dB at tt, each a code one step past the nearest that a
-64-sample count cannot tell apart (model notes). Both stand in `signoff/pending` with four
-recorded attempts, beside the carrier map's single-code misses (clock_ratio) and HD3 at two
-low-passive crossings (crossing_hd3). The datasheet is `doc/datasheet.md`.
+Every row of the specification is met at the four corners, the closed loop at the one input level
+run at each corner, and so are the project's rows on transistors. On the model, the settling after
+a 2 dB step at acquire speed misses by 0.011 dB at ss_hot and ff_cold on the study's grid, and by
+more at levels and carrier phases between its points, where the count can stay in band for two or
+more windows after the step. The lock under an FM carrier at acquire speed misses by 0.038 dB at
+tt, a code one step past the nearest that a 64-sample count cannot tell apart (model notes). Both
+stand in `signoff/pending` with four recorded attempts, beside the carrier map's single-code
+misses (clock_ratio) and HD3 at two low-passive crossings (crossing_hd3). The datasheet is
+`doc/datasheet.md`.
 
 ## Set-up and use
 

@@ -84,8 +84,9 @@ figure in this section comes from the model, as run in the @RUN@.
 
 Track speed holds 1 dB over a band about 46 MHz and under the FM carrier. Acquire speed holds a
 narrower band or none: a 64-sample count carries up to about 2.5 counts of error from where the
-samples fall on the carrier's cycle, and at some levels the code arrives one step (1.01 to
-1.09 dB) past the nearest after a 2 dB step, or is held there for a window as an FM carrier sweeps.
+samples fall on the carrier's cycle, and at some levels and carrier phases the count stays in
+band for two or more windows after a 2 dB step, so the code is still on its old code at the third
+window, or a code one step past the nearest is held for a window as an FM carrier sweeps.
 The loop should therefore be moved to track speed once acquired. Outside the bands the misses are
 a code one step off, and near 46.2 MHz the ramp's blind clock ratio gives settling errors up to
 2.5 dB.
@@ -98,7 +99,18 @@ them. Typical is tt. A mismatch row gives its worst sample, or the mean less or 
 
 @CHARACTERISTICS@
 
-Every row of the specification is met at the four corners. Input noise met its limit on the fourth attempt (coarse stage notes). On the model, the settling after 2 dB steps at acquire speed (ss_hot and ff_cold) and the lock under an FM carrier at acquire speed (tt) miss by a code one step past the nearest, as the carrier band section says, and stand as pending with four recorded attempts.
+Every row of the specification is met at the four corners, the closed loop at the one input level
+run at each corner. Input noise met its limit on the fourth attempt (coarse stage notes). On the
+model, the settling after 2 dB steps at acquire speed misses by 0.011 dB at ss_hot and ff_cold on
+the study's grid, and by more at levels and carrier phases between its points, where the count
+stays in band for two or more windows after a 2 dB step, so the code is still on its old code at
+the third window. The lock under an FM carrier at acquire speed (tt) misses by a code one step past
+the nearest, held for a window. The carrier band section gives both, and they stand as pending
+with four recorded attempts.
+
+HD3 at code 0 misses its -35 dBc limit at two crossings that these corners leave out: -33.8 dBc at
+ff, 1.62 V, 125 C and -32.5 dBc at ss, 125 C with low passives (make crossings, crossing notes). It
+stands in signoff/pending.
 
 ## Plots
 
