@@ -109,8 +109,8 @@ the nearest, held for a window. The carrier band section gives both, and they st
 with four recorded attempts.
 
 HD3 at code 0 misses its -35 dBc limit at two crossings that these corners leave out: -33.8 dBc at
-ff, 1.62 V, 125 C and -32.5 dBc at ss, 125 C with low passives (make crossings, crossing notes). It
-stands in signoff/pending.
+ff, 1.62 V, 125 C and -32.5 dBc at ss, 125 C with low passives (make crossings, schematic with the
+coarse stage extracted, crossing notes). It stands in signoff/pending.
 
 ## Plots
 

@@ -10,8 +10,7 @@ code.
 Run: the model bench at the four corners, with the chain's gains, trip point and noise.
 
 Figures: settling after -2 dB from 1.348 to 0.841 dB worst at the four corners, after +2 dB from
-1.274 to 1.011 dB (1.035 to 1.348 worst over both steps before, 0.754 to 1.011 after). The 46.08 MHz
-transistor loop at tt locked 0.17 dB off (1.22 before). The lock error at acquire speed did not
-move (1.109 dB worst).
+1.274 to 1.011 dB. The 46.08 MHz transistor loop at tt locked 0.17 dB off (1.22 before). The lock
+error at acquire speed did not move (1.109 dB worst).
 
 Outcome: taken into the design. Settling at acquire speed still misses 1 dB.
