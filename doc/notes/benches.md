@@ -322,3 +322,10 @@ the broken-loop and bias-loop benches, 27.3 minutes (sign-off rows 21 minutes, p
   deck went from 20 to 50 ps. The step read 0.5989 ns against 0.5993 at tt, and the model bench took
   2.3 minutes instead of 4. The planted medium-select fault runs this bench at four corners, two at
   a time, after every other bench.
+- **Time-outs.** The benches' minutes (20 for hd3, 30 for the loops) were set on the host that ran
+  CI up to e5b91e9, where the hd3 bench took 7.4 minutes. Two CI runs on 2026-12-24 stopped on
+  time-outs alone: the clean-clone run of 4689b98 on an 8-core machine of this workplace (68.4
+  minutes; hd3 at tt past 20 minutes and the loop at ff_cold past 30) and the project's CI run of
+  07a29d9 (55.7 minutes; hd3 and the loop at ff_cold). On the first machine hd3 at tt alone took
+  13.5 minutes and read -43.649 and -47.23 dBc, as in the run of e5b91e9. The configuration's
+  patience of 3 now triples every time-out; no bench, step or window changed.
