@@ -328,4 +328,8 @@ the broken-loop and bias-loop benches, 27.3 minutes (sign-off rows 21 minutes, p
   minutes; hd3 at tt past 20 minutes and the loop at ff_cold past 30) and the project's CI run of
   07a29d9 (55.7 minutes; hd3 and the loop at ff_cold). On the first machine hd3 at tt alone took
   13.5 minutes and read -43.649 and -47.23 dBc, as in the run of e5b91e9. The configuration's
-  patience of 3 now triples every time-out; no bench, step or window changed.
+  patience of 3 now triples every time-out; no bench, step or window changed. With it the
+  clean-clone CI run of 8e875a8 on the same machine ended with exit 0 after 59.5 minutes
+  (sign-off rows 48.5, open on the two listed model rows alone). hd3 at ff_cold took 33 minutes
+  against 14 to 15 at the other corners, the loop at ff_cold 36 against 15 to 17, and the
+  46.08 MHz loop at tt 22.
